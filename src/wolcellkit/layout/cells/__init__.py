@@ -1,0 +1,1 @@
+"""One module a cell; each has NAME, PORTS and draw()."""
