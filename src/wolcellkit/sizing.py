@@ -9,17 +9,18 @@ from __future__ import annotations
 
 from dataclasses import dataclass, fields
 
-GRID_UM = 0.005
-L_MIN_UM = 0.13  # sg13_lv_nmos and sg13_lv_pmos, rules Gat.a1 and Gat.a2
-W_MIN_UM = 0.15  # rule Act.a
+from wolcellkit import kit
 
 
 def _check(owner: object) -> None:
+    """Every size on the kit's grid and at or above its minimum: gate length (rule Gat.a) or
+    active width (rule Act.a), both read from the kit's rule table."""
+    grid = kit.grid_um()
     for item in fields(owner):
         value = getattr(owner, item.name)
-        if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
-            raise ValueError(f"{type(owner).__name__}.{item.name} = {value} um is off the 5 nm grid")
-        floor = L_MIN_UM if item.name == "l" else W_MIN_UM
+        if abs(value / grid - round(value / grid)) > 1e-6:
+            raise ValueError(f"{type(owner).__name__}.{item.name} = {value} um is off the {grid} um grid")
+        floor = kit.rule("Gat_a") if item.name == "l" else kit.rule("Act_a")
         if value < floor - 1e-9:
             raise ValueError(f"{type(owner).__name__}.{item.name} = {value} um is under the minimum {floor} um")
 

@@ -8,6 +8,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+from wolcellkit.layout import inspect
 from wolcellkit.layout.cells import sram6t, sram8t
 
 CELLS = {module.NAME: module for module in (sram6t, sram8t)}
@@ -23,12 +24,12 @@ def main(argv: list[str]) -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     for name in names:
         canvas = CELLS[name].draw()
-        missing = [port for port in CELLS[name].PORTS if port not in {text for _, text in canvas.labels}]
-        if missing:
-            print(f"layouts: {name} labels no {' '.join(missing)}", file=sys.stderr)
-            return 1
         path = OUT / f"{name}.gds"
         canvas.write(str(path))
+        missing = inspect.unlabelled(path, CELLS[name].PORTS)
+        if missing:
+            print(f"layouts: {name} labels no {' '.join(missing)} on metal", file=sys.stderr)
+            return 1
         x0, y0, x1, y1 = canvas.bbox_um()
         print(f"wrote {path}: {x1 - x0:.3f} um x {y1 - y0:.3f} um")
     return 0

@@ -1,0 +1,69 @@
+# wolcellkit: the entry point. Run from the project's root.
+#   make        venvs, every netlist and layout from source, then the whole sign-off run
+#   make test   the same build, pytest, then the whole sign-off run; prints signoff/pending last
+# Every generator runs from this folder with PYTHONPATH=src and relative paths; the venvs hold
+# dependencies only.
+
+PYTHON   ?= python3
+VENV     := .venv
+VENV_HDL := .venv-hdl
+PY       := PYTHONPATH=src $(VENV)/bin/python
+PY_HDL   := PYTHONPATH=src $(VENV_HDL)/bin/python
+CONFIG   := signoff/wolcellkit.toml
+CELLS    := sram6t sram8t
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+SOURCES  := $(shell find src -name '*.py')
+
+.PHONY: all venvs netlists layouts build signoff test pytest pending release clean
+
+all: build signoff
+
+venvs: $(VENV)/.installed $(VENV_HDL)/.installed
+
+$(VENV)/.installed:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
+	touch $@
+
+$(VENV_HDL)/.installed:
+	$(PYTHON) -m venv $(VENV_HDL)
+	$(VENV_HDL)/bin/pip install --quiet --disable-pip-version-check hdl21==7.0.0 ihp-hdl21==7.0.0
+	touch $@
+
+netlists: $(VENV_HDL)/.installed
+	$(PY_HDL) -m wolcellkit.circuits.emit
+
+layouts: $(VENV)/.installed
+	$(PY) -m wolcellkit.layout.build
+
+build: netlists layouts
+
+signoff: build
+	signoff run $(CONFIG)
+
+pytest: build
+	$(PY) -m pytest -q tests
+
+# pytest and the whole sign-off run both run; the target fails when either fails, and the pending
+# list is printed last in every case.
+test: build
+	@status=0; \
+	$(PY) -m pytest -q tests || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "== signoff/pending: open items =="; \
+	grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'; \
+	exit $$status
+
+pending:
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+clean:
+	rm -rf build
+
+# The release bars: refused while signoff/pending holds a row.
+release: build
+	@if grep -v '^#' signoff/pending | grep -q '[^[:space:]]'; then \
+	    echo "release: signoff/pending still holds rows; no release"; exit 1; fi
+	signoff run $(CONFIG) --release

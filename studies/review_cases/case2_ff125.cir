@@ -1,0 +1,77 @@
+* case 2, ff 125 C: BLB left floating 500 ns during a read; stored 1 held 500 ns in write phase 2
+* One corner per deck: the corner is a .lib section; case2_tt27.cir is the same deck at tt 27 C.
+* CBLB (10 fF) stands in for the extracted array's BLB load. Cells: build/netlist/sram8t.spice.
+* sram8t ports: BL BLB WL R W WB VDD VSS. Stored 1 is Q=1 QB=0; stored 0 is Q=0 QB=1.
+
+.lib cornerMOSlv.lib mos_ff
+.include ../../../netlist/sram8t.spice
+.temp 125
+
+* supplies and static row lines
+VDD   vdd  0 1.2
+VWH   wh   0 1.2
+
+* (A) N4 off-leakage: one cell in hold storing QB=0, BLB held at 1.2 V by VBLBL
+VBLL  bll  0 1.2
+VBLBL blbl 0 1.2
+XL    bll blbl 0 0 wh 0 vdd 0 sram8t
+
+* (B) read column: selected cell XS (R=1, stores QB=1) and 7 unselected cells (R=0, store QB=0)
+*     on one BLB; BLB precharged to 1.2 V by .ic, then floating from t=0
+VBLR  blr  0 1.2
+VRSEL rsel 0 1.2
+CBLB  blb  0 10f
+XS    blr blb 0 rsel wh 0 vdd 0 sram8t
+XU1   blr blb 0 0    wh 0 vdd 0 sram8t
+XU2   blr blb 0 0    wh 0 vdd 0 sram8t
+XU3   blr blb 0 0    wh 0 vdd 0 sram8t
+XU4   blr blb 0 0    wh 0 vdd 0 sram8t
+XU5   blr blb 0 0    wh 0 vdd 0 sram8t
+XU6   blr blb 0 0    wh 0 vdd 0 sram8t
+XU7   blr blb 0 0    wh 0 vdd 0 sram8t
+
+* (C) write phase 2 held 500 ns on cells storing 1: W low, WB high from 1 ns to 501 ns.
+*     XP0: WL=0, BL high. XP1: WL high for the whole phase, BL high (selected row, column
+*     taking a 1). BLB held high: the worst case for QB=0 (N4 leaks into QB).
+VWP   wp   0 pulse(1.2 0 1n 100p 100p 499.9n 2u)
+VWBP  wbp  0 pulse(0 1.2 1n 100p 100p 499.9n 2u)
+VWLP  wlp  0 pulse(0 1.2 1.2n 100p 100p 499.5n 2u)
+VBLP  blp  0 1.2
+VBLBP blbp 0 1.2
+XP0   blp blbp 0   0 wp wbp vdd 0 sram8t
+XP1   blp blbp wlp 0 wp wbp vdd 0 sram8t
+
+.ic v(xl.q)=1.2  v(xl.qb)=0
+.ic v(blb)=1.2   v(xs.q)=0     v(xs.qb)=1.2
+.ic v(xu1.q)=1.2 v(xu1.qb)=0   v(xu2.q)=1.2 v(xu2.qb)=0 v(xu3.q)=1.2 v(xu3.qb)=0
+.ic v(xu4.q)=1.2 v(xu4.qb)=0   v(xu5.q)=1.2 v(xu5.qb)=0 v(xu6.q)=1.2 v(xu6.qb)=0
+.ic v(xu7.q)=1.2 v(xu7.qb)=0
+.ic v(xp0.q)=1.2 v(xp0.qb)=0   v(xp1.q)=1.2 v(xp1.qb)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 0.1n 520n 0 0.5n
+* (A) leakage current into BLB from VBLBL, in pA, and the droop of 10 fF from 7 such cells
+let i_blbl = -i(vblbl)
+meas tran i_n4_leak avg i_blbl from=100n to=500n
+let i_n4_leak_pa = i_n4_leak*1e12
+let droop_7cells_500ns_calc_mv = 7*i_n4_leak*500e-9/10e-15*1e3
+* (B) floating BLB of the read column
+meas tran v_blb_500ns find v(blb) at=500n
+let droop_blb_500ns_sim_mv = (1.2 - v_blb_500ns)*1e3
+meas tran v_xs_qb_500ns find v(xs.qb) at=500n
+* (C) write phase 2 retention: end of phase at 501 ns; W and WB restored by 501.1 ns
+meas tran v_xp0_q_500ns  find v(xp0.q)  at=500.9n
+meas tran v_xp0_qb_500ns find v(xp0.qb) at=500.9n
+meas tran v_xp0_q_end    find v(xp0.q)  at=520n
+meas tran v_xp1_q_500ns  find v(xp1.q)  at=500.9n
+meas tran v_xp1_qb_500ns find v(xp1.qb) at=500.9n
+meas tran v_xp1_q_end    find v(xp1.q)  at=520n
+echo "run = case2_ff125"
+print i_n4_leak_pa droop_7cells_500ns_calc_mv
+print v_blb_500ns droop_blb_500ns_sim_mv v_xs_qb_500ns
+print v_xp0_q_500ns v_xp0_qb_500ns v_xp0_q_end
+print v_xp1_q_500ns v_xp1_qb_500ns v_xp1_q_end
+.endc
+.end

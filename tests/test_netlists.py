@@ -1,0 +1,56 @@
+"""The emitted netlists (build/netlist, written by `make netlists`): port order and devices as planned."""
+
+from pathlib import Path
+
+import pytest
+
+from wolcellkit.circuits.bitcell import SRAM6T_DEVICES, SRAM8T_DEVICES
+from wolcellkit.circuits.spice import SpiceError, read_subckt
+from wolcellkit.sizing import SRAM6T, SRAM8T
+
+CASES = Path(__file__).parent / "cases"
+# The planned orders, written out here as the architecture gives them (sections 3 and 10).
+PLANNED = {"sram6t": "BL BLB WL VDD VSS", "sram8t": "BL BLB WL R W WB VDD VSS"}
+TABLES = {"sram6t": (SRAM6T_DEVICES, SRAM6T), "sram8t": (SRAM8T_DEVICES, SRAM8T)}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+@pytest.mark.parametrize("cell", sorted(PLANNED))
+def test_subckt_line_has_the_planned_port_order(cell):
+    sub = read_subckt(Path("build/netlist") / f"{cell}.spice", cell)
+    assert " ".join(sub.ports) == PLANNED[cell]
+
+
+@pytest.mark.parametrize("cell", sorted(PLANNED))
+def test_devices_follow_the_table_and_the_sizes(cell):
+    devices, sizing = TABLES[cell]
+    sub = read_subckt(Path("build/netlist") / f"{cell}.spice", cell)
+    got = {i.name: i for i in sub.instances}
+    assert sorted(got) == sorted(f"x{name}" for name, *_ in devices)
+    for name, kind, drain, gate, source in devices:
+        inst = got[f"x{name}"]
+        bulk = "VDD" if kind == "pmos" else "VSS"
+        assert inst.nodes == (drain, gate, source, bulk), name
+        assert inst.model == MODELS[kind]
+        assert float(inst.params["w"].rstrip("u")) == pytest.approx(sizing.widths()[name])
+        assert float(inst.params["l"].rstrip("u")) == pytest.approx(sizing.l)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no netlist"):
+        read_subckt(tmp_path / "absent.spice", "sram8t")
+
+
+def test_subckt_without_ends_fails():
+    with pytest.raises(SpiceError, match="no .ENDS"):
+        read_subckt(CASES / "no_ends.spice", "sram8t")
+
+
+def test_absent_subckt_fails():
+    with pytest.raises(SpiceError, match="0 times"):
+        read_subckt(CASES / "no_ends.spice", "sram6t")
+
+
+def test_swapped_ports_are_seen():
+    sub = read_subckt(CASES / "swapped_ports.spice", "sram8t")
+    assert " ".join(sub.ports) != PLANNED["sram8t"]

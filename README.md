@@ -1,0 +1,56 @@
+# wolcellkit
+
+Layout primitives for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos, sg13_lv_pmos) and the memory blocks built
+from them. The headline block is the 8T feedback-cut SRAM cell of "Low Power High Performance SRAM
+cell" (Prabhu and Ramanathan), beside its 6T reference. Both cells are drawn here from their sizes:
+sizes (`src/wolcellkit/sizing.py`) -> Hdl21 netlists -> klayout.db layouts -> `signoff run`.
+
+## Set-up and use
+
+    make        # venvs, every netlist and layout from source, then signoff run signoff/wolcellkit.toml
+    make test   # the same build, pytest, then the whole signoff run; prints signoff/pending last
+
+`make test` fails when pytest fails or when the sign-off run fails (SIGNOFF FAIL or ERROR).
+
+## What it needs
+
+| need | where it comes from |
+|---|---|
+| `signoff`, the project's sign-off command (DRC, LVS, extraction, specification rows, faults) | on the machine; `signoff help` |
+| ngspice 45, Magic, Netgen, KLayout | on the machine |
+| IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | on the machine |
+| Python 3.11, GNU make | on the machine |
+| `.venv`: numpy, scipy, pytest, klayout | PyPI, made by `make` |
+| `.venv-hdl`: hdl21 7.0.0, ihp-hdl21 7.0.0 | PyPI, made by `make` |
+
+The venvs hold dependencies only. wolcellkit is never installed into them: every generator runs
+from the project's root with `PYTHONPATH=src` and relative paths.
+
+Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that
+everything that failed is on the list of open items, `signoff/pending`, which `make test` prints.
+Each row there names the item and its reason.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make netlists` | build/netlist/CELL.spice from `wolcellkit.circuits.emit` (in `.venv-hdl`) |
+| `make layouts` | build/gds/CELL.gds from `wolcellkit.layout.build` (in `.venv`) |
+| `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
+| `make pending` | prints the open items |
+| `make release` | refused while `signoff/pending` holds a row; then `signoff run --release` |
+
+## Repository
+
+| path | holds |
+|---|---|
+| `src/wolcellkit/kit.py` | layer numbers and rule values read from the kit's own files |
+| `src/wolcellkit/sizing.py` | the sizes of every cell: the one source for netlist and layout |
+| `src/wolcellkit/circuits/` | Hdl21 generators and the netlist writer |
+| `src/wolcellkit/layout/` | drawing helpers, the MOS routine, one module a cell, the GDS writer |
+| `signoff/` | the configuration, the locked specification and the open items |
+| `tests/` | pytest; `cases/` own inputs; `faults/` deliberate test bugs for the faults check |
+| `docs/` | design notes and the project's review table |
+| `doc/` | the record of review cases on the plan |
+
+CI is `.ci/run`: it installs the Debian packages and the venvs, then runs `make test`.
