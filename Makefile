@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 SOURCES  := $(shell find src -name '*.py')
 
-.PHONY: all venvs netlists layouts build signoff test pytest pending release clean
+.PHONY: all venvs netlists layouts build signoff test pytest pending studies release clean
 
 all: build signoff
 
@@ -55,6 +55,10 @@ test: build
 	echo "== signoff/pending: open items =="; \
 	grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'; \
 	exit $$status
+
+# Schematic studies outside CI (studies/*/README.md says what each shows).
+studies: netlists
+	$(MAKE) -C studies/review_cases
 
 pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'

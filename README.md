@@ -38,6 +38,7 @@ Each row there names the item and its reason.
 | `make layouts` | build/gds/CELL.gds from `wolcellkit.layout.build` (in `.venv`) |
 | `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
 | `make pending` | prints the open items |
+| `make studies` | schematic studies outside CI, in build/studies (studies/review_cases: review cases 2 and 3 on the plan) |
 | `make release` | refused while `signoff/pending` holds a row; then `signoff run --release` |
 
 ## Repository

@@ -1,0 +1,142 @@
+# wolcellkit: design notes
+
+This file records the design decisions taken in the project and the figures that back them. Every
+figure names the run that made it.
+
+## 1. The 8T feedback-cut cell: wiring
+
+The cell is the eight-transistor cell of "Low Power High Performance SRAM cell" (Prabhu and
+Ramanathan, 2015), section "Proposed circuit description". The project wires it as the plan's
+section 3 ("The 8T feedback-cut cell") sets out. Ports, in this order: `BL BLB WL R W WB VDD VSS`.
+
+| device | type | drain - gate - source | W (um) | role |
+|---|---|---|---|---|
+| P2 | sg13_lv_pmos | a - QB - VDD | 0.15 | pull-up of Q, in series with P3 |
+| P3 | sg13_lv_pmos | Q - WB - a | 0.30 | feedback cut, PMOS half |
+| N2 | sg13_lv_nmos | Q - QB - VSS | 0.50 | pull-down of Q |
+| P1 | sg13_lv_pmos | QB - Q - VDD | 0.15 | pull-up of QB |
+| N5 | sg13_lv_nmos | QB - W - b | 0.80 | feedback cut, NMOS half |
+| N1 | sg13_lv_nmos | b - Q - VSS | 0.80 | pull-down of QB, in series with N5 |
+| N3 | sg13_lv_nmos | BL - WL - Q | 0.30 | access for writing 0 |
+| N4 | sg13_lv_nmos | BLB - R - QB | 0.30 | access for writing 1 and for reading |
+
+All lengths are 0.13 um. The sizes are the plan's starting sizes, held in `wolcellkit.sizing`; both
+the netlist and the layout read them from there and from nowhere else.
+
+The decision and its reasons:
+
+- Writing 0 turns P3 and N5 off together (W = 0, WB = 1). Q then falls through N3 and QB rises
+  through P1 with no device fighting either node, as the paper's section "Proposed circuit
+  description" describes for write 0.
+- Writing 1 keeps both cut devices on. It is a ratioed write of QB through N4 against P1, like a 6T
+  write. This too follows the paper's text: write 1 with P3 and N5 on, through R.
+- The read path of a stored 1 (QB = 0) is N4, N5 and N1, as in the paper's Figure 3a.
+- The paper lists P3 in the read path of a stored 0 (N4, P3 and N2, its Figure 3b). That places a
+  PMOS in a pull-down, which passes a weak 0. The plan's section 3 reports a schematic run with that
+  wiring that held Q at 0.14 V in hold, and a read would lift it past |Vtp|. The project therefore
+  puts P3 in Q's pull-up (P2 and P3 in series to VDD), so Q's pull-down N2 is a plain NMOS.
+- The plan's section 3 also reports a wiring with both accesses on Q that wrote 1 by pulling Q up
+  through an NMOS; it failed to write at ss, -40 C.
+
+The two runs named in the last two points are the plan's. The project has not repeated them; the
+comparison of wirings is left to the sizing study (pending row brief:sizing).
+
+The 6T reference `sram6t` (ports `BL BLB WL VDD VSS`) is the textbook cell: pull-ups 0.15 um,
+pull-downs 0.50 um, accesses 0.30 um, all L 0.13 um.
+
+## 2. Layouts
+
+Both cells are drawn with klayout.db (`src/wolcellkit/layout/cells/`) under the kit's ordinary
+logic rules. No SRAM-only rule, kit cell or PCell is used. Every rule value and layer number is read
+from the kit's own rule table and layer table by `wolcellkit.kit`.
+
+| part | how it is drawn |
+|---|---|
+| devices | one NMOS strip and one PMOS strip, gates vertical at a contacted pitch; narrow devices get widened diffusion at their contacts |
+| supplies | VSS rail on Metal1 over a substrate tie at the bottom; VDD rail on Metal1 over an n-well tie at the top (latch-up rules LU.a and LU.b) |
+| bitlines | BL and BLB on Metal2 at the cell's left and right edges |
+| row lines | WL (and R, W, WB in the 8T) on Metal3 across the cell, each reached from its gate by a Via1 and Via2 stack |
+| labels | every port as a pin shape and a text on its metal; Q and QB as texts on Metal1 |
+| grid | every shape on the kit's 5 nm grid; `wolcellkit.layout.draw` refuses a value off it |
+
+The 8T's NMOS strip holds N3, N2, N1, N5 and N4 in that order; its PMOS strip holds P3, P2 and P1
+in the same columns. The shared gates of Q and QB run through both strips.
+
+Drawn areas (bounding box, ties included):
+
+| cell | width x height | area | stretch row |
+|---|---|---|---|
+| sram6t | 3.280 um x 3.730 um | 12.234 um2 | none; reported beside the 8T |
+| sram8t | 3.850 um x 4.255 um | 16.382 um2 | cell_area at most 10 um2: missed (stretch, gates nothing) |
+
+Run: `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit a8982f7, 2026-12-25, whose
+`signoff run signoff/wolcellkit.toml` (signoff 1.6c) printed `sram6t.area_um2=12.234` and
+`sram8t.area_um2=16.382`. The same run passed DRC, LVS (port order included) and extraction for both
+cells. A verbose run on the same layouts (`signoff run signoff/wolcellkit.toml -v`, 2026-12-25)
+printed the extracted wiring capacitance: `sram6t.wiring_fF=3.1334`, `sram8t.wiring_fF=6.3532`.
+
+The 8T misses the 10 um2 stretch row by 64 %. The plan's design review estimated 7 to 9.5 um2 from
+the kit's rule values, ties included. This first drawing is not that dense: each cell carries its
+own full-width supply rails and ties, every gate sits at a contacted pitch in one NMOS and one PMOS
+row, and the storage nets cross on Metal1 lines stacked above the NMOS strip. Rails and ties shared
+between mirrored rows come with the tiler (pending row brief:primitive:bitcell_tiler); a denser 8T
+drawing is open work, and the row stays printed as missed until then.
+
+## 3. The 8x8 block: when inputs are sampled, and how phases are timed
+
+These rules bind the 8x8 block (`sram8t_array8x8`, pending row brief:block:array8x8) and its pattern
+bench (brief:bench:pattern_test). They come from the second review of the plan (doc/design_review.rst,
+cases 1 and 2).
+
+| rule | reason |
+|---|---|
+| The rising edge of CLK samples SEL[7:0], WE and DIN[7:0] into latches inside the block. The row drivers and write drivers take only the latched values. | A user who changes SEL just after the edge must not move a write already under way to another row. |
+| Every phase of a read and of a write is timed from the rising edge of CLK by the block's own delay chain, not by the level of CLK. After its last phase the block returns to hold (W = 1, WB = 0, WL = R = 0) and precharges BL and BLB, whatever CLK does. | A slow or stopped clock must not leave BLB floating or a row's feedback cut. |
+| DOUT[7:0] is latched at the sensing instant and holds until the next read. | DOUT must not follow a bitline that leaks or is precharged. |
+| Phase 2 of a write (W = 0, WB = 1) lasts a fixed, self-timed time of the order of 1 ns. | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
+| The pattern bench changes SEL, WE and DIN shortly after each rising edge, and one run uses a slow clock at ff, 125 C for one write and one read. | A bench that holds its inputs for the whole cycle cannot see a sampling fault. |
+
+The behavioural Verilog view (brief:view:verilog) models the same edge and the same DOUT hold.
+
+## 4. Write energy: what the bench must count
+
+These rules bind the write energy bench (`wenergy`, pending row brief:bench:write_energy) and the
+block's write scheme (brief:block:array8x8). They come from the second review of the plan
+(doc/design_review.rst, case 3).
+
+- The bench budgets the whole two-phase word write of the block (plan section 7): precharge, phase 1
+  with R high on the whole selected row, phase 2 with W low, WB high and WL high, then the restore.
+  Energy from every source is counted, row-line drivers included.
+- A cell that goes from 1 to 0 sees R rise in phase 1 like every cell on its row. Its precharged BLB
+  then discharges through N4 and its pull-down stack. The bench runs that sequence, not the
+  section-3 write-0 mode with R held off.
+- `saving_pct` is the smaller of the two directions' savings against the 6T (design review DR-5).
+
+The schematic study of section 5 gives the first figures. With the planned scheme the 8T costs
+more than the 6T in both directions, so the stretch row write_energy_saving (40 %) is out of reach.
+Before the block is drawn the write scheme is to be revised. One candidate, not yet simulated: write
+the 0s first (phase 2 before phase 1), so that when R rises the cells that took a 0 hold QB high and
+their N4 draws nothing from BLB. Write 1 stays a ratioed write; its cost is set by P1 against N4 and
+by the BLB swing.
+
+## 5. Schematic study of the review cases
+
+`make studies` runs the decks in studies/review_cases on the emitted netlists (schematic, no
+extraction, 10 fF capacitors standing in for bitline load). Every figure here is from run
+2026-12-25 of `make studies`; studies/review_cases/README.md gives the set-up and every figure.
+
+| figure | conditions | value |
+|---|---|---|
+| off current of one N4, BLB at 1.2 V into QB = 0 | ff, 125 C | 1944 pA |
+| the same | tt, 27 C | 5.7 pA |
+| BLB after 500 ns floating, 7 cells with QB = 0, 10 fF | ff, 125 C | 0.945 V |
+| time for that BLB to lose 100 mV | ff, 125 C | 91 ns |
+| stored 1 with W = 0, WB = 1: Q falls through 0.6 V after | ff, 125 C, WL = 0, BL high | 83 ns |
+| energy of a write, 6T, either direction | tt, 27 C, restore included | 38.1 fJ |
+| 8T write 1 (0 to 1), ratioed | tt, 27 C | 42.9 fJ (12.7 % more than the 6T) |
+| 8T write 0, the block's two-phase word write | tt, 27 C | 53.6 fJ (40.8 % more) |
+| 8T write 0, the cell's write-0 mode alone | tt, 27 C | 34.5 fJ (9.4 % less) |
+| energy integral against C V^2 on 10 fF at 1.2 V | tt, 27 C | 14.38 fJ against 14.40 fJ |
+
+Energies count every source on the driver basis (1.2 V times the charge a line draws while driven
+high); the plain integrals are in the study's README.
