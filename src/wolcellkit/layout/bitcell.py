@@ -14,6 +14,11 @@ from wolcellkit.layout.draw import Canvas, r, snap
 from wolcellkit.layout.mos import contact_diffusion
 
 MARGIN = 0.005  # one grid step over a rule where two rules meet at a corner
+# Placement choices, not rules: the Metal2 bitline's centre sits BITLINE_OFFSET outside the outer
+# source/drain column (its Via1 pad joins that column's Metal1), and EDGE inside the cell's edge.
+BITLINE_OFFSET = 0.2
+EDGE = 0.3
+FIRST_COLUMN = BITLINE_OFFSET + EDGE  # x of the first source/drain column
 
 
 @dataclass(frozen=True)
@@ -107,6 +112,26 @@ def via_pad(cv: Canvas, x: float, y: float) -> None:
 
 def wells(cv: Canvas, width: float, nwell_y0: float, nwell_y1: float) -> None:
     cv.box("NWell.drawing", 0, nwell_y0, width, nwell_y1)
+
+
+@dataclass(frozen=True)
+class Frame:
+    x_bl: float
+    x_blb: float
+    width: float
+    height: float
+
+
+def frame(cv: Canvas, first_sd: float, last_sd: float, vss0: float, vdd0: float, pmos_low: float) -> Frame:
+    """Both cells' frame: bitline places, the VSS and VDD rails over their ties, and the n-well
+    from NW.c under the PMOS strip to NW.e over the VDD tie."""
+    x_bl, x_blb = snap(first_sd - BITLINE_OFFSET), snap(last_sd + BITLINE_OFFSET)
+    width = snap(x_blb + EDGE)
+    tie_rail(cv, "VSS", vss0, width, "ptap")
+    _, vdd1 = tie_rail(cv, "VDD", vdd0, width, "ntap")
+    height = snap(vdd1 + r("NW_e"))
+    wells(cv, width, snap(pmos_low - r("NW_c")), height)
+    return Frame(x_bl, x_blb, width, height)
 
 
 def psd_over(cv: Canvas, active: tuple[float, float, float, float], gates: tuple[float, float, float, float]) -> None:

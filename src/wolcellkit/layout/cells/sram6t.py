@@ -25,7 +25,7 @@ def draw(sizing: Sram6tSizing = SRAM6T) -> Canvas:
     cv = Canvas(NAME)
     d, l = bc.dims(), sizing.l
     hole, m = contact_diffusion(), bc.MARGIN
-    x0 = snap(0.5)
+    x0 = snap(bc.FIRST_COLUMN)
     vss0 = 0.0
     pad_lo = snap(vss0 + d.rail + r("M1_b") + d.m1pad / 2)
     sd_m1_below = r("Cnt_c") + r("Cnt_a") / 2 - d.v1pad / 2
@@ -46,12 +46,8 @@ def draw(sizing: Sram6tSizing = SRAM6T) -> Canvas:
         raise ValueError("sram6t: PMOS strip too close to the QB gate contact")
     top_m1 = max(ypt - r("Cnt_c") + r("M1_c1"), yp_contact + d.m1pad / 2)
     vdd0 = snap(max(top_m1 + r("M1_b"), ypt + r("pSD_i") + r("pSD_d1")))
-    x_bl, x_blb = snap(s[0] - 0.2), snap(s[-1] + 0.2)
-    width = snap(x_blb + 0.3)
-    bc.tie_rail(cv, "VSS", vss0, width, "ptap")
-    _, vdd1 = bc.tie_rail(cv, "VDD", vdd0, width, "ntap")
-    height = snap(vdd1 + r("NW_e"))
-    bc.wells(cv, width, snap(pmos_low - r("NW_c")), height)
+    f = bc.frame(cv, s[0], s[-1], vss0, vdd0, pmos_low)
+    x_bl, x_blb, width, height = f.x_bl, f.x_blb, f.width, f.height
     bc.psd_over(cv, (pmos.left, pmos_low, pmos.right, ypt), (g[1] - l / 2, ypt - sizing.pu, g[2] + l / 2, ypt))
     cap = r("Gat_c")
     for x in (g[0], g[3]):

@@ -24,7 +24,7 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     cv = Canvas(NAME)
     d, l = bc.dims(), sizing.l
     pitch, hole, m = contacted_pitch(l), contact_diffusion(), bc.MARGIN
-    x0 = snap(0.5)  # first source/drain column (BL)
+    x0 = snap(bc.FIRST_COLUMN)  # first source/drain column (BL)
     # --- y levels, bottom up, each from the rules that bind it ---
     vss0 = 0.0
     pad_lo = snap(vss0 + d.rail + r("M1_b") + d.m1pad / 2)  # WL, W, R gate contacts
@@ -46,13 +46,9 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     pad_hi = snap(sd_m1_top + r("M1_b") + d.m1pad / 2 + m)  # WB gate contact
     psd_top = ypt + r("pSD_i")
     vdd0 = snap(max(pad_hi + d.m1pad / 2 + r("M1_b"), psd_top + r("pSD_d1")))
-    x_bl, x_blb = snap(s[0] - 0.2), snap(s[-1] + 0.2)
-    width = snap(x_blb + 0.3)
-    # --- supplies, ties and wells ---
-    bc.tie_rail(cv, "VSS", vss0, width, "ptap")
-    _, vdd1 = bc.tie_rail(cv, "VDD", vdd0, width, "ntap")
-    height = snap(vdd1 + r("NW_e"))
-    bc.wells(cv, width, snap(pmos_low - r("NW_c")), height)
+    f = bc.frame(cv, s[0], s[-1], vss0, vdd0, pmos_low)
+    x_bl, x_blb, width, height = f.x_bl, f.x_blb, f.width, f.height
+    # --- pSD over the PMOS strip ---
     bc.psd_over(cv, (pmos.left, pmos_low, pmos.right, ypt),
                 (g[0] - l / 2, ypt - max(pmos_w), g[2] + l / 2, ypt))
     # --- gates: row lines below the NMOS strip and above the PMOS strip ---
