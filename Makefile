@@ -10,11 +10,6 @@ VENV_HDL := .venv-hdl
 PY       := PYTHONPATH=src $(VENV)/bin/python
 PY_HDL   := PYTHONPATH=src $(VENV_HDL)/bin/python
 CONFIG   := signoff/wolcellkit.toml
-CELLS    := sram6t sram8t
-
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
-SOURCES  := $(shell find src -name '*.py')
 
 .PHONY: all venvs netlists layouts build signoff test pytest pending studies release clean
 

@@ -10,7 +10,6 @@ import klayout.db as db
 
 from wolcellkit import kit
 
-METALS = {"Metal1": 1, "Metal2": 2, "Metal3": 3}
 CUTS = {"Cont": ("Cnt_a", None), "Via1": ("V1_a", "Metal1"), "Via2": ("Vn_a", "Metal2")}
 
 
@@ -45,7 +44,6 @@ class Canvas:
         self.layout = db.Layout()
         self.layout.dbu = kit.DBU_UM
         self.cell = self.layout.create_cell(name)
-        self.labels: list[tuple[str, str]] = []
 
     def index(self, name: str) -> int:
         number, datatype = kit.layer(name)
@@ -75,7 +73,6 @@ class Canvas:
         self.box(f"{metal}.pin", x1, y1, x2, y2)
         x, y = snap((x1 + x2) / 2), snap((y1 + y2) / 2)
         self.cell.shapes(self.index(f"{metal}.text")).insert(db.Text(text, nm(x), nm(y)))
-        self.labels.append((metal, text))
 
     def region(self, layer: str) -> db.Region:
         return db.Region(self.cell.begin_shapes_rec(self.index(layer)))
