@@ -11,7 +11,7 @@ PY       := PYTHONPATH=src $(VENV)/bin/python
 PY_HDL   := PYTHONPATH=src $(VENV_HDL)/bin/python
 CONFIG   := signoff/wolcellkit.toml
 
-.PHONY: all venvs netlists layouts build signoff test pytest pending studies release clean
+.PHONY: all venvs netlists layouts pictures build signoff test pytest pending studies release clean
 
 all: build signoff
 
@@ -32,6 +32,9 @@ netlists: $(VENV_HDL)/.installed
 
 layouts: $(VENV)/.installed
 	$(PY) -m wolcellkit.layout.build
+
+pictures: layouts
+	$(PY) -m wolcellkit.layout.pictures
 
 build: netlists layouts
 

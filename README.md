@@ -36,6 +36,7 @@ Each row there names the item and its reason.
 |---|---|
 | `make netlists` | build/netlist/CELL.spice from `wolcellkit.circuits.emit` (in `.venv-hdl`) |
 | `make layouts` | build/gds/CELL.gds from `wolcellkit.layout.build` (in `.venv`) |
+| `make pictures` | the layouts, then build/png/CELL.png of every build/gds/CELL.gds, drawn by KLayout with the kit's layer colours (`wolcellkit.layout.pictures`) |
 | `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
 | `make pending` | prints the open items |
 | `make studies` | schematic studies outside CI, in build/studies (studies/review_cases: review cases 2 and 3 on the plan) |
