@@ -1,58 +1,216 @@
-Design review cases on the plan
-===============================
+Design review
+=============
 
-Cases raised in a second review of the plan (the architecture) and the specification, found by
-reading. Each entry says what fails, the rule that now stands in the project's design notes
-(docs/design.md), what was run, and where the case stays open. The parts they concern, the 8x8 block
-and the write energy bench, are not built yet; their pending rows carry the cases.
+The plan was reviewed before any design work by readers who were given only the requirements and
+the plan, and each finding below is a fault shown with its failing case. DR-1 to DR-10 are the first
+round of the plan's review record, "Design review of the architecture", and DR-11 to DR-15 are its
+section "Second round: the word write, self-timed phases and the write energy bench". RC-1 to RC-3
+are review cases raised on the plan and the specification by reading, two of them then run as
+schematic studies. Severity was set by reading each case against one scale. A case is high when a
+failed block or a fault would land green, or when a row could never be met. It is medium when a
+figure is wrong or a check voids, and low when it costs run time or compute. Where nothing covers a
+case yet, the last column says "open" and names the row of signoff/pending that carries it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 22 30 22 20
+   :widths: 6 28 7 30 29
 
-   * - case
-     - failure
-     - rule now in the design notes
-     - run
-     - state
-   * - 1
-     - Nothing says when the block samples SEL, WE and DIN. A user who moves SEL to row 1 just after
-       the edge that starts a write of FF to row 0 makes phase 1 raise R on row 1 while every BLB is
-       low, so row 1 is overwritten too. A bench that holds its inputs for the whole cycle, and a
-       Verilog check on the same vectors, both see 0 errors.
-     - The rising edge of CLK samples SEL, WE and DIN into latches in the block; the row and write
-       drivers take only the latched values; DOUT is latched at the sensing instant and holds until
-       the next read. The pattern bench changes its inputs shortly after each edge. The Verilog view
-       models the same edge (docs/design.md, section 3).
-     - None: the case needs the block. It follows from the plan's write sequence (architecture,
-       section 7) by reading.
-     - Not built yet. Rows brief:block:array8x8, brief:bench:pattern_test and brief:view:verilog.
-   * - 2
-     - The phases may follow the level of CLK. With a 1 MHz clock at ff, 125 C, BLB floats for about
-       500 ns during a read and leaks through the seven unselected N4 devices; a row held in write
-       phase 2 has its feedback cut for as long.
-     - Every phase is timed from the rising edge of CLK by the block's own delay chain; after its last
-       phase the block returns to hold and precharges whatever CLK does. Phase 2 is bounded well
-       under the retention time below. One pattern run uses a slow clock at ff, 125 C
-       (docs/design.md, section 3).
-     - Schematic, studies/review_cases, run 2026-12-25 (``make studies``), 10 fF bitlines. At ff,
-       125 C one off N4 leaks 1.94 nA from BLB into a low QB; a floating BLB with seven such cells
-       falls 100 mV in 91 ns and is at 0.945 V after 500 ns. A stored 1 with W = 0 and WB = 1 is lost
-       83 to 109 ns after W falls and is not restored. At tt, 27 C the droop is 1.6 mV and no cell
-       flips.
-     - Not built yet. The case holds. Rows brief:block:array8x8 and brief:bench:pattern_test. Whether
-       0.945 V misreads waits for the sense threshold (brief:cell:sa_strongarm).
-   * - 3
-     - Write 1 is a ratioed write like the 6T's and saves nothing. In the array's word write, phase 1
-       raises R on the whole row, so a cell going from 1 to 0 first discharges its precharged BLB. A
-       bench driven from the cell's write-0 mode alone keeps R off and never counts this.
-     - The write energy bench budgets the whole two-phase word write, row lines included, and runs
-       the array's own sequence; ``saving_pct`` is the smaller direction. The write scheme is to be
-       revised before the array is drawn (docs/design.md, section 4).
-     - Schematic, studies/review_cases, run 2026-12-25, tt 27 C, 10 fF bitlines, NMOS drivers and
-       PMOS precharge of W/L 1.0/0.13 um, restore counted. Against the 6T's 38.1 fJ: 8T write 1 costs
-       42.9 fJ (12.7 % more); 8T write 0 by the two-phase sequence costs 53.6 fJ (40.8 % more), of
-       which 19.1 fJ restores the BLB that phase 1 discharged; by the write-0 mode alone it costs
-       34.5 fJ (9.4 % less).
-     - Not built yet. The case holds; the stretch row write_energy_saving (40 %) is out of reach
-       with the planned scheme. Rows brief:bench:write_energy and brief:block:array8x8.
+   * - id
+     - the failing case
+     - severity
+     - the fix (or the reason for none)
+     - the test or run that covers it
+   * - DR-1
+     - ``.ci/run`` called ``make test``, which ran pytest alone, so a DRC error or a missed read SNM
+       would land green.
+     - high
+     - ``make test`` builds every netlist and layout from source, runs pytest and then the whole
+       ``signoff run``, and fails when either fails. It prints signoff/pending last, and
+       ``.ci/run`` calls it.
+     - covered. Run 2026-12-25 of ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone passed 36
+       pytest cases and ended with SIGNOFF OPEN, exit 0. Run 2026-12-25 of ``make test`` on a
+       clone whose contact and via cuts were drawn 10 nm under size ended with SIGNOFF FAIL,
+       exit 2.
+   * - DR-2
+     - With wolcellkit installed editable into the venvs, the venv records an absolute path. The
+       weak pull-down patch edits the sizing of the fault's copy, but the copy's build imports the
+       original code, so read SNM passes and the fault is not caught.
+     - high
+     - The venvs hold dependencies only and wolcellkit is never installed into them. Every
+       generator runs from the project's root as ``PYTHONPATH=src ... -m wolcellkit...`` with
+       relative paths.
+     - covered. The faults check applies ``tests/faults/r_wl_swapped.patch`` to its copy, rebuilds
+       with ``make netlists`` there and sees the swap, so the copy's build imports the copy's
+       code.
+   * - DR-3
+     - Hdl21 writes the same swapped order into the subcircuit and into every instance. LVS matches
+       ports by name, so an R/WL swap still passes.
+     - high
+     - Every ``[[cell]]`` entry of the sign-off configuration gives ``ports`` in the planned order,
+       and the fault's patch swaps the two names on the emitted subcircuit line.
+     - covered. ``tests/test_netlists.py`` holds each emitted subcircuit line to the planned order.
+       The fault r_wl_swapped is caught by ``lvs:sram8t/port_order`` in the faults check of run
+       2026-12-25 (``.ci/run``).
+   * - DR-4
+     - The weak pull-down fault rebuilds the layout. The SNM and N-curve benches probe Q and QB,
+       which the sign-off run can reach under a layout fault only when they are labelled in the top
+       cell. Without labels the run voids, which is no catch.
+     - medium
+     - Q and QB carry texts on Metal1 in both cells. The SNM bench forces one storage net at a
+       time on the intact cell.
+     - labels covered, fault open.
+       ``tests/test_layouts.py::test_storage_nets_are_labelled_on_metal1`` checks the labels of Q
+       and QB on Metal1, and LVS still matches with the labels in run 2026-12-25 (``.ci/run``).
+       The weak pull-down fault and its catch by ``spec:read_snm`` wait for the SNM bench
+       (brief:bench:butterfly_snm, brief:fault:read_snm_weak_pulldown).
+   * - DR-5
+     - Only a write of 0 cuts the feedback. A write of 1 is a ratioed write like the 6T's, so a
+       bench on the write of 0 with a partial swing prints a saving that the array cannot reach.
+     - medium
+     - Both directions are measured with the array's own driver and swing, and ``saving_pct`` is
+       the smaller saving. The design notes, section 4, set what the bench must count.
+     - open. The wenergy bench is not built (brief:bench:write_energy).
+   * - DR-6
+     - About 1,000 PSP transistors at about 27 ms a timepoint take 4 to 9 min a corner. The R-line
+       fault reruns all seven corners serially on one core after every other check, which comes
+       to 50 to 105 min on 2 cores.
+     - low
+     - The pattern run is held to at most 2.5 min a corner on one core, with the cycle time taken
+       from the slowest corner, a step cap, "c" parasitics and only the compared nodes saved. The
+       R-line fault is listed first, and a whole run is timed on two cores under 50 min.
+     - open. The array and its pattern bench are not built (brief:block:array8x8,
+       brief:bench:pattern_test, brief:fault:r_line_open). The whole ``.ci/run`` of run 2026-12-25
+       took 65 s.
+   * - DR-7
+     - With N1 and N5 at minimum and N4 doubled, the read lobe closes (read node near 0.49 V
+       against a trip near 0.48 V). Code that reports the surviving lobe passes a failed cell, and
+       code that raises voids the row. The fault's build also rebuilt the pitch-matched array.
+     - high
+     - A closed lobe counts as 0 mV and is printed. Unit tests take one lobe away in both
+       orientations. The fault builds only the 8T and 6T cells.
+     - open. No SNM measurement code exists yet (brief:bench:butterfly_snm,
+       brief:fault:read_snm_weak_pulldown).
+   * - DR-8
+     - A fault whose target item does not yet pass on the clean copy fails the faults check, and
+       the locked pending list has no row for that failure.
+     - medium
+     - A fault lands in the change where its target item first passes at every corner. Its
+       ``brief:fault:`` row stands until then.
+     - covered for r_wl_swapped, which landed in the change where LVS of sram8t first passed. Its
+       row brief:fault:r_wl_swapped left the pending list with it. The other faults are open and
+       their rows stand (brief:fault:read_snm_weak_pulldown, brief:fault:r_line_open,
+       brief:fault:poly_active_spacing, brief:fault:sa_guard_ring_removed).
+   * - DR-9
+     - With a record of a few ns, B·T is near 1 to 5 and the rms estimate spreads by 22 to 50 %. A
+       20 % bound then fails in a third of runs or more.
+     - medium
+     - The record is sized for B·T of at least 100, with a fixed seed and a tolerance of four times
+       the spread. This bench is exempt from the few-ns cap.
+     - open. The sense amplifier and its noise bench are not built (brief:cell:sa_strongarm,
+       brief:bench:sa_noise).
+   * - DR-10
+     - The kit's ``.spiceinit`` sets no thread count, and ngspice 45 used two cores.
+     - low
+     - Every ngspice run outside signoff sets ``num_threads=1``.
+     - open. The project runs no ngspice of its own yet, because signoff runs the benches. The
+       review-case decks in studies/review_cases set ``num_threads=1``. The study runner and its
+       test (the plan, section 6) have no row in signoff/pending.
+   * - RC-1
+     - Nothing says when the block samples SEL, WE and DIN. A user who moves SEL to row 1 just
+       after the edge that starts a write of FF to row 0 makes phase 1 raise R on row 1 while every
+       BLB is low, so row 1 is overwritten too. A bench that holds its inputs for the whole cycle,
+       and a Verilog check on the same vectors, both see 0 errors.
+     - high
+     - The rising edge of CLK samples SEL, WE and DIN into latches in the block, and the row and
+       write drivers take only the latched values. DOUT is latched at the sensing instant and holds
+       until the next read. The pattern bench changes its inputs shortly after each edge, and the
+       Verilog view models the same edge (design notes, section 3). DR-14 shows that a plain latch
+       is not enough.
+     - open: not built yet. No run was made, because the case needs the block. It follows from the
+       plan's write sequence (the plan, section 7) by reading. Pending rows brief:block:array8x8,
+       brief:bench:pattern_test and brief:view:verilog.
+   * - RC-2
+     - The phases may follow the level of CLK. With a 1 MHz clock at ff, 125 C, BLB floats for
+       about 500 ns during a read and leaks through the seven unselected N4 devices, and a row held
+       in write phase 2 has its feedback cut for as long.
+     - high
+     - Every phase is timed from the rising edge of CLK by the block's own delay chain. After its
+       last phase the block returns to hold and precharges, whatever CLK does. Phase 2 is bounded
+       well under the retention time below, and one pattern run uses a slow clock at ff, 125 C
+       (design notes, section 3).
+     - open: not built yet. Schematic runs in studies/review_cases, run 2026-12-25
+       (``make studies``), 10 fF bitlines. At ff, 125 C one off N4 leaks 1.94 nA from BLB into a
+       low QB. A floating BLB with seven such cells falls 100 mV in 91 ns and is at 0.945 V after
+       500 ns. A stored 1 with W = 0 and WB = 1 is lost 83 to 109 ns after W falls and is not
+       restored. At tt, 27 C the droop is 1.6 mV and no cell flips. The case holds. Pending rows
+       brief:block:array8x8 and brief:bench:pattern_test. Whether 0.945 V misreads waits for the
+       sense threshold (brief:cell:sa_strongarm).
+   * - RC-3
+     - Write 1 is a ratioed write like the 6T's and saves nothing. In the array's word write,
+       phase 1 raises R on the whole row, so a cell going from 1 to 0 first discharges its
+       precharged BLB. A bench driven from the cell's write-0 mode alone keeps R off and never
+       counts this.
+     - medium
+     - The write energy bench budgets the whole word write, row lines included, and runs the
+       array's own sequence. ``saving_pct`` is the smaller direction. The write scheme is revised
+       before the array is drawn (design notes, section 4), and the revision is DR-11 to DR-13.
+     - open: not built yet. Schematic run in studies/review_cases, run 2026-12-25
+       (``make studies``), tt 27 C, 10 fF bitlines, NMOS drivers and PMOS precharge of W/L
+       1.0/0.13 um, restore counted. Against the 6T's 38.1 fJ, the 8T write 1 costs 42.9 fJ
+       (12.7 % more). The 8T write 0 by the two-phase sequence costs 53.6 fJ (40.8 % more), of
+       which 19.1 fJ restores the BLB that phase 1 discharged. By the write-0 mode alone it costs
+       34.5 fJ (9.4 % less). The case holds, and the stretch row write_energy_saving (40 %) is out
+       of reach with the planned scheme. Pending rows brief:bench:write_energy and
+       brief:block:array8x8.
+   * - DR-11
+     - Writing zeros first drains BL. Phase A opens WL on the whole row while BL stays high on the
+       1-columns, so every cell going from 0 to 1 is read through N3 and N2 until phase B. In the
+       review's schematic run at tt, 27 C a floating BL fell to 0.02 V, and the 0-to-1 write cost
+       64 to 68 fJ against the 6T's 38.1 fJ (67 to 78 % more).
+     - high
+     - One write pulse for the word. The feedback is cut, then WL and R rise together with one
+       bitline low on each column, and the feedback is restored while the accesses are still
+       open. Restoring it after the accesses close failed to write 1 at ss, -40 C in the review's
+       run.
+     - open: not built yet. The wenergy bench in both directions, the write delay bench at ss,
+       -40 C and the pattern test will cover it (brief:bench:write_energy,
+       brief:bench:write_delay, brief:bench:pattern_test, brief:block:array8x8).
+   * - DR-12
+     - A write of 0 with the cut has no swing threshold. In the review's schematic runs at ss,
+       -40 C, 0.66 V of swing writes in 3.8 ns, 0.78 V in 0.87 ns and a full swing in 0.15 ns. The
+       smallest swing that writes is then set by the run length, and the block misses the 300 ps
+       write delay row unseen while a full-swing bench passes.
+     - high
+     - The swing is the smallest at which the block's own write meets the write delay row with
+       20 % margin at every corner and sample. The write bench measures at that swing and with
+       that driver.
+     - open: not built yet. The write bench at the chosen swing will cover it
+       (brief:bench:write_delay, brief:bench:write_energy).
+   * - DR-13
+     - The latches and the delay chain are not row lines (about 160 fJ a cycle for a 47-stage
+       chain). Charged whole to one column they swamp the 6T's 38.1 fJ, and left out they make the
+       words "every source" false.
+     - medium
+     - Each figure is split into a column part and a row part, with the row lines divided by 8 for
+       both cells. The latches and the chain are printed apart as word energy per bit and left out
+       of the saving.
+     - open: not built yet. The wenergy bench's printed parts will cover it
+       (brief:bench:write_energy).
+   * - DR-14
+     - A latch closed on the rising edge of CLK is transparent again at the falling edge. At a
+       2 ns period and 50 % duty CLK falls inside the write at ss, -40 C, and the pattern bench's
+       new SEL, WE and DIN reach the drivers.
+     - high
+     - Edge-triggered flip-flops, or latches held closed by the delay chain until the last phase.
+       One pattern run is made at 25 % duty.
+     - open: not built yet. The pattern test at 25 % duty will cover it (brief:bench:pattern_test,
+       brief:block:array8x8).
+   * - DR-15
+     - A 500 ns clock period is 1,000 ns of the whole block, about 50,000 timepoints at a 20 ps
+       step cap, which comes to near 22 minutes on one core.
+     - low
+     - The slow-clock run idles 200 ns, twice the 109 ns failure it must expose. Its 0.5 ns step cap
+       is checked once against 20 ps outside CI, and its measured time goes into the plan's
+       section 11.
+     - open: not built yet. The array's recorded two-core timing will cover it
+       (brief:block:array8x8, brief:bench:pattern_test).

@@ -1,4 +1,4 @@
-# studies/review_cases: the schematic simulations of review cases 2 and 3 on the plan.
+# studies/review_cases: the schematic simulations of review cases RC-2 and RC-3 on the plan.
 #   make -C studies/review_cases         runs every deck; prints every name = value line
 #   make -C studies/review_cases clean   removes the run folders
 # One run folder per deck, build/studies/review_cases/DECK/ from the project's root: a copy of the

@@ -39,7 +39,7 @@ Each row there names the item and its reason.
 | `make pictures` | the layouts, then build/png/CELL.png of every build/gds/CELL.gds, drawn by KLayout with the kit's layer colours (`wolcellkit.layout.pictures`) |
 | `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
 | `make pending` | prints the open items |
-| `make studies` | schematic studies outside CI, in build/studies (studies/review_cases: review cases 2 and 3 on the plan) |
+| `make studies` | schematic studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan) |
 | `make release` | refused while `signoff/pending` holds a row; then `signoff run --release` |
 
 ## Repository
@@ -52,7 +52,6 @@ Each row there names the item and its reason.
 | `src/wolcellkit/layout/` | drawing helpers, the MOS routine, one module a cell, the GDS writer |
 | `signoff/` | the configuration, the locked specification and the open items |
 | `tests/` | pytest; `cases/` own inputs; `faults/` deliberate test bugs for the faults check |
-| `docs/` | design notes and the project's review table |
-| `doc/` | the record of review cases on the plan |
+| `doc/` | design notes and the design review table |
 
 CI is `.ci/run`: it installs the Debian packages and the venvs, then runs `make test`.

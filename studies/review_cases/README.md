@@ -1,4 +1,4 @@
-# studies/review_cases: schematic runs for review cases 2 and 3
+# studies/review_cases: schematic runs for review cases RC-2 and RC-3
 
 Two review cases on the plan were argued from reading alone. These are the shortest schematic
 simulations that test them. The cells are the emitted netlists `build/netlist/sram8t.spice` and
@@ -26,7 +26,7 @@ Every figure below comes from run 2026-12-25, `make -C studies/review_cases` (ng
 in brackets is the line in that deck's `results.txt`. Halving the maximum step changed no energy by
 more than 0.1 % and no flip time by more than 1 ns.
 
-## Case 2: slow clock, floating BLB (ff 125 C)
+## RC-2: slow clock, floating BLB (ff 125 C)
 
 Claim: if the phases followed the levels of a 1 MHz CLK, BLB would float for about 500 ns during a
 read. The selected cell stores QB = 1, so its N4 leaves BLB high. The seven other cells of the column
@@ -80,9 +80,9 @@ threshold. That threshold is not designed yet (open). The same slow clock breaks
 clearly. A stored 1 on a row held in phase 2 for 500 ns is lost at ff 125 C in all four bitline
 conditions, 83 to 109 ns after W falls, and the restore does not bring it back. At tt 27 C neither
 effect matters: the droop is 1.6 mV and every cell keeps its 1. This supports timing each phase
-from the clock edge, not from the level of CLK (docs/design.md, section 3).
+from the clock edge, not from the level of CLK (design notes, section 3).
 
-## Case 3: write energy (tt 27 C)
+## RC-3: write energy (tt 27 C)
 
 Claim: write 1 (ratioed, through N4 against P1, feedback on) saves about nothing against the 6T's
 write. In the array's phase 1, a cell going from 1 to 0 first discharges its precharged BLB through
@@ -163,7 +163,7 @@ saving of the two directions for the array's plan is -40.8 % in this schematic s
 | item | reason |
 |---|---|
 | a misread at ff 125 C after 500 ns of floating BLB | the sense amplifier and its threshold are not designed |
-| leakage of the periphery on BLB (precharge PMOS, write driver, sense input) in case 2 | not built; the run counts the 7 cells only |
+| leakage of the periphery on BLB (precharge PMOS, write driver, sense input) in RC-2 | not built; the run counts the 7 cells only |
 | row-line energy shared over a real row, and the row driver's own load | the array and its row drivers are not built; the drv basis counts only the one cell's gate load at 1.2 V |
 | extracted bitline load and wire resistance | extraction of the array does not exist; 10 fF capacitors stand in |
-| other corners (ss, mismatch) for case 3, and a stored 0 in phase 2 | outside the two cases; not run |
+| other corners (ss, mismatch) for RC-3, and a stored 0 in phase 2 | outside the two cases; not run |

@@ -85,8 +85,7 @@ drawing is open work, and the row stays printed as missed until then.
 ## 3. The 8x8 block: when inputs are sampled, and how phases are timed
 
 These rules bind the 8x8 block (`sram8t_array8x8`, pending row brief:block:array8x8) and its pattern
-bench (brief:bench:pattern_test). They come from the second review of the plan (doc/design_review.rst,
-cases 1 and 2).
+bench (brief:bench:pattern_test). They answer review cases RC-1 and RC-2 of the design review.
 
 | rule | reason |
 |---|---|
@@ -101,8 +100,7 @@ The behavioural Verilog view (brief:view:verilog) models the same edge and the s
 ## 4. Write energy: what the bench must count
 
 These rules bind the write energy bench (`wenergy`, pending row brief:bench:write_energy) and the
-block's write scheme (brief:block:array8x8). They come from the second review of the plan
-(doc/design_review.rst, case 3).
+block's write scheme (brief:block:array8x8). They answer review case RC-3 of the design review.
 
 - The bench budgets the whole two-phase word write of the block (plan section 7): precharge, phase 1
   with R high on the whole selected row, phase 2 with W low, WB high and WL high, then the restore.
