@@ -1,4 +1,4 @@
-"""Shared set-up: the kit readers cache by kit name, so each test starts with empty caches."""
+"""Shared set-up: each test starts with empty caches of the kit's tables."""
 
 import pytest
 
@@ -7,8 +7,8 @@ from wolcellkit import kit
 
 @pytest.fixture(autouse=True)
 def fresh_kit_cache():
-    kit.rules.cache_clear()
-    kit.layers.cache_clear()
+    kit.read_rules.cache_clear()
+    kit.read_layers.cache_clear()
     yield
-    kit.rules.cache_clear()
-    kit.layers.cache_clear()
+    kit.read_rules.cache_clear()
+    kit.read_layers.cache_clear()

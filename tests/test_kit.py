@@ -92,3 +92,19 @@ def test_garbled_layer_table_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="not a KLayout layer table"):
         kit.layers()
+
+
+def test_a_new_pdk_root_is_read_anew(monkeypatch, tmp_path):
+    assert kit.rule("Gat_a") > 0
+    fake_kit(tmp_path, kit.DRC_RULES, "garbled_rules.json")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="not the kit's rule table"):
+        kit.rules()
+
+
+def test_a_new_pdk_root_gives_its_own_layers(monkeypatch, tmp_path):
+    assert kit.layer("Metal1.drawing") == (8, 0)
+    fake_kit(tmp_path, kit.LAYER_TABLE, "garbled_layers.lyp")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="not a KLayout layer table"):
+        kit.layers()

@@ -6,6 +6,7 @@ import pytest
 
 from wolcellkit.circuits.bitcell import SRAM6T_DEVICES, SRAM8T_DEVICES
 from wolcellkit.circuits.spice import SpiceError, read_subckt
+from wolcellkit.primitives import DEMOS, bulk, demo_devices
 from wolcellkit.sizing import SRAM6T, SRAM8T
 
 CASES = Path(__file__).parent / "cases"
@@ -54,3 +55,17 @@ def test_absent_subckt_fails():
 def test_swapped_ports_are_seen():
     sub = read_subckt(CASES / "swapped_ports.spice", "sram8t")
     assert " ".join(sub.ports) != PLANNED["sram8t"]
+
+
+@pytest.mark.parametrize("demo", DEMOS, ids=lambda demo: demo.name)
+def test_demonstration_cells_follow_their_parameters(demo):
+    sub = read_subckt(Path("build/netlist") / f"{demo.name}.spice", demo.name)
+    assert sub.ports == demo.ports
+    expected = demo_devices(demo)
+    assert len(sub.instances) == len(expected)
+    for inst, (name, kind, drain, gate, source, w, l) in zip(sub.instances, expected):
+        assert inst.name == f"x{name}"
+        assert inst.nodes == (drain, gate, source, bulk(kind))
+        assert inst.model == MODELS[kind]
+        assert float(inst.params["w"].rstrip("u")) == pytest.approx(w)
+        assert inst.params["m"] == "1"

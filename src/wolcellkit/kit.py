@@ -53,10 +53,13 @@ def _file(kit: str, relative: str) -> Path:
     return path
 
 
-@functools.lru_cache(maxsize=None)
 def rules(kit: str = KIT) -> dict[str, float]:
     """Every numeric rule value of the kit's DRC rule table, in um (areas in um2)."""
-    path = _file(kit, DRC_RULES)
+    return read_rules(_file(kit, DRC_RULES))
+
+
+@functools.lru_cache(maxsize=None)
+def read_rules(path: Path) -> dict[str, float]:
     try:
         table = json.loads(path.read_text())["drc_rules"]
     except (ValueError, KeyError, TypeError) as error:
@@ -74,10 +77,13 @@ def rule(name: str, kit: str = KIT) -> float:
     return table[name]
 
 
-@functools.lru_cache(maxsize=None)
 def layers(kit: str = KIT) -> dict[str, tuple[int, int]]:
     """{'Activ.drawing': (1, 0), ...} from the kit's KLayout layer table."""
-    path = _file(kit, LAYER_TABLE)
+    return read_layers(_file(kit, LAYER_TABLE))
+
+
+@functools.lru_cache(maxsize=None)
+def read_layers(path: Path) -> dict[str, tuple[int, int]]:
     try:
         root = ET.parse(path).getroot()
     except ET.ParseError as error:
