@@ -115,3 +115,14 @@ def test_tap_refuses(kind, contacts, message):
         well_tap(Canvas("case"), kind, contacts)
     with pytest.raises(ValueError, match=message):
         Tap(kind, contacts)
+
+
+def test_pmos_stack_draws_its_own_well_and_nmos_none():
+    cv = Canvas("case")
+    mos_stack(cv, "pmos", 0.5, 0.13, 2, 1)
+    assert not region(cv, "NWell.drawing").is_empty()
+    assert (region(cv, "Activ.drawing") - region(cv, "NWell.drawing")).is_empty()
+    assert (region(cv, "Activ.drawing") - region(cv, "pSD.drawing")).is_empty()
+    cv = Canvas("case")
+    mos_stack(cv, "nmos", 0.5, 0.13, 2, 1)
+    assert region(cv, "NWell.drawing").is_empty() and region(cv, "pSD.drawing").is_empty()

@@ -192,6 +192,8 @@ def row(cv: Canvas, spec, x: float = 0.0, y: float = 0.0) -> Row:
     if kind == "pmos":
         grow = max(r("pSD_c"), r("pSD_i"))
         cv.box("pSD.drawing", left - grow, ya - grow, right + grow, top + grow)
+        grow = r("NW_c")
+        cv.box("NWell.drawing", left - grow, ya - grow, right + grow, top + grow)
     return Row(place_x, gate_x, places, gates, (left, y, right, y + rail), (left, ya, right, top),
                snap(ya + high), via_y)
 

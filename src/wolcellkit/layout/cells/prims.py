@@ -22,12 +22,12 @@ def stack_with_tap(cv: Canvas, stack: Stack, contacts: int | None = None) -> Non
     tap = well_tap(cv, tie, contacts, x=snap((x0 + x1 - size.bbox[2]) / 2), y=tap_y)
     cv.label("Metal1", bulk(stack.kind), *tap.metal)
 
+    # one well from the stack's down to the tie's
     if stack.kind == "pmos":
-        grow = r("NW_c")
         active = shape.row.active
+        grow = r("NW_c")
         cv.box("NWell.drawing", min(active[0] - grow, tap.bbox[0]), tap.bbox[1],
-               max(active[2] + grow, tap.bbox[2]), active[3] + grow)
-
+               max(active[2] + grow, tap.bbox[2]), active[1])
 
 def draw(demo: Demo) -> Canvas:
     cv = Canvas(demo.name)
