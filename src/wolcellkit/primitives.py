@@ -158,4 +158,6 @@ DEMOS = (
     Demo("prim_ptap_4", Tap("ptap", 4), ("D", "G", "S", "VSS")),
     Demo("prim_ntap_1", Tap("ntap", 1), ("D", "G", "S", "VDD")),
     Demo("prim_ntap_4", Tap("ntap", 4), ("D", "G", "S", "VDD")),
+    Demo("prim_ccpair_2", Pair(0.5, 0.13, 2), ("DA", "DB", "GA", "GB", "S", "VSS")),
+    Demo("prim_ccpair_4", Pair(1.0, 0.13, 4), ("DA", "DB", "GA", "GB", "S", "VSS")),
 )

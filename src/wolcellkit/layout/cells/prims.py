@@ -2,8 +2,9 @@ from __future__ import annotations
 
 from wolcellkit.layout.draw import Canvas, r, snap
 from wolcellkit.layout.mos import mos_stack
+from wolcellkit.layout.pair import cc_pair
 from wolcellkit.layout.rings import well_tap
-from wolcellkit.primitives import DEMOS, Demo, Stack, Tap, bulk, held
+from wolcellkit.primitives import DEMOS, Demo, Pair, Stack, Tap, bulk, held
 
 
 def stack_with_tap(cv: Canvas, stack: Stack, contacts: int | None = None) -> None:
@@ -29,6 +30,22 @@ def stack_with_tap(cv: Canvas, stack: Stack, contacts: int | None = None) -> Non
                max(active[2] + grow, tap.bbox[2]), active[3] + grow)
 
 
+def pair_with_tap(cv: Canvas, pair: Pair) -> None:
+    shape = cc_pair(cv, pair.w, pair.l, pair.units, pair.dummies)
+    cv.label("Metal1", "S", *shape.source)
+    for net, box in shape.buses.items():
+        cv.label("Metal3", net, *box)
+
+    # substrate tie below the lower drain bus
+    x0, y0, x1, _ = shape.bbox
+    step = r("Cnt_a") + r("Cnt_b")
+    contacts = max(1, int((x1 - x0 - 2 * r("Cnt_c") + r("Cnt_b")) // step))
+    size = well_tap(Canvas("size"), "ptap", contacts)
+    tap_y = snap(y0 - r("M1_b") - size.bbox[3], up=False)
+    tap = well_tap(cv, "ptap", contacts, x=snap((x0 + x1 - size.bbox[2]) / 2), y=tap_y)
+    cv.label("Metal1", bulk("ptap"), *tap.metal)
+
+
 def draw(demo: Demo) -> Canvas:
     cv = Canvas(demo.name)
     part = demo.part
@@ -36,6 +53,8 @@ def draw(demo: Demo) -> Canvas:
         stack_with_tap(cv, part)
     elif isinstance(part, Tap):
         stack_with_tap(cv, held(part), part.contacts)
+    elif isinstance(part, Pair):
+        pair_with_tap(cv, part)
     else:
         raise ValueError(f"{demo.name}: no drawing for {type(part).__name__}")
     return cv
