@@ -97,6 +97,7 @@ def test_ntap_sits_in_its_well_and_ptap_under_psd():
     (dict(fingers=0), "fingers"),
     (dict(fingers=2.0), "fingers"),
     (dict(dummies=0), "dummies"),
+    (dict(l=0.135), "0.01 um steps"),
 ])
 def test_stack_refuses(change, message):
     values = dict(kind="nmos", w=0.15, l=0.13, fingers=1, dummies=1)

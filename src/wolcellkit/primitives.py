@@ -20,6 +20,13 @@ def at_least(owner: str, name: str, value: float, rule: str) -> None:
         raise ValueError(f"{owner}: {name} = {value} um is under the kit's minimum {floor} um (rule {rule})")
 
 
+def centred(owner: str, name: str, value: float) -> None:
+    """A finger is drawn about its centre on the grid, so its length must be two grid steps a side."""
+    steps = round(value / kit.grid_um())
+    if steps % 2:
+        raise ValueError(f"{owner}: {name} = {value} um must be a whole number of {2 * kit.grid_um()} um steps")
+
+
 def whole(owner: str, name: str, value: int, least: int) -> None:
     if not isinstance(value, int) or isinstance(value, bool) or value < least:
         raise ValueError(f"{owner}: {name} = {value!r} must be a whole number of at least {least}")
@@ -41,6 +48,7 @@ class Stack:
         for name, rule in (("w", "Act_a"), ("l", "Gat_a")):
             on_grid("mos_stack", name, getattr(self, name))
             at_least("mos_stack", name, getattr(self, name), rule)
+        centred("mos_stack", "l", self.l)
         whole("mos_stack", "fingers", self.fingers, 1)
         whole("mos_stack", "dummies", self.dummies, 1)
 
@@ -66,6 +74,7 @@ class Pair:
         for name, rule in (("w", "Act_a"), ("l", "Gat_a")):
             on_grid("cc_pair", name, getattr(self, name))
             at_least("cc_pair", name, getattr(self, name), rule)
+        centred("cc_pair", "l", self.l)
         whole("cc_pair", "units", self.units, 2)
         if self.units % 2:
             raise ValueError(f"cc_pair: units = {self.units} must be even for a common centroid")

@@ -29,9 +29,6 @@ def cc_pair(cv: Canvas, w: float, l: float, units: int, dummies: int = 1,
     from wolcellkit.primitives import Pair
 
     spec = Pair(w, l, units, dummies)
-    # row() centres every finger on a grid point, so half of l must be on the grid too
-    if snap(l / 2) != round(l / 2, 6):
-        raise ValueError(f"cc_pair: l = {l} um must be a whole number of {2 * kit.grid_um()} um steps")
     found = row(cv, spec, x, y)
     cnt, end = r("Cnt_a"), r("M1_c1")
     via1, via2 = r("V1_a"), r("Vn_a")

@@ -30,6 +30,7 @@ def stack_with_tap(cv: Canvas, stack: Stack, contacts: int | None = None) -> Non
         cv.box("NWell.drawing", min(active[0] - grow, tap.bbox[0]), tap.bbox[1],
                max(active[2] + grow, tap.bbox[2]), active[1])
 
+
 def pair_with_tap(cv: Canvas, pair: Pair) -> None:
     shape = cc_pair(cv, pair.w, pair.l, pair.units, pair.dummies)
     cv.label("Metal1", "S", *shape.source)
