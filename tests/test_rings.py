@@ -1,5 +1,7 @@
 """Guard rings: closed on Activ and Metal1, contacted on every side, clear of what they enclose, and
-the ring check that reads them back from a GDS."""
+the ring check that reads them back from a GDS (the built demonstration cells from `make layouts`)."""
+
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -7,6 +9,7 @@ import pytest
 from wolcellkit.layout import rings
 from wolcellkit.layout.draw import Canvas, nm, r
 from wolcellkit.layout.inspect import LayoutError
+from wolcellkit.primitives import DEMOS, Ringed
 
 BOX = (0.0, 0.0, 2.0, 1.2)
 
@@ -142,3 +145,13 @@ def test_check_of_an_absent_cell_raises(tmp_path):
     with pytest.raises(LayoutError, match="no cell"):
         rings.check(path, "other", "ntap")
 
+
+@pytest.mark.parametrize("cell", [demo.name for demo in DEMOS if isinstance(demo.part, Ringed)])
+def test_built_ringed_demos_hold_a_closed_ring(cell):
+    kind = next(demo.part.ring for demo in DEMOS if demo.name == cell)
+    assert rings.check(Path("build/gds") / f"{cell}.gds", cell, kind) == []
+
+
+def test_built_tap_demo_has_no_ring():
+    assert rings.check(Path("build/gds") / "prim_ptap_4.gds", None, "ptap") == [
+        "the Activ ring is open: it encloses nothing", "the Metal1 ring is open: it encloses nothing"]

@@ -158,4 +158,8 @@ DEMOS = (
     Demo("prim_ptap_4", Tap("ptap", 4), ("D", "G", "S", "VSS")),
     Demo("prim_ntap_1", Tap("ntap", 1), ("D", "G", "S", "VDD")),
     Demo("prim_ntap_4", Tap("ntap", 4), ("D", "G", "S", "VDD")),
+    Demo("prim_pring_1f", Ringed(Stack("nmos", 0.15, 0.13, 1, 1)), ("D", "G", "S", "VSS")),
+    Demo("prim_pring_4f", Ringed(Stack("nmos", 1.0, 0.13, 4, 2)), ("D", "G", "S", "VSS")),
+    Demo("prim_nring_1f", Ringed(Stack("pmos", 0.15, 0.13, 1, 1)), ("D", "G", "S", "VDD")),
+    Demo("prim_nring_3f", Ringed(Stack("pmos", 0.6, 0.13, 3, 1)), ("D", "G", "S", "VDD")),
 )

@@ -2,8 +2,8 @@ from __future__ import annotations
 
 from wolcellkit.layout.draw import Canvas, r, snap
 from wolcellkit.layout.mos import mos_stack
-from wolcellkit.layout.rings import well_tap
-from wolcellkit.primitives import DEMOS, Demo, Stack, Tap, bulk, held
+from wolcellkit.layout.rings import guard_ring, well_tap
+from wolcellkit.primitives import DEMOS, Demo, Ringed, Stack, Tap, bulk, held
 
 
 def stack_with_tap(cv: Canvas, stack: Stack, contacts: int | None = None) -> None:
@@ -29,6 +29,19 @@ def stack_with_tap(cv: Canvas, stack: Stack, contacts: int | None = None) -> Non
                max(active[2] + grow, tap.bbox[2]), active[3] + grow)
 
 
+def ringed_stack(cv: Canvas, part: Ringed) -> None:
+    stack = part.stack
+    shape = mos_stack(cv, stack.kind, stack.w, stack.l, stack.fingers, stack.dummies)
+    cv.label("Metal1", "S", *shape.source)
+    cv.label("Metal2", "D", *shape.drain)
+    cv.label("Metal1", "G", *shape.gate)
+
+    # the ring is the only bulk tie; it encloses what was drawn, since a PMOS stack's pSD reaches past its bbox
+    ring = guard_ring(cv, cv.bbox_um(), part.ring)
+    x0, y0, x1, _ = ring.outer
+    cv.label("Metal1", bulk(stack.kind), x0, y0, x1, ring.inner[1])
+
+
 def draw(demo: Demo) -> Canvas:
     cv = Canvas(demo.name)
     part = demo.part
@@ -36,6 +49,8 @@ def draw(demo: Demo) -> Canvas:
         stack_with_tap(cv, part)
     elif isinstance(part, Tap):
         stack_with_tap(cv, held(part), part.contacts)
+    elif isinstance(part, Ringed):
+        ringed_stack(cv, part)
     else:
         raise ValueError(f"{demo.name}: no drawing for {type(part).__name__}")
     return cv
