@@ -5,6 +5,17 @@ from them. The headline block is the 8T feedback-cut SRAM cell of "Low Power Hig
 cell" (Prabhu and Ramanathan), beside its 6T reference. Both cells are drawn here from their sizes:
 sizes (`src/wolcellkit/sizing.py`) -> Hdl21 netlists -> klayout.db layouts -> `signoff run`.
 
+The layout primitives are functions of their parameters that draw into a klayout.db cell. Each is
+signed off in demonstration cells `prim_*`, at its smallest and at a larger multi-finger size, with
+a schematic made from the same parameters.
+
+| primitive | function | demonstration cells |
+|---|---|---|
+| MOS stack with dummies | `layout.mos.mos_stack(cv, kind, w, l, fingers, dummies)` | `prim_nmos_1f`, `prim_nmos_4f`, `prim_pmos_1f`, `prim_pmos_3f` |
+| well tap | `layout.rings.well_tap(cv, kind, contacts)` | `prim_ptap_1`, `prim_ptap_4`, `prim_ntap_1`, `prim_ntap_4` |
+| guard ring | `layout.rings.guard_ring(cv, box, kind)` | `prim_pring_1f`, `prim_pring_4f`, `prim_nring_1f`, `prim_nring_3f` |
+| common-centroid pair | `layout.pair.cc_pair(cv, w, l, units, dummies)` | `prim_ccpair_2`, `prim_ccpair_4` |
+
 ## Set-up and use
 
     make        # venvs, every netlist and layout from source, then signoff run signoff/wolcellkit.toml
@@ -48,8 +59,9 @@ Each row there names the item and its reason.
 |---|---|
 | `src/wolcellkit/kit.py` | layer numbers and rule values read from the kit's own files |
 | `src/wolcellkit/sizing.py` | the sizes of every cell: the one source for netlist and layout |
+| `src/wolcellkit/primitives.py` | parameters of the primitives, their nets and the table of demonstration cells |
 | `src/wolcellkit/circuits/` | Hdl21 generators and the netlist writer |
-| `src/wolcellkit/layout/` | drawing helpers, the MOS routine, one module a cell, the GDS writer |
+| `src/wolcellkit/layout/` | drawing helpers, the primitives, one module a cell, the GDS writer, pictures |
 | `signoff/` | the configuration, the locked specification and the open items |
 | `tests/` | pytest; `cases/` own inputs; `faults/` deliberate test bugs for the faults check |
 | `doc/` | design notes and the design review table |
