@@ -138,3 +138,79 @@ extraction, 10 fF capacitors standing in for bitline load). Every figure here is
 
 Energies count every source on the driver basis (1.2 V times the charge a line draws while driven
 high); the plain integrals are in the study's README.
+
+## 6. Layout primitives
+
+Every primitive is a function of its parameters that draws into a klayout.db cell at a given origin
+and returns where its terminals landed. Every value lies on the kit's 5 nm grid and every rule value
+is read through `wolcellkit.kit`. The parameters are plain data in `wolcellkit.primitives`, which
+also names the net of every source/drain place and gate. The Hdl21 schematic of a demonstration cell
+is built from those nets, one instance a finger (dummies included, no `m=`), so the schematic and
+the layout come from the same parameters.
+
+| primitive | parameters | how it is drawn |
+|---|---|---|
+| `mos_stack` | kind (nmos, pmos), w, l, fingers, dummies a side | One diffusion, a contact column on every place, sources on a Metal1 rail below, drains on one Metal2 strip across the diffusion, real gates joined by one poly bar above it. A device narrower than a contact's diffusion is widened at its contacts. Dummies sit at both ends with their gates taken down to the source rail. A PMOS stack draws its pSD and its own n-well. |
+| `well_tap` | kind (ptap, ntap), contacts | A row of contacts on one diffusion under Metal1: p+ under pSD on the substrate, or n+ in its own n-well patch. One contact is squared up to the kit's least diffusion area. |
+| `guard_ring` | box, kind (ptap, ntap) | A closed tie ring of one contact's diffusion width around the box, contacted on all four sides under a closed Metal1 ring. The p ring carries a closed pSD band. The n ring lies in one n-well rectangle over the ring and all it encloses. |
+| `cc_pair` | w, l, units, dummies a side | Two NMOS, A and B, in units of two fingers that share a drain (S g D g S), placed ABBA, then BAAB. Every unit starts and ends on the shared source, so the dummies at both ends are shorted and both drains see the same diffusion. Gates go up and drains go down on Metal2 stubs of one length to four Metal3 buses of one length. |
+
+The stack's pitch and the height of its poly bar are both set by the kit's gate-to-active space
+(Gat.d), where a narrow device is widened at its contacts. That is the spacing the planted fault
+poly_active_spacing cuts by one grid step. A finger is drawn about a grid point, so l must be a
+whole number of 10 nm steps. Other values are refused with the rule they miss.
+
+### Demonstration cells
+
+Each primitive is signed off in cells of its own at its smallest and at a larger multi-finger size.
+signoff's DRC and LVS of these cells are the primitives' DRC tests. A tie holds no device, and
+signoff's LVS refuses a schematic with none, so each tap cell ties the body of the smallest stack of
+its kind. Figures are from run 2026-12-25 of `HOME=$(mktemp -d) bash .ci/run` on a clean clone of
+commit 9847ef2 (signoff 1.6c), which passed DRC, LVS and extraction for all 16 cells.
+
+| cell | part | ports | width x height | area | wiring |
+|---|---|---|---|---|---|
+| `prim_nmos_1f` | stack nmos, w 0.15, 1 finger, 1 dummy a side | D G S VSS | 2.060 x 1.840 um | 3.790 um2 | 1.18 fF |
+| `prim_nmos_4f` | stack nmos, w 1.0, 4 fingers, 2 dummies a side | D G S VSS | 4.860 x 2.350 um | 11.421 um2 | 2.96 fF |
+| `prim_pmos_1f` | stack pmos, w 0.15, 1 finger, 1 dummy a side | D G S VDD | 2.630 x 2.050 um | 5.391 um2 | 1.28 fF |
+| `prim_pmos_3f` | stack pmos, w 0.6, 3 fingers, 1 dummy a side | D G S VDD | 3.770 x 2.050 um | 7.729 um2 | 2.05 fF |
+| `prim_ptap_1` | ptap, 1 contact, under the smallest NMOS | D G S VSS | 2.010 x 1.935 um | 3.889 um2 | 0.87 fF |
+| `prim_ptap_4` | ptap, 4 contacts, under the smallest NMOS | D G S VSS | 2.010 x 1.840 um | 3.698 um2 | 1.06 fF |
+| `prim_ntap_1` | ntap, 1 contact, under the smallest PMOS | D G S VDD | 2.630 x 2.100 um | 5.523 um2 | 0.90 fF |
+| `prim_ntap_4` | ntap, 4 contacts, under the smallest PMOS | D G S VDD | 2.630 x 2.050 um | 5.391 um2 | 1.12 fF |
+| `prim_pring_1f` | p ring around the 1-finger NMOS stack | D G S VSS | 3.330 x 2.670 um | 8.891 um2 | 1.08 fF |
+| `prim_pring_4f` | p ring around the 4-finger NMOS stack | D G S VSS | 6.180 x 3.180 um | 19.652 um2 | 2.72 fF |
+| `prim_nring_1f` | n ring around the 1-finger PMOS stack | D G S VDD | 4.150 x 2.870 um | 11.911 um2 | 1.58 fF |
+| `prim_nring_3f` | n ring around the 3-finger PMOS stack | D G S VDD | 5.290 x 2.870 um | 15.182 um2 | 2.48 fF |
+| `prim_ccpair_2` | pair, w 0.5, 2 units a device (ABBA) | DA DB GA GB S VSS | 6.000 x 3.865 um | 23.190 um2 | 5.56 fF |
+| `prim_ccpair_4` | pair, w 1.0, 4 units a device (ABBABAAB) | DA DB GA GB S VSS | 10.560 x 4.375 um | 46.200 um2 | 12.01 fF |
+
+Widths and heights are the bounding boxes that `make layouts` printed in that run. Areas and wiring
+capacitance are signoff's figures `CELL.area_um2` and `CELL.wiring_fF`.
+
+### What the project checks itself
+
+signoff judges DRC, LVS and extraction. The tests hold what it does not judge: the count of channels
+(fingers and dummies) drawn by a stack, a contact on every place, the gates joined in one poly shape,
+the tap's contact count and implant, a guard ring that is one closed shape with one hole on Activ and
+on Metal1 with contacts on all four sides, and the centroids of A and B in `cc_pair`, read back from
+the drawn channels, which must coincide within one database unit. A shifted channel must move the
+centroid offset by the expected amount. `wolcellkit.layout.rings.check` reads a GDS and reports a
+ring that is open, split or missing, and is to serve as the layout check of the sense amplifier's
+guard ring.
+
+### Known weaknesses
+
+The pair's routing has equal drawn lengths, but its coupling is not matched. Each device takes one
+near and one far Metal3 track (GB and DA near, GA and DB far). In the extracted netlist of the run
+above, the total capacitance of each net is matched within 7 %, but the drain of one device couples
+to the gate of the other unequally: DA to GB is 0.174 fF and DB to GA is 0.006 fF in `prim_ccpair_4`
+(0.097 fF and 0.002 fF in `prim_ccpair_2`), and DB has 0.515 fF to VSS against 0.255 fF for DA.
+The sense amplifier built on this pair must mirror its buses or shield them before its offset is
+characterised. Resistance is not extracted (parasitics "c").
+
+`rings.check` looks at Activ and Metal1 only, not at the contacts or at a closed pSD or n-well, and
+in a larger cell it takes every tie of the kind. The sense amplifier must therefore draw its ring
+in a subcell of its own and give that subcell's name to the check.
+The ring's band is exactly 0.30 um, the width above which the kit's wide-Metal1 spacing (M1.e)
+applies, so a wider band would need that spacing too.
