@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who were given only the requirements and
-the plan, and each finding below is a fault shown with its failing case. DR-1 to DR-10 are the first
-round of the plan's review record, "Design review of the architecture", and DR-11 to DR-15 are its
+Each finding below is a fault of the plan shown with its failing case. DR-1 to DR-15 come from the
+plan's review record, "Design review of the architecture", whose readers had only the requirements
+and the plan. DR-1 to DR-10 are its first round, and DR-11 to DR-15 are its
 section "Second round: the word write, self-timed phases and the write energy bench". RC-1 to RC-3
 are review cases raised on the plan and the specification by reading, two of them then run as
 schematic studies. Severity was set by reading each case against one scale. A case is high when a
