@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import ClassVar
 
 from wolcellkit import kit
 
@@ -69,6 +70,7 @@ class Pair:
     l: float
     units: int
     dummies: int = 1
+    kind: ClassVar[str] = "nmos"
 
     def __post_init__(self) -> None:
         for name, rule in (("w", "Act_a"), ("l", "Gat_a")):
@@ -154,8 +156,7 @@ def demo_devices(demo: Demo) -> list[tuple]:
     part = demo.part.stack if isinstance(demo.part, Ringed) else demo.part
     if isinstance(part, Tap):
         part = held(part)
-    kind = getattr(part, "kind", "nmos")
-    return devices(part.places(), part.gates(), kind, part.w, part.l)
+    return devices(part.places(), part.gates(), part.kind, part.w, part.l)
 
 
 DEMOS = (

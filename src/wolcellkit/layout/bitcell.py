@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from wolcellkit.layout.draw import Canvas, r, snap
+from wolcellkit.layout.draw import Canvas, even, r, snap
 from wolcellkit.layout.mos import contact_diffusion
 
 MARGIN = 0.005  # one grid step over a rule where two rules meet at a corner
@@ -30,11 +30,6 @@ class Dims:
     v1pad: float  # Metal1 or Metal2 around a Via1 with end caps on all sides
     line: float  # Metal1 line on a contact column
     m2: float  # Metal2 and Metal3 line width
-
-
-def even(value: float) -> float:
-    """The next size at or above value whose half is on the grid, for shapes drawn about a centre."""
-    return 2 * snap(value / 2)
 
 
 def dims() -> Dims:

@@ -37,6 +37,11 @@ def snap(value_um: float, up: bool = True) -> float:
     return round(k * g, 6)
 
 
+def even(value_um: float) -> float:
+    """The next size at or above value_um whose half is on the grid, for shapes drawn about a centre."""
+    return 2 * snap(value_um / 2)
+
+
 class Canvas:
     """One top cell of a layout in the kit's units."""
 

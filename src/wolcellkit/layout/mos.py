@@ -106,7 +106,6 @@ def poly_contact(cv: Canvas, x: float, y: float, m1: float) -> None:
     cv.centred("Metal1.drawing", x, y, m1, m1)
 
 
-
 def gate_to_active() -> float:
     return r("Gat_d")
 
@@ -134,7 +133,7 @@ def row(cv: Canvas, spec, x: float = 0.0, y: float = 0.0) -> Row:
     """The diffusion of a Stack or Pair from (x, y): a source rail on Metal1 along the bottom,
     contacts on every place, a Via1 pad on every place that is not the source, the fingers with their
     end caps, and the dummies taken down to contacts on the rail."""
-    kind, w, l = getattr(spec, "kind", "nmos"), spec.w, spec.l
+    kind, w, l = spec.kind, spec.w, spec.l
     places, gates = spec.places(), spec.gates()
     pitch, hole, cnt = stack_pitch(l), contact_diffusion(), r("Cnt_a")
     end = r("M1_c1")

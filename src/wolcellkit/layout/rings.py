@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from wolcellkit import kit
-from wolcellkit.layout.draw import Canvas, r, snap
+from wolcellkit.layout.draw import Canvas, even, r, snap
 from wolcellkit.layout.inspect import read
 from wolcellkit.primitives import on_grid
 
@@ -46,11 +46,6 @@ def well_tap(cv: Canvas, kind: str, contacts: int = 1, x: float = 0.0, y: float 
         cv.cut("Cont", snap(start + k * (cnt + space)), snap(y0 + height / 2))
     cv.box("pSD.drawing" if kind == "ptap" else "NWell.drawing", *bbox)
     return TapShape((x0, y0, x1, y1), bbox)
-
-
-def even(value: float) -> float:
-    """The next size at or above value whose half is on the grid."""
-    return 2 * snap(value / 2)
 
 
 KINDS = ("ptap", "ntap")

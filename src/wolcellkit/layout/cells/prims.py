@@ -3,8 +3,20 @@ from __future__ import annotations
 from wolcellkit.layout.draw import Canvas, r, snap
 from wolcellkit.layout.mos import mos_stack
 from wolcellkit.layout.pair import cc_pair
-from wolcellkit.layout.rings import guard_ring, well_tap
+from wolcellkit.layout.rings import TapShape, guard_ring, well_tap
 from wolcellkit.primitives import DEMOS, Demo, Pair, Ringed, Stack, Tap, bulk, held
+
+
+def tie_below(cv: Canvas, kind: str, bbox: tuple, contacts: int | None = None) -> TapShape:
+    """A bulk tie labelled with its net, its Metal1 M1.b under bbox, as many contacts as bbox is wide."""
+    x0, y0, x1, _ = bbox
+    step = r("Cnt_a") + r("Cnt_b")
+    contacts = contacts or max(1, int((x1 - x0 - 2 * r("Cnt_c") + r("Cnt_b")) // step))
+    size = well_tap(Canvas("size"), kind, contacts)
+    tap_y = snap(y0 - r("M1_b") - size.metal[3], up=False)
+    tap = well_tap(cv, kind, contacts, x=snap((x0 + x1 - size.bbox[2]) / 2), y=tap_y)
+    cv.label("Metal1", bulk(kind), *tap.metal)
+    return tap
 
 
 def stack_with_tap(cv: Canvas, stack: Stack, contacts: int | None = None) -> None:
@@ -13,15 +25,8 @@ def stack_with_tap(cv: Canvas, stack: Stack, contacts: int | None = None) -> Non
     cv.label("Metal2", "D", *shape.drain)
     cv.label("Metal1", "G", *shape.gate)
 
-    # bulk tie below the source rail, as many contacts as the stack is wide
     tie = "ptap" if stack.kind == "nmos" else "ntap"
-    x0, y0, x1, _ = shape.bbox
-    step = r("Cnt_a") + r("Cnt_b")
-    contacts = contacts or max(1, int((x1 - x0 - 2 * r("Cnt_c") + r("Cnt_b")) // step))
-    size = well_tap(Canvas("size"), tie, contacts)
-    tap_y = snap(y0 - r("M1_b") - size.metal[3], up=False)
-    tap = well_tap(cv, tie, contacts, x=snap((x0 + x1 - size.bbox[2]) / 2), y=tap_y)
-    cv.label("Metal1", bulk(stack.kind), *tap.metal)
+    tap = tie_below(cv, tie, shape.bbox, contacts)
 
     # one well from the stack's down to the tie's
     if stack.kind == "pmos":
@@ -37,14 +42,7 @@ def pair_with_tap(cv: Canvas, pair: Pair) -> None:
     for net, box in shape.buses.items():
         cv.label("Metal3", net, *box)
 
-    # substrate tie below the lower drain bus
-    x0, y0, x1, _ = shape.bbox
-    step = r("Cnt_a") + r("Cnt_b")
-    contacts = max(1, int((x1 - x0 - 2 * r("Cnt_c") + r("Cnt_b")) // step))
-    size = well_tap(Canvas("size"), "ptap", contacts)
-    tap_y = snap(y0 - r("M1_b") - size.bbox[3], up=False)
-    tap = well_tap(cv, "ptap", contacts, x=snap((x0 + x1 - size.bbox[2]) / 2), y=tap_y)
-    cv.label("Metal1", bulk("ptap"), *tap.metal)
+    tie_below(cv, "ptap", shape.bbox)
 
 
 def ringed_stack(cv: Canvas, part: Ringed) -> None:
