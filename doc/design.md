@@ -166,7 +166,7 @@ Each primitive is signed off in cells of its own at its smallest and at a larger
 signoff's DRC and LVS of these cells are the primitives' DRC tests. A tie holds no device, and
 signoff's LVS refuses a schematic with none, so each tap cell ties the body of the smallest stack of
 its kind. Figures are from run 2026-12-25 of `HOME=$(mktemp -d) bash .ci/run` on a clean clone of
-commit 9847ef2 (signoff 1.6c), which passed DRC, LVS and extraction for all 16 cells.
+commit 922706b (signoff 1.6c), which passed DRC, LVS and extraction for all 16 cells.
 
 | cell | part | ports | width x height | area | wiring |
 |---|---|---|---|---|---|
@@ -182,8 +182,8 @@ commit 9847ef2 (signoff 1.6c), which passed DRC, LVS and extraction for all 16 c
 | `prim_pring_4f` | p ring around the 4-finger NMOS stack | D G S VSS | 6.180 x 3.180 um | 19.652 um2 | 2.72 fF |
 | `prim_nring_1f` | n ring around the 1-finger PMOS stack | D G S VDD | 4.150 x 2.870 um | 11.911 um2 | 1.58 fF |
 | `prim_nring_3f` | n ring around the 3-finger PMOS stack | D G S VDD | 5.290 x 2.870 um | 15.182 um2 | 2.48 fF |
-| `prim_ccpair_2` | pair, w 0.5, 2 units a device (ABBA) | DA DB GA GB S VSS | 6.000 x 3.865 um | 23.190 um2 | 5.56 fF |
-| `prim_ccpair_4` | pair, w 1.0, 4 units a device (ABBABAAB) | DA DB GA GB S VSS | 10.560 x 4.375 um | 46.200 um2 | 12.01 fF |
+| `prim_ccpair_2` | pair, w 0.5, 2 units a device (ABBA) | DA DB GA GB S VSS | 6.000 x 3.835 um | 23.010 um2 | 5.56 fF |
+| `prim_ccpair_4` | pair, w 1.0, 4 units a device (ABBABAAB) | DA DB GA GB S VSS | 10.560 x 4.345 um | 45.883 um2 | 12.02 fF |
 
 Widths and heights are the bounding boxes that `make layouts` printed in that run. Areas and wiring
 capacitance are signoff's figures `CELL.area_um2` and `CELL.wiring_fF`.
@@ -205,7 +205,7 @@ The pair's routing has equal drawn lengths, but its coupling is not matched. Eac
 near and one far Metal3 track (GB and DA near, GA and DB far). In the extracted netlist of the run
 above, the total capacitance of each net is matched within 7 %, but the drain of one device couples
 to the gate of the other unequally: DA to GB is 0.174 fF and DB to GA is 0.006 fF in `prim_ccpair_4`
-(0.097 fF and 0.002 fF in `prim_ccpair_2`), and DB has 0.515 fF to VSS against 0.255 fF for DA.
+(0.097 fF and 0.002 fF in `prim_ccpair_2`), and DB has 0.516 fF to VSS against 0.256 fF for DA.
 The sense amplifier built on this pair must mirror its buses or shield them before its offset is
 characterised. Resistance is not extracted (parasitics "c").
 
