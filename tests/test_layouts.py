@@ -46,3 +46,14 @@ def test_two_top_cells_fail(tmp_path):
     layout.write(str(path))
     with pytest.raises(inspect.LayoutError, match="2 top cells"):
         inspect.read(path)
+
+
+def test_layout_generators_import_no_circuit_code():
+    import os
+    import subprocess
+    import sys
+
+    probe = "import sys, wolcellkit.layout.build; print(sorted(m for m in sys.modules if m.startswith(('wolcellkit.circuits', 'hdl21'))))"
+    out = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True,
+                         env={**os.environ, "PYTHONPATH": "src"}).stdout
+    assert out.strip() == "[]"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wolcellkit.circuits.bitcell import SRAM6T_DEVICES, SRAM8T_DEVICES
+from wolcellkit.devices import SRAM6T_DEVICES, SRAM8T_DEVICES
 from wolcellkit.circuits.spice import SpiceError, read_subckt
 from wolcellkit.primitives import DEMOS, bulk, demo_devices
 from wolcellkit.sizing import SRAM6T, SRAM8T

@@ -46,7 +46,7 @@ class Sram6tSizing:
         return self.pu / self.ax
 
     def widths(self) -> dict[str, float]:
-        """{device: W in um}, by the device names of circuits.bitcell."""
+        """{device: W in um}, by the device names of wolcellkit.devices."""
         return {"PU1": self.pu, "PU2": self.pu, "PD1": self.pd, "PD2": self.pd, "AX1": self.ax, "AX2": self.ax}
 
 

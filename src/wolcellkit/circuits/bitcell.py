@@ -1,38 +1,14 @@
-"""The 6T reference cell and the 8T feedback-cut cell, as device tables and Hdl21 modules.
+"""The 6T reference cell and the 8T feedback-cut cell as Hdl21 modules.
 
-The device tables are plain data (the layout reads them too); the Hdl21 modules are built from the
-tables and the sizes of wolcellkit.sizing. The 8T wiring is the architecture's section 3: the PMOS
-cut P3 sits in Q's pull-up, the NMOS cut N5 in QB's pull-down.
+The modules are built from the tables of wolcellkit.devices and the sizes of wolcellkit.sizing.
 """
 
 from __future__ import annotations
 
 from decimal import Decimal
 
+from wolcellkit.devices import SRAM6T_DEVICES, SRAM8T_DEVICES
 from wolcellkit.sizing import SRAM6T, SRAM8T, Sram6tSizing, Sram8tSizing
-
-# (device, kind, drain, gate, source); NMOS bulk on VSS, PMOS n-well on VDD.
-SRAM6T_PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
-SRAM6T_DEVICES = (
-    ("PU1", "pmos", "Q", "QB", "VDD"),
-    ("PD1", "nmos", "Q", "QB", "VSS"),
-    ("PU2", "pmos", "QB", "Q", "VDD"),
-    ("PD2", "nmos", "QB", "Q", "VSS"),
-    ("AX1", "nmos", "BL", "WL", "Q"),
-    ("AX2", "nmos", "BLB", "WL", "QB"),
-)
-
-SRAM8T_PORTS = ("BL", "BLB", "WL", "R", "W", "WB", "VDD", "VSS")
-SRAM8T_DEVICES = (
-    ("P2", "pmos", "a", "QB", "VDD"),
-    ("P3", "pmos", "Q", "WB", "a"),
-    ("N2", "nmos", "Q", "QB", "VSS"),
-    ("P1", "pmos", "QB", "Q", "VDD"),
-    ("N5", "nmos", "QB", "W", "b"),
-    ("N1", "nmos", "b", "Q", "VSS"),
-    ("N3", "nmos", "BL", "WL", "Q"),
-    ("N4", "nmos", "BLB", "R", "QB"),
-)
 
 
 def _um(value: float):

@@ -14,7 +14,7 @@ from wolcellkit.circuits import bitcell, prims
 CELLS = {"sram6t": bitcell.sram6t, "sram8t": bitcell.sram8t, **prims.CELLS}
 OUT = Path("build/netlist")
 SOURCES = {name: "wolcellkit.circuits.prims and wolcellkit.primitives" for name in prims.CELLS}
-SOURCES.update(sram6t="wolcellkit.circuits.bitcell and wolcellkit.sizing", sram8t="wolcellkit.circuits.bitcell and wolcellkit.sizing")
+SOURCES.update(sram6t="wolcellkit.circuits.bitcell, wolcellkit.devices and wolcellkit.sizing", sram8t="wolcellkit.circuits.bitcell, wolcellkit.devices and wolcellkit.sizing")
 
 
 def netlist(name: str) -> str:

@@ -10,7 +10,7 @@ Metal3 word line. Q and QB carry net labels on Metal1.
 
 from __future__ import annotations
 
-from wolcellkit.circuits.bitcell import SRAM6T_PORTS
+from wolcellkit.devices import SRAM6T_PORTS
 from wolcellkit.layout import bitcell as bc
 from wolcellkit.layout.cells.sram8t import _text
 from wolcellkit.layout.draw import Canvas, r, snap

@@ -10,7 +10,7 @@ above the PMOS strip; each climbs to its Metal3 row line. Q and QB carry net lab
 
 from __future__ import annotations
 
-from wolcellkit.circuits.bitcell import SRAM8T_PORTS
+from wolcellkit.devices import SRAM8T_PORTS
 from wolcellkit.layout import bitcell as bc
 from wolcellkit.layout.draw import Canvas, r, snap
 from wolcellkit.layout.mos import contact_diffusion, contacted_pitch, poly_contact, strip
