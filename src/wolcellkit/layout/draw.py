@@ -79,6 +79,10 @@ class Canvas:
         x, y = snap((x1 + x2) / 2), snap((y1 + y2) / 2)
         self.cell.shapes(self.index(f"{metal}.text")).insert(db.Text(text, nm(x), nm(y)))
 
+    def text(self, metal: str, text: str, x: float, y: float) -> None:
+        """A net label with no pin, for a net that is not a port."""
+        self.cell.shapes(self.index(f"{metal}.text")).insert(db.Text(text, nm(snap(x)), nm(snap(y))))
+
     def region(self, layer: str) -> db.Region:
         return db.Region(self.cell.begin_shapes_rec(self.index(layer)))
 
@@ -89,3 +93,8 @@ class Canvas:
 
     def write(self, path: str) -> None:
         self.layout.write(path)
+
+
+def abutment(cv: Canvas, box: tuple[float, float, float, float]) -> None:
+    """The cell's abutment box on the kit's boundary layer, which the tiler steps by."""
+    cv.box("prBoundary.boundary", *box)

@@ -1,109 +1,20 @@
-"""A row of MOS devices on one diffusion strip, gates vertical, as small as the two bitcells need.
+"""MOS devices on shared diffusion, gates vertical: the stack of fingers with dummies (mos_stack)
+and the chain of unequal devices in series that the bitcells are drawn from (chain).
 
-The strip has n gates and n + 1 source/drain places. Every gate sits at a contacted pitch, so that a
-contact may stand at any source/drain place; a place without a contact is shared diffusion. A
-device narrower than a contact's diffusion gets a widened ("dog-bone") region around the contact,
-kept Gat.d from the neighbouring gates. The strip is drawn from one edge: 'bottom' for NMOS (it
-grows up) and 'top' for PMOS (it grows down), so that all widening falls on one side.
+A device narrower than a contact's diffusion gets a widened ("dog-bone") region around the contact,
+kept Gat.d from the neighbouring gates.
 """
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from wolcellkit.layout.draw import Canvas, r, snap
-
-
-def contacted_pitch(l: float) -> float:
-    """Gate to gate, with a contact between that may sit in widened diffusion."""
-    gap = max(r("Cnt_f"), r("Gat_d") + r("Cnt_c"))
-    return snap(l + 2 * gap + r("Cnt_a"))
 
 
 def contact_diffusion() -> float:
     """Width of diffusion that holds one contact: Cnt.a plus Cnt.c on both sides."""
     return snap(r("Cnt_a") + 2 * r("Cnt_c"))
-
-
-@dataclass
-class Strip:
-    """Where a strip's parts landed, in um."""
-
-    gate_x: list[float]
-    sd_x: list[float]
-    gate_band: list[tuple[float, float]]  # y extent of each channel
-    contacts: dict[int, tuple[float, float]] = field(default_factory=dict)  # place: y span of its contact stack
-    far: float = 0.0  # the y of the strip's far edge (its tallest device)
-    left: float = 0.0
-    right: float = 0.0
-
-
-def strip(cv: Canvas, kind: str, x0: float, edge: float, align: str, widths: list[float],
-          contacted: list[bool], l: float) -> Strip:
-    """Draw Activ, GatPoly over each channel with end caps, contacts and Metal1 on the contacts.
-
-    x0 is the x of the first source/drain place; widths are the gates' W; contacted says, for each of
-    the len(widths) + 1 places, whether it takes a contact. Returns the positions for routing.
-    """
-    if kind not in ("nmos", "pmos"):
-        raise ValueError(f"kind must be nmos or pmos, not {kind}")
-    if align not in ("bottom", "top"):
-        raise ValueError(f"align must be bottom or top, not {align}")
-    if len(contacted) != len(widths) + 1:
-        raise ValueError("a strip of n gates has n + 1 source/drain places")
-    pitch, cnt, enc = contacted_pitch(l), r("Cnt_a"), r("Cnt_c")
-    hole = contact_diffusion()
-    sign = 1 if align == "bottom" else -1
-
-    def band(h: float) -> tuple[float, float]:
-        return (edge, edge + h) if sign > 0 else (edge - h, edge)
-
-    sd_x = [snap(x0 + i * pitch) for i in range(len(widths) + 1)]
-    gate_x = [snap(x0 + (i + 0.5) * pitch) for i in range(len(widths))]
-    bands = [band(w) for w in widths]
-    found = Strip(gate_x, sd_x, bands)
-    # Channels, each reaching Act.c beyond its gate on both sides, so that a wider device keeps its
-    # full width for that far before the diffusion narrows to a neighbour's.
-    reach = snap(l / 2 + r("Act_c"))
-    for i, w in enumerate(widths):
-        lo, hi = bands[i]
-        cv.box("Activ.drawing", max(sd_x[0], gate_x[i] - reach), lo, min(sd_x[-1], gate_x[i] + reach), hi)
-    # Contacted places: a region that holds the contact stack, at least a contact's diffusion wide.
-    for j, has in enumerate(contacted):
-        near = [widths[k] for k in (j - 1, j) if 0 <= k < len(widths)]
-        if not has:
-            if j in (0, len(widths)):
-                raise ValueError("an end of a strip needs a contact")
-            continue
-        h = max(hole, min(near))
-        lo, hi = band(h)
-        cv.box("Activ.drawing", sd_x[j] - hole / 2, lo, sd_x[j] + hole / 2, hi)
-        count = max(1, int((h - 2 * enc + r("Cnt_b")) // (cnt + r("Cnt_b")) + 1e-9))
-        first = lo + enc + cnt / 2 if sign > 0 else hi - enc - cnt / 2
-        ys = [snap(first + sign * k * (cnt + r("Cnt_b")), up=sign > 0) for k in range(count)]
-        for y in ys:
-            cv.cut("Cont", sd_x[j], y)
-        top, bottom = max(ys) + cnt / 2, min(ys) - cnt / 2
-        cv.box("Metal1.drawing", sd_x[j] - cnt / 2, bottom - r("M1_c1"), sd_x[j] + cnt / 2, top + r("M1_c1"))
-        found.contacts[j] = (bottom, top)
-    # Gates with end caps on both sides.
-    cap = r("Gat_c")
-    for i, x in enumerate(gate_x):
-        lo, hi = bands[i]
-        cv.box("GatPoly.drawing", x - l / 2, lo - cap, x + l / 2, hi + cap)
-    tall = max(max(widths), hole)
-    found.far = edge + sign * tall
-    found.left, found.right = sd_x[0] - hole / 2, sd_x[-1] + hole / 2
-    return found
-
-
-def poly_contact(cv: Canvas, x: float, y: float, m1: float) -> None:
-    """A GatPoly landing with one contact and a square Metal1 pad of side m1, centred at x, y."""
-    cnt = r("Cnt_a")
-    side = snap(cnt + 2 * r("Cnt_d"))
-    cv.centred("GatPoly.drawing", x, y, side, side)
-    cv.cut("Cont", x, y)
-    cv.centred("Metal1.drawing", x, y, m1, m1)
 
 
 def gate_to_active() -> float:
@@ -252,3 +163,107 @@ def widen(low: float, high: float, least: float) -> tuple[float, float]:
         middle = (low + high) / 2
         low, high = middle - least / 2, middle + least / 2
     return snap(low, up=False), snap(high)
+
+
+@dataclass
+class Chain:
+    """Where a chain's parts landed, in um (the chain's own axes: x along the diffusion)."""
+
+    gate_x: list[float]
+    place_x: list[float]
+    bands: list[tuple[float, float]]  # y extent of each channel
+    regions: dict[int, tuple[float, float, float, float]]  # contacted place: its diffusion box
+    contacts: dict[int, list[float]]  # contacted place: y of each contact
+    low: float = 0.0  # lowest and highest diffusion
+    high: float = 0.0
+
+
+def chain(cv: Canvas, kind: str, gates: list[tuple[float, float]], places: list[tuple[float, bool]],
+          edge: float, align: str, l: float, caps: dict[int, str] | None = None) -> Chain:
+    """Devices in series on one diffusion, each gate at its own x: the MOS stack of a bitcell.
+
+    gates are (x, w) left to right; places are (x, contacted), one more than the gates, the ends
+    contacted. Channels sit on one edge: 'bottom' grows up from it, 'top' down. A place narrower than
+    a contact's diffusion is widened around its contact. Every spacing is checked against the rules
+    that bind it before anything is drawn. caps gives, for a contacted place, the direction of its
+    Metal1 end caps ('y' by default, or 'x').
+    """
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"chain: kind must be nmos or pmos, not {kind}")
+    if align not in ("bottom", "top"):
+        raise ValueError(f"chain: align must be bottom or top, not {align}")
+    if len(places) != len(gates) + 1 or not gates:
+        raise ValueError("chain: n gates need n + 1 places")
+    if not (places[0][1] and places[-1][1]):
+        raise ValueError("chain: both ends need a contact")
+    caps = caps or {}
+    hole, cnt, half = contact_diffusion(), r("Cnt_a"), l / 2
+    sign = 1 if align == "bottom" else -1
+
+    def band(h: float) -> tuple[float, float]:
+        return (edge, snap(edge + h)) if sign > 0 else (snap(edge - h), edge)
+
+    # spacing checks
+    xs = [places[0][0]]
+    for (gx, _), (px, _) in zip(gates, places[1:]):
+        xs += [gx, px]
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise ValueError("chain: places and gates must alternate left to right")
+    heights = {}
+    for j, (px, contacted) in enumerate(places):
+        near = [gates[k] for k in (j - 1, j) if 0 <= k < len(gates)]
+        if contacted:
+            heights[j] = max(hole, min(w for _, w in near))
+            for gx, w in near:
+                if abs(px - gx) - half - cnt / 2 < r("Cnt_f") - 1e-9:
+                    raise ValueError(f"chain: contact at x = {px} is under Cnt.f from the gate at x = {gx}")
+                if w < heights[j] - 1e-9 and abs(px - gx) - half - hole / 2 < gate_to_active() - 1e-9:
+                    raise ValueError(f"chain: widened diffusion at x = {px} is under Gat.d from the gate at x = {gx}")
+        else:
+            (ax, aw), (bx, bw) = near
+            space = bx - ax - l
+            if space < r("Gat_b") - 1e-9:
+                raise ValueError(f"chain: gates at x = {ax} and {bx} are under Gat.b apart")
+            if abs(aw - bw) > 1e-9 and space < r("Act_c") + gate_to_active() - 1e-9:
+                raise ValueError(f"chain: the wider of the gates at x = {ax} and {bx} needs Act.c and Gat.d between them")
+
+    # channels: Act.c beyond the gate, or on to the next gate where the neighbour is as wide
+    found = Chain([g for g, _ in gates], [p for p, _ in places], [band(w) for _, w in gates], {}, {})
+    for i, (gx, w) in enumerate(gates):
+        left, right = snap(gx - half - r("Act_c"), up=False), snap(gx + half + r("Act_c"))
+        if not places[i][1] and gates[i - 1][1] >= w:
+            left = gates[i - 1][0] - half
+        elif places[i][1]:
+            left = min(left, snap(places[i][0] + hole / 2))
+        if not places[i + 1][1] and gates[i + 1][1] >= w:
+            right = gates[i + 1][0] + half
+        elif places[i + 1][1]:
+            right = max(right, snap(places[i + 1][0] - hole / 2, up=False))
+        lo, hi = found.bands[i]
+        cv.box("Activ.drawing", left, lo, right, hi)
+
+    # contacted places, their contacts and Metal1
+    step = cnt + r("Cnt_b")
+    for j, h in heights.items():
+        px = places[j][0]
+        lo, hi = band(h)
+        found.regions[j] = (snap(px - hole / 2, up=False), lo, snap(px + hole / 2), hi)
+        cv.box("Activ.drawing", *found.regions[j])
+        count = max(1, int((h - 2 * r("Cnt_c") + r("Cnt_b")) // step + 1e-9))
+        first = lo + r("Cnt_c") + cnt / 2 if sign > 0 else hi - r("Cnt_c") - cnt / 2
+        ys = sorted(snap(first + sign * k * step, up=sign > 0) for k in range(count))
+        found.contacts[j] = ys
+        for y in ys:
+            cv.cut("Cont", px, y)
+        end = r("M1_c1")
+        if caps.get(j, "y") == "x":
+            cv.box("Metal1.drawing", px - cnt / 2 - end, ys[0] - cnt / 2, px + cnt / 2 + end, ys[-1] + cnt / 2)
+        else:
+            cv.box("Metal1.drawing", px - cnt / 2, ys[0] - cnt / 2 - end, px + cnt / 2, ys[-1] + cnt / 2 + end)
+
+    # gates with end caps
+    for (gx, _), (lo, hi) in zip(gates, found.bands):
+        cv.box("GatPoly.drawing", gx - half, lo - r("Gat_c"), gx + half, hi + r("Gat_c"))
+    spans = found.bands + [(b[1], b[3]) for b in found.regions.values()]
+    found.low, found.high = min(s[0] for s in spans), max(s[1] for s in spans)
+    return found

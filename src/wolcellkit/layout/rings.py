@@ -17,9 +17,11 @@ class TapShape:
     bbox: tuple[float, float, float, float]  # with its implant or well
 
 
-def well_tap(cv: Canvas, kind: str, contacts: int = 1, x: float = 0.0, y: float = 0.0) -> TapShape:
+def well_tap(cv: Canvas, kind: str, contacts: int = 1, x: float = 0.0, y: float = 0.0,
+             upright: bool = False) -> TapShape:
     """A row of contacts on one diffusion from (x, y): 'ptap' is p+ on the substrate, 'ntap' n+ in its
-    own patch of n-well."""
+    own patch of n-well. An upright one-contact tie keeps its width and grows in height to the
+    least diffusion area, for a narrow slot."""
     from wolcellkit.primitives import Tap
 
     Tap(kind, contacts)
@@ -29,7 +31,10 @@ def well_tap(cv: Canvas, kind: str, contacts: int = 1, x: float = 0.0, y: float 
     # the one-contact tie is squared up to the kit's least diffusion area
     least = snap(r("Act_d") ** 0.5)
     if width * height < r("Act_d"):
-        width = height = max(width, least)
+        if upright:
+            height = snap(r("Act_d") / width)
+        else:
+            width = height = max(width, least)
 
     grow = r("pSD_c1") if kind == "ptap" else r("NW_e")
     outer_w, outer_h = width + 2 * grow, height + 2 * grow

@@ -1,20 +1,22 @@
 """Layout of the 6T reference cell `sram6t` (ports BL BLB WL VDD VSS), in the frame of the 8T.
 
-NMOS strip:  BL |AX1 WL| Q |PD1 QB| VSS |PD2 Q| QB |AX2 WL| BLB
-PMOS strip:            Q |PU1 QB| VDD |PU2 Q| QB
-Both storage nets have an NMOS and a PMOS contact in the same column, beside the other net's gate,
-so each joins its two contacts by a Metal2 riser and its gate by a Metal1 line: Q on the lower line
-(to the gate of column 3), QB on the upper (to the gate of column 2). Both access gates climb to one
-Metal3 word line. Q and QB carry net labels on Metal1.
+Drawn lying down and turned a quarter at the end, as the 8T is:
+
+    NMOS   BL |AX1 WL| Q |PD1 QB| VSS |PD2 Q| QB |AX2 WL| ... BLB
+    PMOS             Q |PU1 QB| VDD |PU2 Q| QB   ntap
+
+Both word-line contacts sit below the NMOS diffusion on one Metal2 strap. Q and QB cross in the gap
+between the wells on two Metal1 runs, Q on the lower; the runs stand further apart than the 8T's
+because both gate contacts lie close together between the two storage columns.
 """
 
 from __future__ import annotations
 
 from wolcellkit.devices import SRAM6T_PORTS
 from wolcellkit.layout import bitcell as bc
-from wolcellkit.layout.cells.sram8t import _text
-from wolcellkit.layout.draw import Canvas, r, snap
-from wolcellkit.layout.mos import contact_diffusion, poly_contact, strip
+from wolcellkit.layout.draw import Canvas, abutment, r, snap
+from wolcellkit.layout.mos import chain, contact_diffusion
+from wolcellkit.layout.rings import well_tap
 from wolcellkit.sizing import SRAM6T, Sram6tSizing
 
 NAME = "sram6t"
@@ -23,65 +25,113 @@ PORTS = SRAM6T_PORTS
 
 def draw(sizing: Sram6tSizing = SRAM6T) -> Canvas:
     cv = Canvas(NAME)
-    d, l = bc.dims(), sizing.l
-    hole, m = contact_diffusion(), bc.MARGIN
-    x0 = snap(bc.FIRST_COLUMN)
-    vss0 = 0.0
-    pad_lo = snap(vss0 + d.rail + r("M1_b") + d.m1pad / 2)
-    sd_m1_below = r("Cnt_c") + r("Cnt_a") / 2 - d.v1pad / 2
-    yn = snap(pad_lo + d.m1pad / 2 + r("M1_b") - sd_m1_below + m)
-    nmos_w = [sizing.ax, sizing.pd, sizing.pd, sizing.ax]
-    nmos = strip(cv, "nmos", x0, yn, "bottom", nmos_w, [True] * 5, l)
-    g, s = nmos.gate_x, nmos.sd_x
-    y_q = snap(nmos.far + r("Cnt_e") + r("Cnt_a") / 2)
-    # QB's via pad in column 3 sits above the gate pad of column 3 (Q).
-    y_qb = snap(y_q + d.m1pad / 2 + r("M1_b") + d.m1pad / 2 + m)
-    # PMOS contacts: their via pads clear the gate pad of column 2 (QB).
-    yp_contact = snap(y_qb + d.m1pad / 2 + r("M1_b") + d.m1pad / 2 + m)
-    ypt = snap(yp_contact + r("Cnt_a") / 2 + r("Cnt_c"))
-    pmos_w = [sizing.pu, sizing.pu]
-    pmos = strip(cv, "pmos", s[1], ypt, "top", pmos_w, [True, True, True], l)
-    pmos_low = snap(ypt - max(max(pmos_w), hole))
-    if pmos_low < y_qb + r("Cnt_a") / 2 + r("Cnt_e"):
-        raise ValueError("sram6t: PMOS strip too close to the QB gate contact")
-    top_m1 = max(ypt - r("Cnt_c") + r("M1_c1"), yp_contact + d.m1pad / 2)
-    vdd0 = snap(max(top_m1 + r("M1_b"), ypt + r("pSD_i") + r("pSD_d1")))
-    f = bc.frame(cv, s[0], s[-1], vss0, vdd0, pmos_low)
-    x_bl, x_blb, width, height = f.x_bl, f.x_blb, f.width, f.height
-    bc.psd_over(cv, (pmos.left, pmos_low, pmos.right, ypt), (g[1] - l / 2, ypt - sizing.pu, g[2] + l / 2, ypt))
+    s, l = sizing, sizing.l
+    hole, cnt, half = contact_diffusion(), r("Cnt_a"), l / 2
+    pad = bc.poly_pad()
+    long, short = bc.pad_metal()
+    rail, line = r("M1_a") / 2, cnt / 2
+    clear = bc.pad_clearance()
+
+    def to_contact(w: float) -> float:
+        return bc.gate_to_contact(l, w)
+
+    # positions along the diffusions
+    ax1 = to_contact(s.ax)
+    q_n = snap(ax1 + to_contact(min(s.ax, s.pd)))
+    g2 = snap(max(q_n + to_contact(s.pd), r("Act_b") / 2 + hole / 2 + to_contact(s.pu)))
+    q_p = snap(g2 - to_contact(s.pu))
+    vdd = snap(g2 + to_contact(min(s.pd, s.pu)))
+    g1 = snap(vdd + to_contact(min(s.pd, s.pu)))
+    qb_n = snap(g1 + to_contact(min(s.pd, s.ax)))
+    qb_p = snap(g1 + to_contact(s.pu))
+    ax2 = snap(qb_n + to_contact(min(s.pd, s.ax)))
+    tie_left = snap(qb_p + hole / 2 + r("Act_b"))
+    size = well_tap(Canvas("size"), "ntap", upright=True)
+    tie_width = size.metal[2] - size.metal[0]
+    length = snap(max(ax2 + to_contact(s.ax), tie_left + tie_width + r("Act_b") / 2))
+
+    # word-line contacts below the NMOS diffusion, and a substrate tie under the VSS column
+    tap = well_tap(Canvas("size"), "ptap")
+    reach = (tap.bbox[2] - tap.bbox[0]) / 2
+    top_n = snap(max(rail + r("M1_b") + long / 2 + clear + s.ax,
+                     -rail + 2 * reach + r("pSD_j") + s.pd))
+    wl_y = snap(top_n - hole / 2 - cnt / 2 - r("M1_b") - long / 2, up=False)
+    if wl_y > top_n - s.ax - clear + 1e-9:
+        raise ValueError("sram6t: the word-line contacts are too close to their diffusion")
+    wl1_x = snap(min(ax1, g2 - half - r("Act_c") - clear), up=False)
+    wl2_x = snap(max(ax2, g1 + half + r("Act_c") + clear))
+
+    # the gap: Q's run, then QB's, each gate contact moved clear of the other net's column
+    g2_x = snap(max(g2, q_p + line + r("M1_b") + line + r("M1_c1")))
+    g1_x = snap(min(g1, qb_n - line - r("M1_b") - line - r("M1_c1")), up=False)
+    q_y = snap(top_n + clear)
+    step = max(cnt + r("M1_b"), pad + (max(r("Gat_b") ** 2 - max(g1_x - g2_x - pad, 0) ** 2, 0)) ** 0.5)
+    qb_y = snap(q_y + step)
+    low_p = snap(qb_y + clear)
+    # the n-well ends with the rail's outer edge, NW.c over the PMOS diffusion
+    vdd_y = snap(max(low_p + hole / 2 + cnt / 2 + r("M1_b") + rail, low_p + hole + r("NW_c") - rail))
+
+    # diffusions
+    nmos = chain(cv, "nmos", [(ax1, s.ax), (g2, s.pd), (g1, s.pd), (ax2, s.ax)],
+                 [(0.0, True), (q_n, True), (vdd, True), (qb_n, True), (length, True)],
+                 top_n, "top", l, caps={j: "x" for j in range(5)})
+    pmos = chain(cv, "pmos", [(g2, s.pu), (g1, s.pu)], [(q_p, True), (vdd, True), (qb_p, True)],
+                 low_p, "bottom", l, caps={j: "x" for j in range(3)})
+
+    # gates
     cap = r("Gat_c")
-    for x in (g[0], g[3]):
-        poly_contact(cv, x, pad_lo, d.m1pad)
-        cv.box("GatPoly.drawing", x - l / 2, pad_lo, x + l / 2, yn + sizing.ax + cap)
-    for x in (g[1], g[2]):
-        cv.box("GatPoly.drawing", x - l / 2, yn + sizing.pd, x + l / 2, ypt - sizing.pu)
-    poly_contact(cv, g[2], y_q, d.m1pad)
-    poly_contact(cv, g[1], y_qb, d.m1pad)
-    half = d.line / 2
-    # Q: NMOS column 1 up to the Q line, to the gate of column 3; Metal2 riser to the PMOS contact.
-    cv.box("Metal1.drawing", s[1] - half, nmos.contacts[1][0], s[1] + half, y_q + half)
-    cv.box("Metal1.drawing", s[1] - half, y_q - half, g[2], y_q + half)
-    bc.via_pad(cv, s[1], y_q)
-    bc.via_pad(cv, s[1], yp_contact)
-    cv.box("Metal2.drawing", s[1] - d.m2 / 2, y_q, s[1] + d.m2 / 2, yp_contact)
-    # QB: PMOS column 3 down to the QB line, to the gate of column 2; Metal2 riser from the NMOS contact.
-    cv.box("Metal1.drawing", s[3] - half, y_qb - half, s[3] + half, pmos.contacts[2][1])
-    cv.box("Metal1.drawing", g[1], y_qb - half, s[3] + half, y_qb + half)
-    low_via = snap(sum(nmos.contacts[3]) / 2 + 0.06)  # clear of the word-line riser in column 4
-    cv.box("Metal1.drawing", s[3] - half, nmos.contacts[3][0], s[3] + half, low_via)
-    bc.via_pad(cv, s[3], low_via)
-    bc.via_pad(cv, s[3], y_qb)
-    cv.box("Metal2.drawing", s[3] - d.m2 / 2, low_via, s[3] + d.m2 / 2, y_qb)
-    cv.cell.shapes(cv.index("Metal1.text")).insert(_text("Q", snap((s[1] + g[1]) / 2 + 0.05), y_q))
-    cv.cell.shapes(cv.index("Metal1.text")).insert(_text("QB", snap((s[2] + g[1]) / 2), y_qb))
-    # Supplies.
-    cv.box("Metal1.drawing", s[2] - half, vss0, s[2] + half, nmos.contacts[2][1])
-    cv.box("Metal1.drawing", pmos.sd_x[1] - half, pmos.contacts[1][0], pmos.sd_x[1] + half, vdd0)
-    # Bitlines and the word line.
-    bc.bitline(cv, "BL", x_bl, height, s[0], snap(sum(nmos.contacts[0]) / 2))
-    bc.bitline(cv, "BLB", x_blb, height, s[4], snap(sum(nmos.contacts[4]) / 2))
-    line = snap(pad_lo - d.v1pad / 2 - r("Mn_b") - d.m2 / 2 - m)
-    for x in (g[0], g[3]):
-        bc.row_stack(cv, x, pad_lo, line)
-    bc.row_line(cv, "WL", line, width)
+    for x in (g2, g1):
+        cv.box("GatPoly.drawing", x - half, top_n - s.pd - cap, x + half, low_p + s.pu + cap)
+    bc.gate_contact(cv, g1_x, q_y, None)
+    bc.gate_contact(cv, g2_x, qb_y, None)
+    for gate, x in ((ax1, wl1_x), (ax2, wl2_x)):
+        cv.box("GatPoly.drawing", gate - half, wl_y, gate + half, top_n - s.ax)
+        bc.gate_contact(cv, x, wl_y, "y")
+
+    # storage nets
+    cv.box("Metal1.drawing", min(q_n, q_p) - line, q_y - line, g1_x + line + r("M1_c1"), q_y + line)
+    cv.box("Metal1.drawing", g2_x - line - r("M1_c1"), qb_y - line, max(qb_n, qb_p) + line, qb_y + line)
+    cv.box("Metal1.drawing", q_n - line, nmos.contacts[1][0], q_n + line, q_y + line)
+    cv.box("Metal1.drawing", q_p - line, q_y - line, q_p + line, pmos.contacts[0][0])
+    cv.box("Metal1.drawing", qb_n - line, nmos.contacts[3][0], qb_n + line, qb_y + line)
+    cv.box("Metal1.drawing", qb_p - line, qb_y - line, qb_p + line, pmos.contacts[2][0])
+    cv.text("Metal1", "Q", snap((g2 + vdd) / 2), q_y)
+    cv.text("Metal1", "QB", snap((vdd + g1_x) / 2), qb_y)
+
+    # supplies: rails on both long edges, the substrate tie on the VSS rail, the n-well tie past the PMOS
+    cv.box("Metal1.drawing", 0.0, -rail, length, rail)
+    cv.box("Metal1.drawing", 0.0, vdd_y - rail, length, vdd_y + rail)
+    cv.box("Metal1.drawing", vdd - line, -rail, vdd + line, nmos.contacts[2][-1])
+    cv.box("Metal1.drawing", vdd - line, pmos.contacts[1][0], vdd + line, vdd_y)
+    ptap = well_tap(cv, "ptap", x=snap(vdd - reach), y=-rail)
+    cv.box("Metal1.drawing", ptap.metal[0], -rail, ptap.metal[2], ptap.metal[3])
+    strap_y = snap(wl_y - bc.via_slack(long))
+    width = bc.stub_width()
+    pad_half = snap(r("V1_a") / 2 + r("V1_c1"))
+    bl_y = snap(max(strap_y + width / 2 + r("Mn_b") + r("Mn_a") / 2, wl_y + long / 2 + r("M1_b") + pad_half))
+    blb_y = snap(bl_y + r("Mn_a") + r("Mn_b"))
+    tie_y = snap(max(top_n + r("NW_d") + r("NW_e"), blb_y + pad_half + r("M1_b")))
+    ntap = well_tap(cv, "ntap", x=snap(tie_left - r("NW_e")), y=snap(tie_y - r("NW_e")), upright=True)
+    cv.box("Metal1.drawing", ntap.metal[0], ntap.metal[3], ntap.metal[2], vdd_y)
+    cv.label("Metal1", "VSS", 0.0, -rail, length, rail)
+    cv.label("Metal1", "VDD", 0.0, vdd_y - rail, length, vdd_y + rail)
+
+    # n-well and pSD over the PMOS
+    cv.box("NWell.drawing", pmos.regions[0][0] - r("NW_c"), low_p - r("NW_c"), max(ntap.bbox[2], length), vdd_y + rail)
+    cv.box("pSD.drawing", min(q_p - hole / 2 - r("pSD_c"), g2 - half - r("pSD_i")), low_p - max(r("pSD_c"), r("pSD_i")),
+           max(qb_p + hole / 2 + r("pSD_c"), g1 + half + r("pSD_i")), max(low_p + hole + r("pSD_c"), low_p + s.pu + r("pSD_i")))
+
+    # word line: both pads on one Metal2 strap, a Via2 up to the Metal3 line at the first
+    for x in (wl1_x, wl2_x):
+        cv.cut("Via1", x, strap_y)
+    cv.cut("Via2", wl1_x, strap_y)
+    cv.box("Metal2.drawing", wl1_x - bc.stub_end(), strap_y - width / 2, wl2_x + bc.stub_end(), strap_y + width / 2)
+    bc.row_line(cv, "WL", wl1_x, vdd_y)
+
+    # bitlines
+    bc.bitline(cv, "BL", 0.0, nmos.contacts[0][0], bl_y, length, grow=1)
+    bc.bitline(cv, "BLB", length, nmos.contacts[4][0], blb_y, length)
+
+    abutment(cv, (0.0, 0.0, length, vdd_y))
+    bc.stand_up(cv, vdd_y)
     return cv

@@ -1,19 +1,24 @@
 """Layout of the 8T feedback-cut cell `sram8t` (ports BL BLB WL R W WB VDD VSS).
 
-NMOS strip, left to right:  BL |N3 WL| Q |N2 QB| VSS |N1 Q| b |N5 W| QB |N4 R| BLB
-PMOS strip, same columns:    Q |P3 WB| a |P2 QB| VDD |P1 Q| QB
-The shared gates QB (column 2) and Q (column 3) run through both strips. Q reaches the gate of
-column 3 on a Metal1 line just above the NMOS strip; QB reaches column 2 on a Metal1 line above
-that, so the two storage nets never cross. WL, W and R are contacted below the NMOS strip and WB
-above the PMOS strip; each climbs to its Metal3 row line. Q and QB carry net labels on Metal1.
+Drawn lying down and turned a quarter at the end, so that in the finished cell the bitlines run up
+and the row lines across. Lying down, x runs along the two diffusions:
+
+    NMOS   BL |N3 WL| Q |N2 QB| VSS |N1 Q| b |N5 W| QB |N4 R| BLB
+    PMOS         Q |P3 WB| a |P2 QB| VDD |P1 Q| QB      ntap
+
+BL and BLB contacts sit on the cell's ends, shared with the mirrored neighbour in the same column.
+The VSS rail runs along the bottom and the VDD rail along the top, each shared with the mirrored
+neighbour in the same row. WL, W and R are contacted below the NMOS diffusion, WB above the PMOS.
+Q and QB cross in the gap between the wells on two Metal1 runs, Q on the lower.
 """
 
 from __future__ import annotations
 
 from wolcellkit.devices import SRAM8T_PORTS
 from wolcellkit.layout import bitcell as bc
-from wolcellkit.layout.draw import Canvas, r, snap
-from wolcellkit.layout.mos import contact_diffusion, contacted_pitch, poly_contact, strip
+from wolcellkit.layout.draw import Canvas, abutment, r, snap
+from wolcellkit.layout.mos import chain, contact_diffusion
+from wolcellkit.layout.rings import well_tap
 from wolcellkit.sizing import SRAM8T, Sram8tSizing
 
 NAME = "sram8t"
@@ -22,80 +27,137 @@ PORTS = SRAM8T_PORTS
 
 def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     cv = Canvas(NAME)
-    d, l = bc.dims(), sizing.l
-    pitch, hole, m = contacted_pitch(l), contact_diffusion(), bc.MARGIN
-    x0 = snap(bc.FIRST_COLUMN)  # first source/drain column (BL)
-    # --- y levels, bottom up, each from the rules that bind it ---
-    vss0 = 0.0
-    pad_lo = snap(vss0 + d.rail + r("M1_b") + d.m1pad / 2)  # WL, W, R gate contacts
-    sd_m1_below = r("Cnt_c") + r("Cnt_a") / 2 - d.v1pad / 2  # lowest Metal1 of a contact column, over yn
-    yn = snap(pad_lo + d.m1pad / 2 + r("M1_b") - sd_m1_below + m)
-    nmos_w = [sizing.n3, sizing.n2, sizing.n1, sizing.n5, sizing.n4]
-    nmos = strip(cv, "nmos", x0, yn, "bottom", nmos_w, [True, True, True, False, True, True], l)
-    g = nmos.gate_x
-    s = nmos.sd_x
-    y_q = snap(nmos.far + r("Cnt_e") + r("Cnt_a") / 2)  # gate contact of column 3, and the Q line
-    y_qb = snap(y_q + d.line / 2 + r("M1_b") + d.m1pad / 2 + m)  # gate contact of column 2, and the QB line
-    pmos_w = [sizing.p3, sizing.p2, sizing.p1]
-    # The PMOS contacts' Metal1 (Cnt.c - M1.c1 over the strip's low edge) clears the QB pad by M1.b.
-    pmos_low = snap(y_qb + max(r("Cnt_a") / 2 + r("Cnt_e"), (r("Cnt_a") / 2 + r("Cnt_d")) + r("Gat_d"),
-                               d.m1pad / 2 + r("M1_b") - (r("Cnt_c") - r("M1_c1")) + m))
-    ypt = snap(pmos_low + max(max(pmos_w), hole))
-    pmos = strip(cv, "pmos", x0, ypt, "top", pmos_w, [True, False, True, True], l)
-    sd_m1_top = ypt - r("Cnt_c") + r("M1_c1")
-    pad_hi = snap(sd_m1_top + r("M1_b") + d.m1pad / 2 + m)  # WB gate contact
-    psd_top = ypt + r("pSD_i")
-    vdd0 = snap(max(pad_hi + d.m1pad / 2 + r("M1_b"), psd_top + r("pSD_d1")))
-    f = bc.frame(cv, s[0], s[-1], vss0, vdd0, pmos_low)
-    x_bl, x_blb, width, height = f.x_bl, f.x_blb, f.width, f.height
-    # --- pSD over the PMOS strip ---
-    bc.psd_over(cv, (pmos.left, pmos_low, pmos.right, ypt),
-                (g[0] - l / 2, ypt - max(pmos_w), g[2] + l / 2, ypt))
-    # --- gates: row lines below the NMOS strip and above the PMOS strip ---
+    s, l = sizing, sizing.l
+    hole, cnt, half = contact_diffusion(), r("Cnt_a"), l / 2
+    pad = bc.poly_pad()
+    long, short = bc.pad_metal()
+    rail = r("M1_a") / 2
+    clear = bc.pad_clearance()  # poly contact centre to diffusion
+
+    def to_contact(w: float) -> float:
+        return bc.gate_to_contact(l, w)
+
+    # positions along the diffusions
+    q_p = snap(r("Act_b") / 2 + hole / 2)
+    p3 = snap(q_p + to_contact(s.p3))
+    p2 = snap(p3 + bc.gate_to_gate(l, s.p3, s.p2))
+    vdd = snap(p2 + to_contact(min(s.p2, s.p1)))
+    p1 = snap(vdd + to_contact(min(s.p2, s.p1)))
+    qb_p = snap(p1 + to_contact(s.p1))
+    q_n = snap(p2 - to_contact(s.n2))
+    n3 = snap(q_n - to_contact(min(s.n3, s.n2)))
+    n5 = snap(p1 + bc.gate_to_gate(l, s.n1, s.n5))
+    qb_n = snap(n5 + to_contact(min(s.n5, s.n4)))
+    n4 = snap(qb_n + to_contact(min(s.n5, s.n4)))
+    length = snap(n4 + to_contact(s.n4))
+    if n3 - to_contact(s.n3) < -1e-9:
+        raise ValueError("sram8t: the access N3 does not fit between BL and Q")
+
+    # row-line contacts below the NMOS diffusion: W lowest, clear of the VSS rail and of N1's end cap
+    w_x = snap(max(n5, p1 + half + r("Gat_b") + pad / 2))
+    w_y = snap(rail + r("M1_b") + short / 2)
+    top_n = snap(w_y + clear + max(s.n1, s.n5))
+    r_x = snap(max(n4, n5 + half + r("Act_c") + clear))
+    # R's pad keeps M1.b under BLB's contact metal, whose end caps point along x
+    r_y = snap(top_n - hole / 2 - cnt / 2 - r("M1_b") - long / 2, up=False)
+    wl_x = snap(min(n3, p2 - half - r("Act_c") - clear), up=False)
+    wl_y = r_y
+    for name, y, width in (("WL", wl_y, s.n3), ("R", r_y, s.n4)):
+        if y > top_n - width - clear + 1e-9:
+            raise ValueError(f"sram8t: the {name} contact is too close to its diffusion")
+    bc.spaced((w_x, w_y, long, short), (r_x, r_y, short, long), "W and R pads")
+
+    # the gap: Q's run, then QB's, then the PMOS diffusion
+    q_y = snap(top_n + clear)
+    qb_y = snap(q_y + cnt + r("M1_b"))
+    low_p = snap(qb_y + clear)
+    g1_x = snap(min(p1, n5 - half - r("Gat_b") - pad / 2), up=False)
+    g2_x = snap(max(p2, p3 + half + r("Gat_b") + pad / 2))
+
+    # WB above the PMOS diffusion, clear of P2's end cap and of Q's contact metal
+    cap_top = low_p + min(s.p2, s.p1) + r("Gat_c")
+    wb_x = snap(p2 - half - (r("Gat_b") ** 2 - (low_p + s.p3 + r("Gat_d") - cap_top) ** 2) ** 0.5 - pad / 2, up=False)
+    wb_y = snap(max(low_p + s.p3 + clear, low_p + hole / 2 + cnt / 2 + r("M1_b") + short / 2))
+    vdd_y = snap(wb_y + short / 2 + r("M1_b") + rail)
+
+    # diffusions
+    nmos = chain(cv, "nmos", [(n3, s.n3), (p2, s.n2), (p1, s.n1), (n5, s.n5), (n4, s.n4)],
+                 [(0.0, True), (q_n, True), (vdd, True), (snap((p1 + n5) / 2), False), (qb_n, True), (length, True)],
+                 top_n, "top", l, caps={0: "x", 1: "x", 2: "x", 4: "x", 5: "x"})
+    pmos = chain(cv, "pmos", [(p3, s.p3), (p2, s.p2), (p1, s.p1)],
+                 [(q_p, True), (snap((p3 + p2) / 2), False), (vdd, True), (qb_p, True)],
+                 low_p, "bottom", l, caps={0: "x", 2: "x"})
+
+    # gates: shared QB and Q from the NMOS diffusion to the PMOS, the row lines to their pads
     cap = r("Gat_c")
-    for x, top in ((g[0], yn + sizing.n3 + cap), (g[3], yn + sizing.n5 + cap), (g[4], yn + sizing.n4 + cap)):
-        poly_contact(cv, x, pad_lo, d.m1pad)
-        cv.box("GatPoly.drawing", x - l / 2, pad_lo, x + l / 2, top)
-    poly_contact(cv, g[0], pad_hi, d.m1pad)  # WB, on the PMOS gate of column 1
-    cv.box("GatPoly.drawing", g[0] - l / 2, ypt - sizing.p3 - cap, g[0] + l / 2, pad_hi)
-    # Shared gates QB (column 2) and Q (column 3), NMOS to PMOS.
-    for x, top_n, top_p in ((g[1], yn + sizing.n2, ypt - sizing.p2), (g[2], yn + sizing.n1, ypt - sizing.p1)):
-        cv.box("GatPoly.drawing", x - l / 2, top_n, x + l / 2, top_p)
-    poly_contact(cv, g[2], y_q, d.m1pad)
-    poly_contact(cv, g[1], y_qb, d.m1pad)
-    # --- storage nets on Metal1 ---
-    half = d.line / 2
-    # Q: NMOS column 1, PMOS column 0, gate of column 3.
-    cv.box("Metal1.drawing", s[1] - half, nmos.contacts[1][0], s[1] + half, y_q + half)
-    cv.box("Metal1.drawing", s[0] - half, y_q - half, g[2], y_q + half)
-    cv.box("Metal1.drawing", s[0] - half, y_q - half, s[0] + half, pmos.contacts[0][1])
-    # QB: NMOS column 4, PMOS column 3, gate of column 2.
-    cv.box("Metal1.drawing", s[4] - half, nmos.contacts[4][0], s[4] + half, y_qb + half)
-    cv.box("Metal1.drawing", g[1], y_qb - half, s[4] + half, y_qb + half)
-    cv.box("Metal1.drawing", s[3] - half, y_qb - half, s[3] + half, pmos.contacts[3][1])
-    cv.cell.shapes(cv.index("Metal1.text")).insert(_text("Q", snap((s[1] + g[1]) / 2), y_q))
-    cv.cell.shapes(cv.index("Metal1.text")).insert(_text("QB", snap((s[3] + g[2]) / 2), y_qb))
-    # --- supplies: NMOS column 2 to VSS, PMOS column 2 to VDD ---
-    cv.box("Metal1.drawing", s[2] - half, vss0, s[2] + half, nmos.contacts[2][1])
-    cv.box("Metal1.drawing", pmos.sd_x[2] - half, pmos.contacts[2][0], pmos.sd_x[2] + half, vdd0)
-    # --- bitlines and row lines ---
-    bc.bitline(cv, "BL", x_bl, height, s[0], snap(sum(nmos.contacts[0]) / 2))
-    bc.bitline(cv, "BLB", x_blb, height, s[5], snap(sum(nmos.contacts[5]) / 2))
-    step = snap(d.m2 + r("Mn_b") + m)
-    rows = {"WL": (g[0], pad_lo, snap(pad_lo + step + d.v1pad / 2)),
-            "W": (g[3], pad_lo, snap(pad_lo + 2 * step + d.v1pad / 2)),
-            "R": (g[4], pad_lo, snap(pad_lo + 3 * step + d.v1pad / 2)),
-            "WB": (g[0], pad_hi, snap(pad_hi - step - d.v1pad / 2))}
-    for net in ("WL", "R", "W", "WB"):
-        x, pad, line = rows[net]
-        bc.row_stack(cv, x, pad, line)
-        bc.row_line(cv, net, line, width)
+    cv.box("GatPoly.drawing", p2 - half, top_n - s.n2 - cap, p2 + half, low_p + s.p2 + cap)
+    cv.box("GatPoly.drawing", p1 - half, top_n - s.n1 - cap, p1 + half, low_p + s.p1 + cap)
+    bc.gate_contact(cv, g1_x, q_y, None)
+    bc.gate_contact(cv, g2_x, qb_y, None)
+    for x, gate, y, bottom in ((wl_x, n3, wl_y, top_n - s.n3), (w_x, n5, w_y, top_n - s.n5), (r_x, n4, r_y, top_n - s.n4)):
+        cv.box("GatPoly.drawing", gate - half, y, gate + half, bottom)
+    bc.gate_contact(cv, wl_x, wl_y, "y")
+    bc.gate_contact(cv, w_x, w_y, "x")
+    bc.gate_contact(cv, r_x, r_y, "y")
+    cv.box("GatPoly.drawing", p3 - half, low_p + s.p3, p3 + half, wb_y)
+    bc.gate_contact(cv, wb_x, wb_y, "x")
+
+    # storage nets
+    line = cnt / 2
+    cv.box("Metal1.drawing", q_p - line, q_y - line, g1_x + line + r("M1_c1"), q_y + line)
+    cv.box("Metal1.drawing", g2_x - line - r("M1_c1"), qb_y - line, qb_n + line, qb_y + line)
+    cv.box("Metal1.drawing", q_n - line, nmos.contacts[1][0], q_n + line, q_y + line)
+    cv.box("Metal1.drawing", q_p - line, q_y - line, q_p + line, pmos.contacts[0][0])
+    cv.box("Metal1.drawing", qb_n - line, nmos.contacts[4][0], qb_n + line, qb_y + line)
+    cv.box("Metal1.drawing", qb_p - line, qb_y - line, qb_p + line, pmos.contacts[3][0])
+    cv.text("Metal1", "Q", snap((q_n + g2_x) / 2), q_y)
+    cv.text("Metal1", "QB", snap((g2_x + vdd) / 2), qb_y)
+
+    # supplies: rails on both long edges, a substrate tie below N2 and an n-well tie past the PMOS
+    cv.box("Metal1.drawing", 0.0, -rail, length, rail)
+    cv.box("Metal1.drawing", 0.0, vdd_y - rail, length, vdd_y + rail)
+    cv.box("Metal1.drawing", vdd - line, -rail, vdd + line, nmos.contacts[2][-1])
+    cv.box("Metal1.drawing", vdd - line, pmos.contacts[2][0], vdd + line, vdd_y)
+    tap = well_tap(Canvas("size"), "ptap")
+    reach, metal = (tap.bbox[2] - tap.bbox[0]) / 2, (tap.metal[2] - tap.metal[0]) / 2
+    tap_x = snap(p1 - half - r("Act_c") - r("pSD_d") - reach, up=False)
+    dx = tap_x - metal - (wl_x + short / 2)
+    dy = (max(r("M1_b") ** 2 - max(dx, 0) ** 2, 0)) ** 0.5
+    tap_y = snap(min(wl_y - long / 2 - dy - metal, top_n - s.n2 - r("pSD_j") - reach), up=False)
+    ptap = well_tap(cv, "ptap", x=snap(tap_x - reach), y=snap(tap_y - reach))
+    cv.box("Metal1.drawing", ptap.metal[0], 0.0, ptap.metal[2], ptap.metal[1])
+    tie_x = snap(qb_p + hole / 2 + r("Act_b") - r("NW_e"))
+    tie_y = snap(qb_y + line + r("M1_b") - r("NW_e"))
+    ntap = well_tap(cv, "ntap", x=tie_x, y=tie_y, upright=True)
+    cv.box("Metal1.drawing", ntap.metal[0], ntap.metal[3], ntap.metal[2], vdd_y)
+    if ntap.metal[2] > length - r("Act_b") / 2 + 1e-9:
+        raise ValueError("sram8t: the n-well tie does not fit past the PMOS diffusion")
+    cv.label("Metal1", "VSS", 0.0, -rail, length, rail)
+    cv.label("Metal1", "VDD", 0.0, vdd_y - rail, length, vdd_y + rail)
+
+    # n-well from NW.c under the PMOS diffusion to the VDD rail, and pSD over the PMOS
+    left = pmos.regions[0][0] - r("NW_c")
+    cv.box("NWell.drawing", left, low_p - r("NW_c"), max(ntap.bbox[2], length), vdd_y)
+    cv.box("pSD.drawing", min(q_p - hole / 2 - r("pSD_c"), p3 - half - r("pSD_i")), low_p - r("pSD_i"),
+           max(qb_p + hole / 2 + r("pSD_c"), p1 + half + r("pSD_i")), low_p + s.p3 + r("pSD_i"))
+
+    # bitlines on Metal2 along the diffusions, joined at both ends
+    stub_top = max(wl_y, r_y) - bc.via_slack(long) + bc.stub_width() / 2
+    bl_y = snap(stub_top + r("Mn_b") + bc.stub_width() / 2)
+    blb_y = snap(bl_y + r("Mn_a") + r("Mn_b"))
+    bc.bitline(cv, "BL", 0.0, nmos.contacts[0][0], bl_y, length)
+    bc.bitline(cv, "BLB", length, nmos.contacts[5][0], blb_y, length)
+
+    # row lines on Metal3 across, each fed from its pad through a Metal2 stub
+    gap = r("Mn_a") + r("Mn_b")
+    wl_line = snap(r("Mn_b") / 2 + r("Mn_a") / 2 + bc.stub_end())
+    wb_line = snap(max(wl_line + gap, wb_x))
+    rows = {"WL": (wl_x, wl_y - bc.via_slack(long), wl_line, 1), "W": (w_x, w_y - bc.via_slack(short, capped=False), w_x, 0),
+            "R": (r_x, r_y - bc.via_slack(long), r_x, -1), "WB": (wb_x, wb_y, wb_line, 1)}
+    for net, (x, y, line_x, grow) in rows.items():
+        bc.stub(cv, x, y, line_x, grow)
+        bc.row_line(cv, net, line_x, vdd_y)
+
+    abutment(cv, (0.0, 0.0, length, vdd_y))
+    bc.stand_up(cv, vdd_y)
     return cv
-
-
-def _text(name: str, x: float, y: float):
-    import klayout.db as db
-
-    from wolcellkit.layout.draw import nm
-
-    return db.Text(name, nm(x), nm(snap(y)))
