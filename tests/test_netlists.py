@@ -69,3 +69,26 @@ def test_demonstration_cells_follow_their_parameters(demo):
         assert inst.model == MODELS[kind]
         assert float(inst.params["w"].rstrip("u")) == pytest.approx(w)
         assert inst.params["m"] == "1"
+
+
+TILES = {"prim_tile_sram8t_2x2": ("sram8t", "BL0 BLB0 BL1 BLB1 WL0 R0 W0 WB0 WL1 R1 W1 WB1 VDD VSS"),
+         "prim_tile_sram6t_2x2": ("sram6t", "BL0 BLB0 BL1 BLB1 WL0 WL1 VDD VSS")}
+
+
+@pytest.mark.parametrize("tile", sorted(TILES))
+def test_tile_repeats_its_cell_by_row_and_column(tile):
+    cell, ports = TILES[tile]
+    path = Path("build/netlist") / f"{tile}.spice"
+    sub = read_subckt(path, tile)
+    assert " ".join(sub.ports) == ports
+    assert sorted(inst.name for inst in sub.instances) == ["xr0c0", "xr0c1", "xr1c0", "xr1c1"]
+    for inst in sub.instances:
+        row, column = inst.name[2], inst.name[4]
+        expected = [f"{port}{column}" if port in ("BL", "BLB") else port if port in ("VDD", "VSS") else f"{port}{row}"
+                    for port in PLANNED[cell].split()]
+        assert inst.model == cell
+        assert list(inst.nodes) == expected
+        assert "m" not in inst.params
+
+    # the cell itself is defined in the same file, so nothing is left as a black box
+    assert " ".join(read_subckt(path, cell).ports) == PLANNED[cell]

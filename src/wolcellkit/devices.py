@@ -1,4 +1,4 @@
-"""Port lists and device tables of the 6T and 8T cells, read by both circuits/ and layout/.
+"""Port lists and device tables of the 6T and 8T cells and the ports of their tiles, read by both circuits/ and layout/.
 
 Each device is (name, kind, drain, gate, source); NMOS bulk is on VSS and PMOS n-well on VDD. The
 8T wiring is the architecture's section 3: the PMOS cut P3 sits in Q's pull-up, the NMOS cut N5 in
@@ -26,3 +26,15 @@ SRAM8T_DEVICES = (
     ("N3", "nmos", "BL", "WL", "Q"),
     ("N4", "nmos", "BLB", "R", "QB"),
 )
+
+# Tiles of a cell: bitlines are numbered by column and row lines by row, and the supplies are shared.
+COLUMN_PORTS = ("BL", "BLB")
+SUPPLIES = ("VDD", "VSS")
+
+
+def tile_ports(ports: tuple[str, ...], rows: int, cols: int) -> tuple[str, ...]:
+    """A tile's ports: the column ports column by column, the row ports row by row, then the supplies."""
+    row_ports = [port for port in ports if port not in COLUMN_PORTS + SUPPLIES]
+    found = [f"{port}{column}" for column in range(cols) for port in COLUMN_PORTS if port in ports]
+    found += [f"{port}{row}" for row in range(rows) for port in row_ports]
+    return tuple(found + [port for port in SUPPLIES if port in ports])

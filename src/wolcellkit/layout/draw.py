@@ -89,3 +89,8 @@ class Canvas:
 
     def write(self, path: str) -> None:
         self.layout.write(path)
+
+
+def abutment(cv: Canvas, box: tuple[float, float, float, float]) -> db.Box:
+    """The cell's abutment box on the kit's boundary layer, which the tiler steps by."""
+    return cv.box("prBoundary.boundary", *box)

@@ -13,7 +13,7 @@ from __future__ import annotations
 from wolcellkit.devices import SRAM6T_PORTS
 from wolcellkit.layout import bitcell as bc
 from wolcellkit.layout.cells.sram8t import _text
-from wolcellkit.layout.draw import Canvas, r, snap
+from wolcellkit.layout.draw import Canvas, abutment, r, snap
 from wolcellkit.layout.mos import contact_diffusion, poly_contact, strip
 from wolcellkit.sizing import SRAM6T, Sram6tSizing
 
@@ -84,4 +84,5 @@ def draw(sizing: Sram6tSizing = SRAM6T) -> Canvas:
     for x in (g[0], g[3]):
         bc.row_stack(cv, x, pad_lo, line)
     bc.row_line(cv, "WL", line, width)
+    abutment(cv, cv.bbox_um())
     return cv

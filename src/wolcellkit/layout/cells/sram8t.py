@@ -12,7 +12,7 @@ from __future__ import annotations
 
 from wolcellkit.devices import SRAM8T_PORTS
 from wolcellkit.layout import bitcell as bc
-from wolcellkit.layout.draw import Canvas, r, snap
+from wolcellkit.layout.draw import Canvas, abutment, r, snap
 from wolcellkit.layout.mos import contact_diffusion, contacted_pitch, poly_contact, strip
 from wolcellkit.sizing import SRAM8T, Sram8tSizing
 
@@ -90,6 +90,7 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
         x, pad, line = rows[net]
         bc.row_stack(cv, x, pad, line)
         bc.row_line(cv, net, line, width)
+    abutment(cv, cv.bbox_um())
     return cv
 
 

@@ -15,6 +15,7 @@ a schematic made from the same parameters.
 | well tap | `layout.rings.well_tap(cv, kind, contacts)` | `prim_ptap_1`, `prim_ptap_4`, `prim_ntap_1`, `prim_ntap_4` |
 | guard ring | `layout.rings.guard_ring(cv, box, kind)` | `prim_pring_1f`, `prim_pring_4f`, `prim_nring_1f`, `prim_nring_3f` |
 | common-centroid pair | `layout.pair.cc_pair(cv, w, l, units, dummies)` | `prim_ccpair_2`, `prim_ccpair_4` |
+| mirrored bitcell tiler | `layout.tiler.tile(cell, rows, cols, name)` | `prim_tile_sram8t_2x2`, `prim_tile_sram6t_2x2` |
 
 ## Set-up and use
 
