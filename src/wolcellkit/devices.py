@@ -1,4 +1,5 @@
-"""Port lists and device tables of the 6T and 8T cells and the ports of their tiles, read by both circuits/ and layout/.
+"""Port lists and device tables of the 6T and 8T cells, and the ports of their tiles, read by both
+circuits/ and layout/.
 
 Each device is (name, kind, drain, gate, source); NMOS bulk is on VSS and PMOS n-well on VDD. The
 8T wiring is the architecture's section 3: the PMOS cut P3 sits in Q's pull-up, the NMOS cut N5 in
