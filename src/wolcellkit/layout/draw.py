@@ -95,6 +95,6 @@ class Canvas:
         self.layout.write(path)
 
 
-def abutment(cv: Canvas, box: tuple[float, float, float, float]) -> None:
+def abutment(cv: Canvas, box: tuple[float, float, float, float]) -> db.Box:
     """The cell's abutment box on the kit's boundary layer, which the tiler steps by."""
-    cv.box("prBoundary.boundary", *box)
+    return cv.box("prBoundary.boundary", *box)
