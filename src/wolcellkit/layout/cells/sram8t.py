@@ -126,6 +126,8 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     tap_y = snap(min(wl_y - long / 2 - dy - metal, top_n - s.n2 - r("pSD_j") - reach), up=False)
     ptap = well_tap(cv, "ptap", x=snap(tap_x - reach), y=snap(tap_y - reach))
     cv.box("Metal1.drawing", ptap.metal[0], 0.0, ptap.metal[2], ptap.metal[1])
+    # pSD down to the edge, so that it merges with the mirrored neighbour's instead of facing it under pSD.b
+    cv.box("pSD.drawing", ptap.bbox[0], 0.0, ptap.bbox[2], ptap.bbox[1])
     tie_x = snap(qb_p + hole / 2 + r("Act_b") - r("NW_e"))
     tie_y = snap(qb_y + line + r("M1_b") - r("NW_e"))
     ntap = well_tap(cv, "ntap", x=tie_x, y=tie_y, upright=True)

@@ -3,11 +3,9 @@
 Bitlines take the column index (BL0, BLB1) and row lines the row index (WL0, R1). Every label is
 placed in the top cell over the instance's own labelled metal.
 
-VDD and VSS are labelled once a row. The rails run across the columns and join at the vertical
-edges, but the two rows' rails are separate pieces of metal that meet only through the n-well and
-the substrate. The VSS rails lie on the tile's outer edges, and the VDD rail of sram8t and sram6t
-ends NW.e short of the cell's top edge. signoff refuses a net that is joined only through a well
-unless every piece carries the port's label.
+VDD and VSS are labelled on every instance. The rails run along the columns and the mirrored
+columns share their VSS rail, but the VDD rails lie on the tile's two outer edges and meet in no
+metal, so VDD is a port in pieces that the level above joins.
 """
 
 from __future__ import annotations
@@ -31,7 +29,7 @@ def port_name(text: str, placement: tiler.Placement) -> str | None:
     if text in COLUMN_PORTS:
         return f"{text}{placement.column}" if placement.row == 0 else None
     if text in SUPPLIES:
-        return text if placement.column == 0 else None
+        return text
     return f"{text}{placement.row}" if placement.column == 0 else None
 
 
