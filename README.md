@@ -15,6 +15,7 @@ a schematic made from the same parameters.
 | well tap | `layout.rings.well_tap(cv, kind, contacts)` | `prim_ptap_1`, `prim_ptap_4`, `prim_ntap_1`, `prim_ntap_4` |
 | guard ring | `layout.rings.guard_ring(cv, box, kind)` | `prim_pring_1f`, `prim_pring_4f`, `prim_nring_1f`, `prim_nring_3f` |
 | common-centroid pair | `layout.pair.cc_pair(cv, w, l, units, dummies)` | `prim_ccpair_2`, `prim_ccpair_4` |
+| MOS chain (the series stack of the bitcells) | `layout.mos.chain(cv, kind, gates, places, edge, align, l)` | `sram6t`, `sram8t` |
 | mirrored bitcell tiler | `layout.tiler.tile(cell, rows, cols, name)` | `prim_tile_sram8t_2x2`, `prim_tile_sram6t_2x2` |
 
 ## Set-up and use
@@ -60,6 +61,7 @@ Each row there names the item and its reason.
 |---|---|
 | `src/wolcellkit/kit.py` | layer numbers and rule values read from the kit's own files |
 | `src/wolcellkit/sizing.py` | the sizes of every cell: the one source for netlist and layout |
+| `src/wolcellkit/devices.py` | port lists and device tables of the bitcells, and the tiles' port order, read by circuits and layout alike |
 | `src/wolcellkit/primitives.py` | parameters of the primitives, their nets and the table of demonstration cells |
 | `src/wolcellkit/circuits/` | Hdl21 generators and the netlist writer |
 | `src/wolcellkit/layout/` | drawing helpers, the primitives, one module a cell, the GDS writer, pictures |

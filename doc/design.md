@@ -50,37 +50,66 @@ Both cells are drawn with klayout.db (`src/wolcellkit/layout/cells/`) under the 
 logic rules. No SRAM-only rule, kit cell or PCell is used. Every rule value and layer number is read
 from the kit's own rule table and layer table by `wolcellkit.kit`.
 
+Each cell is one NMOS chain and one PMOS chain running along the bitlines, drawn lying down by the
+`chain` primitive (section 6) and turned a quarter at the end. In the finished cell the bitlines
+run up the cell, the row lines across it, VDD on the left edge and VSS on the right.
+
+    8T   NMOS   BL |N3 WL| Q |N2 QB| VSS |N1 Q| b |N5 W| QB |N4 R| BLB
+         PMOS         Q |P3 WB| a |P2 QB| VDD |P1 Q| QB      ntap
+    6T   NMOS   BL |AX1 WL| Q |PD1 QB| VSS |PD2 Q| QB |AX2 WL| BLB
+         PMOS             Q |PU1 QB| VDD |PU2 Q| QB   ntap
+
+The shared gates of Q and QB run straight from one chain to the other. Q and QB cross in the gap
+between the wells on two Metal1 runs, each ending on the other net's gate contact.
+
 | part | how it is drawn |
 |---|---|
-| devices | one NMOS strip and one PMOS strip, gates vertical at a contacted pitch; narrow devices get widened diffusion at their contacts |
-| supplies | VSS rail on Metal1 over a substrate tie at the bottom; VDD rail on Metal1 over an n-well tie at the top (latch-up rules LU.a and LU.b) |
-| bitlines | BL and BLB on Metal2 at the cell's left and right edges |
-| row lines | WL (and R, W, WB in the 8T) on Metal3 across the cell, each reached from its gate by a Via1 and Via2 stack |
-| labels | every port as a pin shape and a text on its metal; Q and QB as texts on Metal1 |
-| grid | every shape on the kit's 5 nm grid; `wolcellkit.layout.draw` refuses a value off it |
+| devices | one chain per kind. A gate next to a contact is a contact pitch away, or further where its device is narrower than the contact's diffusion (Gat.d). Gates with shared diffusion and no contact are Gat.b apart, or Act.c and Gat.d apart where their widths differ. |
+| supplies | VDD and VSS rails on Metal1 centred on the cell's side edges. Each cell carries its own substrate tie (under N2 in the 8T, under the VSS column in the 6T) and its own n-well tie past the PMOS chain's end, so a lone cell meets the latch-up rules LU.a and LU.b. |
+| bitlines | BL and BLB on Metal2 up the cell. The BL and BLB contacts sit on the cell's top and bottom edges. |
+| row lines | WL, R, W and WB (the 6T: WL) on Metal3 across the cell. Each is reached from its gate contact by a Via1, a Metal2 stub and a Via2. In the 6T one Metal2 strap joins both word-line contacts. |
+| labels | every port as a pin shape and a text on its metal. Q and QB are texts on their Metal1 runs. |
+| abutment | one box on the kit's boundary layer, which the tiler steps by |
 
-The 8T's NMOS strip holds N3, N2, N1, N5 and N4 in that order; its PMOS strip holds P3, P2 and P1
-in the same columns. The shared gates of Q and QB run through both strips.
+### Shared edges
 
-Drawn areas (bounding box, ties included):
+The tiler (section 6) mirrors every other row and column, so each edge meets the same edge of its
+neighbour. Every shape that crosses an edge is symmetric about it, and a neighbour's overhang lands
+on the cell's own shapes. The tiler checks this on every edge of both cells, and so do the tests.
 
-| cell | width x height | area | stretch row |
+| edge | neighbour | what merges there |
+|---|---|---|
+| top and bottom | the same column, the next row | the BL and BLB contacts with their diffusion, Metal1 and Via1, the bitlines, and the n-well (at the top in both cells, at the bottom too in the 8T, with its pSD) |
+| left (VDD) | the next column, the same row | the VDD rail, the n-well (which the 6T's passes under the rail) and the row lines |
+| right (VSS) | the next column, the same row | the VSS rail, the substrate tie's pSD (and in the 6T its diffusion) and the row lines |
+
+### Areas
+
+| cell | lone cell, width x height | lone area | abutment box | 2 x 2 tile | tile area per bit |
+|---|---|---|---|---|---|
+| sram8t | 3.280 x 2.940 um | 9.643 um2 | 3.120 x 2.585 um, 8.065 um2 | 6.400 x 5.580 um, 35.712 um2 | 8.928 um2 |
+| sram6t | 2.830 x 2.685 um | 7.599 um2 | 2.670 x 2.385 um, 6.368 um2 | 5.500 x 5.070 um, 27.885 um2 | 6.971 um2 |
+
+The lone and tile areas are signoff's figures `CELL.area_um2`, the bounding box of all that is
+drawn, ties and overhangs included. Widths and heights are those that `make layouts` printed. In a
+large array each bit takes its abutment box. The stretch row cell_area (sram8t.area_um2 at most
+10 um2) is met. RUNNOTE
+
+### Attempts at the 8T's area
+
+| attempt | what changed | sram8t.area_um2 | run |
 |---|---|---|---|
-| sram6t | 3.280 um x 3.730 um | 12.234 um2 | none; reported beside the 8T |
-| sram8t | 3.850 um x 4.255 um | 16.382 um2 | cell_area at most 10 um2: missed (stretch, gates nothing) |
+| 1 | first drawing: one NMOS and one PMOS strip across the cell, every gate at a contacted pitch, full-width rails and ties in each cell, bitlines at the cell's sides clear of the edge, storage lines stacked above the NMOS strip | 16.382 um2 | clean-clone CI run of a8982f7, 2026-12-25 |
+| 2 | the chains run along the bitlines, with the bitline contacts and rails shared on the mirrored edges. Gates use the smallest pitch that each pair of devices allows, and the row-line contacts are tucked under the NMOS chain. | 9.643 um2 | RUNREF |
 
-Run: `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit a8982f7, 2026-12-25, whose
-`signoff run signoff/wolcellkit.toml` (signoff 1.6c) printed `sram6t.area_um2=12.234` and
-`sram8t.area_um2=16.382`. The same run passed DRC, LVS (port order included) and extraction for both
-cells. A verbose run on the same layouts (`signoff run signoff/wolcellkit.toml -v`, 2026-12-25)
-printed the extracted wiring capacitance: `sram6t.wiring_fF=3.1334`, `sram8t.wiring_fF=6.3532`.
-
-The 8T misses the 10 um2 stretch row by 64 %. The plan's design review estimated 7 to 9.5 um2 from
-the kit's rule values, ties included. This first drawing is not that dense: each cell carries its
-own full-width supply rails and ties, every gate sits at a contacted pitch in one NMOS and one PMOS
-row, and the storage nets cross on Metal1 lines stacked above the NMOS strip. Rails and ties shared
-between mirrored rows come with the tiler (pending row brief:primitive:bitcell_tiler); a denser 8T
-drawing is open work, and the row stays printed as missed until then.
+What still holds the 8T up, along the bitlines (2.585 um): the PMOS chain must start Act.b/2 from
+the edge. Its P3 sits Act.c and Gat.d from P2 because their widths differ (0.30 and 0.15 um), and
+P2 and P1 sit a widened contact pitch apart. That places N2, and so the whole NMOS chain, 0.175 um
+further along than the NMOS chain alone would need. Across (3.120 um): N1 and N5 are 0.80 um wide,
+the gap between the chains holds two Metal1 runs and the NMOS-to-PMOS well spacing (NW.c + NW.d,
+0.62 um), and the WB contact and the VDD rail sit above the PMOS chain. The sizes are the plan's
+first ones. The sizing study (pending row brief:sizing) can move N1, N5 and P3, and with them the
+area.
 
 ## 3. The 8x8 block: when inputs are sampled, and how phases are timed
 
@@ -154,19 +183,25 @@ the layout come from the same parameters.
 | `well_tap` | kind (ptap, ntap), contacts | A row of contacts on one diffusion under Metal1: p+ under pSD on the substrate, or n+ in its own n-well patch. One contact is squared up to the kit's least diffusion area. |
 | `guard_ring` | box, kind (ptap, ntap) | A closed tie ring of one contact's diffusion width around the box, contacted on all four sides under a closed Metal1 ring. The p ring carries a closed pSD band. The n ring lies in one n-well rectangle over the ring and all it encloses. |
 | `cc_pair` | w, l, units, dummies a side | Two NMOS, A and B, in units of two fingers that share a drain (S g D g S), placed ABBA, then BAAB. Every unit starts and ends on the shared source, so the dummies at both ends are shorted and both drains see the same diffusion. Gates go up and drains go down on Metal2 stubs of one length to four Metal3 buses of one length. |
+| `chain` | kind, gates (x and w of each), places (x of each, contacted or not), edge, alignment, l | Devices in series on one diffusion, the form of the MOS stack that the bitcells are drawn from. Each channel reaches Act.c past its gate, or on under the next gate where that device is as wide. A contacted place narrower than a contact's diffusion is widened. Every spacing is checked against the rule that binds it before anything is drawn, and a chain that breaks one is refused with the rule's name. |
+| `tile` | cell, rows, cols, name | rows x cols instances of the cell, stepped by its abutment box (one box on the kit's boundary layer), with every odd row mirrored about the horizontal edge and every odd column about the vertical edge. A cell is refused, with the layer and the shape named, when a shape beyond a shared edge, mirrored about that edge, does not land on the cell's own shapes, or reaches past the neighbour's box. |
 
 The stack's pitch and the height of its poly bar are both set by the kit's gate-to-active space
-(Gat.d), where a narrow device is widened at its contacts. That is the spacing the planted fault
-poly_active_spacing cuts by one grid step. A finger is drawn about a grid point, so l must be a
+(Gat.d), where a narrow device is widened at its contacts, and so are the chain's pitches beside a
+widened contact. That is the spacing the planted fault poly_active_spacing cuts by one grid step. A finger is drawn about a grid point, so l must be a
 whole number of 10 nm steps. Other values are refused with the rule they miss.
 
 ### Demonstration cells
 
 Each primitive is signed off in cells of its own at its smallest and at a larger multi-finger size.
-signoff's DRC and LVS of these cells are the primitives' DRC tests. A tie holds no device, and
+signoff's DRC and LVS of these cells are the primitives' DRC tests. The chain has no cell of its
+own, because sram6t and sram8t are made of it. The tiles' schematics hold four instances of the
+cell, and their VDD is a port in two pieces (the rails on the tile's outer edges) that the level
+above joins. A tie holds no device, and
 signoff's LVS refuses a schematic with none, so each tap cell ties the body of the smallest stack of
 its kind. Figures are from run 2026-12-25 of `HOME=$(mktemp -d) bash .ci/run` on a clean clone of
-commit 922706b (signoff 1.6c), which passed DRC, LVS and extraction for all 16 cells.
+commit 922706b (signoff 1.6c), which passed DRC, LVS and extraction for all 16 cells, except the
+tiles' rows, which are from TILERUN.
 
 | cell | part | ports | width x height | area | wiring |
 |---|---|---|---|---|---|
@@ -184,6 +219,8 @@ commit 922706b (signoff 1.6c), which passed DRC, LVS and extraction for all 16 c
 | `prim_nring_3f` | n ring around the 3-finger PMOS stack | D G S VDD | 5.290 x 2.870 um | 15.182 um2 | 2.48 fF |
 | `prim_ccpair_2` | pair, w 0.5, 2 units a device (ABBA) | DA DB GA GB S VSS | 6.000 x 3.835 um | 23.010 um2 | 5.56 fF |
 | `prim_ccpair_4` | pair, w 1.0, 4 units a device (ABBABAAB) | DA DB GA GB S VSS | 10.560 x 4.345 um | 45.883 um2 | 12.02 fF |
+| `prim_tile_sram8t_2x2` | tile of sram8t, 2 x 2 | BL0 BLB0 BL1 BLB1 WL0 R0 W0 WB0 WL1 R1 W1 WB1 VDD VSS | 6.400 x 5.580 um | 35.712 um2 | TILE8 |
+| `prim_tile_sram6t_2x2` | tile of sram6t, 2 x 2 | BL0 BLB0 BL1 BLB1 WL0 WL1 VDD VSS | 5.500 x 5.070 um | 27.885 um2 | TILE6 |
 
 Widths and heights are the bounding boxes that `make layouts` printed in that run. Areas and wiring
 capacitance are signoff's figures `CELL.area_um2` and `CELL.wiring_fF`.
@@ -195,7 +232,9 @@ signoff judges DRC, LVS and extraction. The tests hold what it does not judge: t
 the tap's contact count and implant, a guard ring that is one closed shape with one hole on Activ and
 on Metal1 with contacts on all four sides, and the centroids of A and B in `cc_pair`, read back from
 the drawn channels, which must coincide within one database unit. A shifted channel must move the
-centroid offset by the expected amount. `wolcellkit.layout.rings.check` reads a GDS and reports a
+centroid offset by the expected amount. For the chain they hold each spacing it refuses one grid
+step inside its rule, and for the tiler the edge rule on every edge of a small cell and of both
+built bitcells, the instance flips and steps, and the tiles' port labels. `wolcellkit.layout.rings.check` reads a GDS and reports a
 ring that is open, split or missing, and is to serve as the layout check of the sense amplifier's
 guard ring.
 
