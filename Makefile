@@ -1,6 +1,7 @@
 # wolcellkit: the entry point. Run from the project's root.
 #   make        venvs, every netlist and layout from source, then the whole sign-off run
-#   make test   the same build, pytest, then the whole sign-off run; prints signoff/pending last
+#   make test   the same build, the rule margins, pytest, then the whole sign-off run; prints
+#               signoff/pending last
 # Every generator runs from this folder with PYTHONPATH=src and relative paths; the venvs hold
 # dependencies only.
 
@@ -11,7 +12,7 @@ PY       := PYTHONPATH=src $(VENV)/bin/python
 PY_HDL   := PYTHONPATH=src $(VENV_HDL)/bin/python
 CONFIG   := signoff/wolcellkit.toml
 
-.PHONY: all venvs netlists layouts pictures build signoff test pytest pending studies release clean
+.PHONY: all venvs netlists layouts pictures margins build signoff test pytest pending studies release clean
 
 all: build signoff
 
@@ -36,6 +37,11 @@ layouts: $(VENV)/.installed
 pictures: layouts
 	$(PY) -m wolcellkit.layout.pictures
 
+# LU.b and wide-line spacing margins of every layout (wolcellkit.layout.margins); a violation is
+# printed as a negative margin and fails nothing, an unreadable layout or a crash fails the target.
+margins: layouts
+	$(PY) -m wolcellkit.layout.margins
+
 build: netlists layouts
 
 signoff: build
@@ -44,10 +50,11 @@ signoff: build
 pytest: build
 	$(PY) -m pytest -q tests
 
-# pytest and the whole sign-off run both run; the target fails when either fails, and the pending
-# list is printed last in every case.
+# the margins, pytest and the whole sign-off run all run; the target fails when one of them fails
+# (the margins only by a crash or an unreadable layout), and the pending list is printed last.
 test: build
 	@status=0; \
+	$(PY) -m wolcellkit.layout.margins || status=1; \
 	$(PY) -m pytest -q tests || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	echo "== signoff/pending: open items =="; \

@@ -19,9 +19,10 @@ a schematic made from the same parameters.
 ## Set-up and use
 
     make        # venvs, every netlist and layout from source, then signoff run signoff/wolcellkit.toml
-    make test   # the same build, pytest, then the whole signoff run; prints signoff/pending last
+    make test   # the same build, the rule margins, pytest, then the whole signoff run; prints signoff/pending last
 
-`make test` fails when pytest fails or when the sign-off run fails (SIGNOFF FAIL or ERROR).
+`make test` fails when pytest fails, when the sign-off run fails (SIGNOFF FAIL or ERROR), or when the
+margins cannot be measured (an unreadable layout or a crash; a negative margin fails nothing).
 
 ## What it needs
 
@@ -47,6 +48,7 @@ Each row there names the item and its reason.
 |---|---|
 | `make netlists` | build/netlist/CELL.spice from `wolcellkit.circuits.emit` (in `.venv-hdl`) |
 | `make layouts` | build/gds/CELL.gds from `wolcellkit.layout.build` (in `.venv`) |
+| `make margins` | the layouts, then a table of the LU.b and wide-line spacing margins of every build/gds/CELL.gds (`wolcellkit.layout.margins`); a violation prints as a negative margin and fails nothing |
 | `make pictures` | the layouts, then build/png/CELL.png of every build/gds/CELL.gds, drawn by KLayout with the kit's layer colours (`wolcellkit.layout.pictures`) |
 | `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
 | `make pending` | prints the open items |
