@@ -214,3 +214,66 @@ in a larger cell it takes every tie of the kind. The sense amplifier must theref
 in a subcell of its own and give that subcell's name to the check.
 The ring's band is exactly 0.30 um, the width above which the kit's wide-Metal1 spacing (M1.e)
 applies, so a wider band would need that spacing too.
+
+## 7. Rule measurements: LU.b and wide-line spacing
+
+`wolcellkit.layout.margins` measures two of the kit's rules on every build/gds/CELL.gds, as the
+statement of work asks: `make margins`, and `make test` after the build. It is the project's own
+measurement, which the array's tie-strap pitch is planned from, not the kit's DRC deck; signoff's
+DRC stays the judge. It gates nothing: a violation prints as a negative margin. A missing or
+unreadable layout, one with no top cell, or a crash fails the target.
+
+| rule | what is measured | how |
+|---|---|---|
+| LU.b (`LU_b`, 20 um) | the greatest distance from any point of N+ active outside an n-well (Activ not under pSD, not under NWell) to the nearest substrate tie (Activ under pSD, outside NWell, holding a Cont) | Branch and bound on the N+ cut into trapezoids. The distance to a tie edge is convex, so its maximum over a piece lies at a corner. The figure is never below the true distance and at most 0.1 nm above it (0.5 nm more where N+ has a slanted edge). It is taken point by point: N+ that butts a tie is at 0 only where it touches. |
+| wide-line spacing, each metal | the least space from each wide part to other metal of its layer, less its class's space; the worst per metal | Wide parts are the opening of the merged metal by the class's width (parts wider than it), kept where their longer side passes the class's run. Space is the Euclidean distance to every other shape of the layer, and across notches of the wide part's own shape (KLayout's notch check; edges meeting at 90 degrees or more are not a notch). |
+
+| metals | wider than | run above | space | kit rules |
+|---|---|---|---|---|
+| Metal1 | 0.30 um | 1.0 um | 0.22 um | M1_e_w, M1_e_cr, M1_e |
+| Metal2 to Metal5 | 0.39 um | 1.0 um | 0.24 um | Mn_e_w, Mn_e_cr, Mn_e |
+| Metal2 to Metal5 | 10.0 um | 10.0 um | 0.60 um | Mn_f_w, Mn_f_cr, Mn_f |
+| TopMetal2 | 5.0 um | 50.0 um | 5.0 um | TM2_bR_w, TM2_bR_cr, TM2_bR |
+
+Every value is read from the kit's rule table; a test holds them to the statement of work's numbers.
+
+Figures from run 2026-12-25 of `make margins` on a clean clone of commit 5837397. Distances are
+printed rounded up to the nm and margins rounded down, so a margin of 0.000 or more is no violation.
+
+| cell | LU.b distance | LU.b margin | wide-line margins (M1 to M5, TM2) |
+|---|---|---|---|
+| prim_ccpair_2 | 2.090 um | 17.910 um | none |
+| prim_ccpair_4 | 2.591 um | 17.409 um | none |
+| prim_nmos_1f | 0.986 um | 19.014 um | none |
+| prim_nmos_4f | 1.592 um | 18.408 um | none |
+| prim_nring_1f | none | none | none |
+| prim_nring_3f | none | none | none |
+| prim_ntap_1 | none | none | none |
+| prim_ntap_4 | none | none | none |
+| prim_pmos_1f | none | none | none |
+| prim_pmos_3f | none | none | none |
+| prim_pring_1f | 1.005 um | 18.995 um | none |
+| prim_pring_4f | 1.260 um | 18.740 um | none |
+| prim_ptap_1 | 1.289 um | 18.711 um | none |
+| prim_ptap_4 | 1.044 um | 18.956 um | none |
+| sram6t | 1.170 um | 18.830 um | none |
+| sram8t | 1.470 um | 18.530 um | none |
+
+The run printed `worst of 16 layouts: 17.409 um in prim_ccpair_4`. No built layout holds a wide
+line on any metal, so every wide-line column printed `none` and each row's worst is its LU.b
+margin; the cells with no N+ outside a well (the PMOS stacks, the n ties and the n rings) printed
+`none` for LU.b as well. Every cell that holds such N+ holds its own tie. sram6t and sram8t are
+being redrawn in parallel on another branch, so their rows will change; the figures above are those
+of commit 5837397.
+
+Known limits of the measurement:
+
+- A GDS is measured alone: a cell's ties count, its neighbours' in an array do not. The array must
+  be measured as a whole for its tie-strap pitch.
+- The run of a wide part is its own longer side, not the length that faces its neighbour, so a
+  short neighbour beside a long wide line is held to the wide space. This is stricter than the
+  kit's parallel-run wording.
+- The statement of work gives Metal1 one wide class; the kit's M1.f (0.6 um beside Metal1 wider
+  than 10 um over 10 um) is not measured. The kit does not check TM2.bR inside IND; the
+  measurement ignores IND. Both are strict xfail tests, listed in tests/misses.md.
+- signoff's DRC checks LU.b by the kit's own method; near 20 um the two figures may differ.
