@@ -1,41 +1,11 @@
 """Margins of a layout against two of the kit's rules, measured by the project itself: LU.b (the
-farthest N+ active from a substrate tie) and the wide-line spacing of every metal. The tie-strap
-pitch of the array is planned from these figures. They gate nothing: a violation is a negative
-margin, never an exit code. A missing or unreadable GDS, or one with no top cell, is an error.
+farthest N+ active outside an n-well from a substrate tie) and the wide-line spacing of each metal.
+The array's tie-strap pitch is planned from them. A violation prints as a negative margin and
+fails nothing; a missing or unreadable GDS, or one with no top cell, is an error.
 
 Run from the project root: PYTHONPATH=src .venv/bin/python -m wolcellkit.layout.margins [GDS ...]
-(default: every build/gds/*.gds, sorted). One row a GDS: the cell, the LU.b distance and margin,
-the worst wide-line margin of each metal, and the worst of the row; a last line names the worst of
-all rows. Figures are in um with three decimals, `none` where the layout holds nothing the figure
-applies to. Distances are printed rounded up and margins rounded down, so a margin printed 0.000 or
-above is never a violation.
-
-LU.b. N+ active is Activ not under pSD and not under NWell. A substrate tie is a merged piece of
-Activ under pSD, outside NWell, that overlaps a Cont. The two never overlap (one is under pSD, the
-other not), so the distance of an N+ point p to the ties is the least distance from p to the ties'
-edges, a minimum of convex functions of p. `farthest` bounds its maximum over the N+ by branch and
-bound: the N+ is cut into KLayout's horizontal trapezoids; the maximum of a convex function over a
-convex piece lies at one of its corners, so min over edges of (max over corners of the distance to
-that edge) bounds a piece from above, and the distance at any corner bounds the answer from below.
-Pieces whose bound passes the best corner found by more than TOL_UM are cut in two (across the
-cut that lowers the bound most) until none is left. The figure returned is the largest bound of
-any piece dropped: never below the true distance, and at most TOL_UM above it. Where an N+ edge is
-slanted, KLayout rounds the trapezoids' corners to the database grid, and half a database unit is
-added to keep the figure conservative. The figure is taken point by point, not shape by shape:
-N+ that touches a tie (an Activ partly under pSD) is at distance 0 where it touches, and the rest of
-the same shape counts at its own distance. N+ with no tie in the layout is at distance inf.
-
-Wide-line spacing. The wide parts of a metal are the opening of its merged shapes by the class's
-width (shrunk by half the width, grown back: parts wider than the width, in KLayout's Manhattan
-sizing), kept where the longer side of the part's bounding box, its run, passes the class's run.
-The space of a wide part is the least of two Euclidean distances: to every other merged shape of
-the metal (metal that touches it is connected and not counted there), and across a notch of its own
-merged shape, which is KLayout's notch check on that shape (Euclidean, shielded, edges meeting at 90
-degrees or more not checked) kept to the edge pairs of which one edge lies on the wide part's
-outline, measured from that outline. A shape that touches only a corner of the wide part merges
-with it and leaves a notch of no width there: a space of 0. The margin is that space less the
-class's space. The run here is the wide part's own longer side, not the length that faces the
-neighbour, so the measurement is stricter than a parallel-run rule.
+(default: every build/gds/*.gds). Distances print rounded up and margins rounded down, so a margin
+printed 0.000 or above is never a violation.
 """
 
 from __future__ import annotations
@@ -84,7 +54,7 @@ def wide_classes() -> dict[str, list[Wide]]:
     return found
 
 
-# -- LU.b
+# lu.b
 
 
 def segments(region: db.Region) -> np.ndarray:
@@ -154,7 +124,16 @@ def trapezoids(region: db.Region) -> tuple[np.ndarray, bool]:
 def farthest(nplus: db.Region, ties: db.Region, tol: float = TOL_UM, dbu: float = kit.DBU_UM) -> float | None:
     """The greatest distance in um from any point of nplus to ties (regions in database units of
     dbu um); None when nplus is empty, inf when ties is. Never below the true distance, and at
-    most tol above it (half a database unit more where nplus has a slanted edge)."""
+    most tol above it (half a database unit more where nplus has a slanted edge).
+
+    N+ and ties never overlap, so the distance of a point to the ties is the least distance to
+    their edges, a minimum of convex functions. The N+ is cut into horizontal trapezoids. Over a
+    convex piece the maximum of a convex function lies at a corner, so the least over edges of the
+    greatest corner distance bounds a piece from above, and any corner's distance bounds the answer
+    from below. Pieces whose bound passes the best corner by more than tol are cut in two until
+    none is left, and the largest bound of any piece dropped is the figure. N+ that touches a tie
+    is at distance 0 only where it touches.
+    """
     pieces, slanted = trapezoids(nplus.merged())
     if not len(pieces):
         return None
@@ -196,7 +175,7 @@ def lu_b_regions(region) -> tuple[db.Region, db.Region]:
     return nplus, ties
 
 
-# -- wide-line spacing
+# wide-line spacing
 
 
 def segment_gaps(first: np.ndarray, second: np.ndarray) -> float:
@@ -217,7 +196,10 @@ def edge_rows(edges) -> np.ndarray:
 
 
 def wide_parts(metal: db.Region, width: int, run: int) -> list[db.Polygon]:
-    """The parts of a merged metal wider than width over a run above run (database units)."""
+    """The parts of a merged metal wider than width over a run above run (database units): its
+    opening by the width, kept where the longer side of a part's box passes the run. That side is
+    the part's own run, not the length that faces a neighbour, so this is stricter than a
+    parallel-run rule."""
     if width % 2:
         raise ValueError(f"margins: a width of {width} database units has no half on the grid")
     opened = metal.sized(-width // 2).sized(width // 2)
@@ -226,7 +208,13 @@ def wide_parts(metal: db.Region, width: int, run: int) -> list[db.Polygon]:
 
 def part_space(metal: db.Region, part: db.Polygon) -> float:
     """The least space in database units from a wide part to metal not connected to it or across a
-    notch of its own shape; inf when there is none."""
+    notch of its own shape; inf when there is none.
+
+    The notch is KLayout's notch check on the part's own merged shape (Euclidean, edges meeting at
+    90 degrees or more not checked), kept to edge pairs with one edge on the part's outline. A shape
+    that touches only a corner of the part merges with it and leaves a notch of no width, a space
+    of 0.
+    """
     alone = db.Region(part)
     own = metal.interacting(alone)
     others = metal.not_interacting(alone)
@@ -260,7 +248,7 @@ def wide_margin(metal: db.Region, classes: list[Wide], dbu: float = kit.DBU_UM) 
     return worst
 
 
-# -- one row a layout
+# one row a layout
 
 
 @dataclass
