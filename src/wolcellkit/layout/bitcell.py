@@ -128,3 +128,29 @@ def stand_up(cv: Canvas, height: float) -> None:
     from wolcellkit.layout.draw import nm
 
     cv.cell.transform(db.Trans(1, False, nm(height), 0))
+
+
+def storage_net(cv: Canvas, name: str, run_y: float, columns: tuple[tuple[float, float], ...], gate_x: float,
+                text_x: float) -> None:
+    """A storage net's Metal1 run at run_y from its contact columns, given as (x, contact y), to the
+    other net's gate contact at gate_x, where the run ends in an end cap; labelled with a text."""
+    line = r("Cnt_a") / 2
+    xs = [x for x, _ in columns]
+    low = min(xs) - line if min(xs) < gate_x else gate_x - line - r("M1_c1")
+    high = max(xs) + line if max(xs) > gate_x else gate_x + line + r("M1_c1")
+    cv.box("Metal1.drawing", low, run_y - line, high, run_y + line)
+    for x, y in columns:
+        cv.box("Metal1.drawing", x - line, min(y, run_y - line), x + line, max(y, run_y + line))
+    cv.text("Metal1", name, text_x, run_y)
+
+
+def rails(cv: Canvas, length: float, vdd_y: float, x: float, vss_top: float, vdd_bottom: float) -> None:
+    """VSS and VDD rails on Metal1 centred on the lying cell's long edges, labelled, and the supply
+    columns at x from the NMOS contact (up to vss_top) and the PMOS contact (from vdd_bottom)."""
+    rail, line = r("M1_a") / 2, r("Cnt_a") / 2
+    cv.box("Metal1.drawing", 0.0, -rail, length, rail)
+    cv.box("Metal1.drawing", 0.0, vdd_y - rail, length, vdd_y + rail)
+    cv.box("Metal1.drawing", x - line, -rail, x + line, vss_top)
+    cv.box("Metal1.drawing", x - line, vdd_bottom, x + line, vdd_y)
+    cv.label("Metal1", "VSS", 0.0, -rail, length, rail)
+    cv.label("Metal1", "VDD", 0.0, vdd_y - rail, length, vdd_y + rail)

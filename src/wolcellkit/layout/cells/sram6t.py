@@ -89,20 +89,11 @@ def draw(sizing: Sram6tSizing = SRAM6T) -> Canvas:
         bc.gate_contact(cv, x, wl_y, "y")
 
     # storage nets
-    cv.box("Metal1.drawing", min(q_n, q_p) - line, q_y - line, g1_x + line + r("M1_c1"), q_y + line)
-    cv.box("Metal1.drawing", g2_x - line - r("M1_c1"), qb_y - line, max(qb_n, qb_p) + line, qb_y + line)
-    cv.box("Metal1.drawing", q_n - line, nmos.contacts[1][0], q_n + line, q_y + line)
-    cv.box("Metal1.drawing", q_p - line, q_y - line, q_p + line, pmos.contacts[0][0])
-    cv.box("Metal1.drawing", qb_n - line, nmos.contacts[3][0], qb_n + line, qb_y + line)
-    cv.box("Metal1.drawing", qb_p - line, qb_y - line, qb_p + line, pmos.contacts[2][0])
-    cv.text("Metal1", "Q", snap((g2 + vdd) / 2), q_y)
-    cv.text("Metal1", "QB", snap((vdd + g1_x) / 2), qb_y)
+    bc.storage_net(cv, "Q", q_y, ((q_n, nmos.contacts[1][0]), (q_p, pmos.contacts[0][0])), g1_x, snap((g2 + vdd) / 2))
+    bc.storage_net(cv, "QB", qb_y, ((qb_n, nmos.contacts[3][0]), (qb_p, pmos.contacts[2][0])), g2_x, snap((vdd + g1_x) / 2))
 
     # supplies: rails on both long edges, the substrate tie on the VSS rail, the n-well tie past the PMOS
-    cv.box("Metal1.drawing", 0.0, -rail, length, rail)
-    cv.box("Metal1.drawing", 0.0, vdd_y - rail, length, vdd_y + rail)
-    cv.box("Metal1.drawing", vdd - line, -rail, vdd + line, nmos.contacts[2][-1])
-    cv.box("Metal1.drawing", vdd - line, pmos.contacts[1][0], vdd + line, vdd_y)
+    bc.rails(cv, length, vdd_y, vdd, nmos.contacts[2][-1], pmos.contacts[1][0])
     ptap = well_tap(cv, "ptap", x=snap(vdd - reach), y=-rail)
     cv.box("Metal1.drawing", ptap.metal[0], -rail, ptap.metal[2], ptap.metal[3])
     strap_y = snap(wl_y - bc.via_slack(long))
@@ -113,8 +104,6 @@ def draw(sizing: Sram6tSizing = SRAM6T) -> Canvas:
     tie_y = snap(max(top_n + r("NW_d") + r("NW_e"), blb_y + pad_half + r("M1_b")))
     ntap = well_tap(cv, "ntap", x=snap(tie_left - r("NW_e")), y=snap(tie_y - r("NW_e")), upright=True)
     cv.box("Metal1.drawing", ntap.metal[0], ntap.metal[3], ntap.metal[2], vdd_y)
-    cv.label("Metal1", "VSS", 0.0, -rail, length, rail)
-    cv.label("Metal1", "VDD", 0.0, vdd_y - rail, length, vdd_y + rail)
 
     # n-well and pSD over the PMOS
     cv.box("NWell.drawing", pmos.regions[0][0] - r("NW_c"), low_p - r("NW_c"), max(ntap.bbox[2], length), vdd_y + rail)

@@ -31,7 +31,7 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     hole, cnt, half = contact_diffusion(), r("Cnt_a"), l / 2
     pad = bc.poly_pad()
     long, short = bc.pad_metal()
-    rail = r("M1_a") / 2
+    rail, line = r("M1_a") / 2, cnt / 2
     clear = bc.pad_clearance()  # poly contact centre to diffusion
 
     def to_contact(w: float) -> float:
@@ -103,21 +103,11 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     bc.gate_contact(cv, wb_x, wb_y, "x")
 
     # storage nets
-    line = cnt / 2
-    cv.box("Metal1.drawing", q_p - line, q_y - line, g1_x + line + r("M1_c1"), q_y + line)
-    cv.box("Metal1.drawing", g2_x - line - r("M1_c1"), qb_y - line, qb_n + line, qb_y + line)
-    cv.box("Metal1.drawing", q_n - line, nmos.contacts[1][0], q_n + line, q_y + line)
-    cv.box("Metal1.drawing", q_p - line, q_y - line, q_p + line, pmos.contacts[0][0])
-    cv.box("Metal1.drawing", qb_n - line, nmos.contacts[4][0], qb_n + line, qb_y + line)
-    cv.box("Metal1.drawing", qb_p - line, qb_y - line, qb_p + line, pmos.contacts[3][0])
-    cv.text("Metal1", "Q", snap((q_n + g2_x) / 2), q_y)
-    cv.text("Metal1", "QB", snap((g2_x + vdd) / 2), qb_y)
+    bc.storage_net(cv, "Q", q_y, ((q_n, nmos.contacts[1][0]), (q_p, pmos.contacts[0][0])), g1_x, snap((q_n + g2_x) / 2))
+    bc.storage_net(cv, "QB", qb_y, ((qb_n, nmos.contacts[4][0]), (qb_p, pmos.contacts[3][0])), g2_x, snap((g2_x + vdd) / 2))
 
     # supplies: rails on both long edges, a substrate tie below N2 and an n-well tie past the PMOS
-    cv.box("Metal1.drawing", 0.0, -rail, length, rail)
-    cv.box("Metal1.drawing", 0.0, vdd_y - rail, length, vdd_y + rail)
-    cv.box("Metal1.drawing", vdd - line, -rail, vdd + line, nmos.contacts[2][-1])
-    cv.box("Metal1.drawing", vdd - line, pmos.contacts[2][0], vdd + line, vdd_y)
+    bc.rails(cv, length, vdd_y, vdd, nmos.contacts[2][-1], pmos.contacts[2][0])
     tap = well_tap(Canvas("size"), "ptap")
     reach, metal = (tap.bbox[2] - tap.bbox[0]) / 2, (tap.metal[2] - tap.metal[0]) / 2
     tap_x = snap(p1 - half - r("Act_c") - r("pSD_d") - reach, up=False)
@@ -134,8 +124,6 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     cv.box("Metal1.drawing", ntap.metal[0], ntap.metal[3], ntap.metal[2], vdd_y)
     if ntap.metal[2] > length - r("Act_b") / 2 + 1e-9:
         raise ValueError("sram8t: the n-well tie does not fit past the PMOS diffusion")
-    cv.label("Metal1", "VSS", 0.0, -rail, length, rail)
-    cv.label("Metal1", "VDD", 0.0, vdd_y - rail, length, vdd_y + rail)
 
     # n-well from NW.c under the PMOS diffusion to the VDD rail, and pSD over the PMOS
     left = pmos.regions[0][0] - r("NW_c")
