@@ -75,8 +75,8 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     g2_x = snap(max(p2, p3 + half + r("Gat_b") + pad / 2))
 
     # WB above the PMOS diffusion, clear of P2's end cap and of Q's contact metal
-    cap_top = low_p + min(s.p2, s.p1) + r("Gat_c")
-    wb_x = snap(p2 - half - (r("Gat_b") ** 2 - (low_p + s.p3 + r("Gat_d") - cap_top) ** 2) ** 0.5 - pad / 2, up=False)
+    above = max(0.0, low_p + s.p3 + r("Gat_d") - (low_p + min(s.p2, s.p1) + r("Gat_c")))
+    wb_x = snap(p2 - half - max(r("Gat_b") ** 2 - above ** 2, 0.0) ** 0.5 - pad / 2, up=False)
     wb_y = snap(max(low_p + s.p3 + clear, low_p + hole / 2 + cnt / 2 + r("M1_b") + short / 2))
     vdd_y = snap(wb_y + short / 2 + r("M1_b") + rail)
 
