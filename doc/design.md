@@ -91,16 +91,21 @@ on the cell's own shapes. The tiler checks this on every edge of both cells, and
 | sram6t | 2.830 x 2.685 um | 7.599 um2 | 2.670 x 2.385 um, 6.368 um2 | 5.500 x 5.070 um, 27.885 um2 | 6.971 um2 |
 
 The lone and tile areas are signoff's figures `CELL.area_um2`, the bounding box of all that is
-drawn, ties and overhangs included. Widths and heights are those that `make layouts` printed. In a
-large array each bit takes its abutment box. The stretch row cell_area (sram8t.area_um2 at most
-10 um2) is met. RUNNOTE
+drawn, ties and overhangs included, and the area per bit is the tile's area over four. Widths and
+heights are those that `make layouts` printed. The abutment boxes are the boxes on the boundary
+layer of the same layouts, as `wolcellkit.layout.tiler.abutment_box` reads them. In a large array
+each bit takes its abutment box. The stretch row cell_area (sram8t.area_um2 at most
+10 um2) is met. All figures in this section are from the clean-clone CI run
+(`HOME=$(mktemp -d) bash .ci/run`) of commit 59c3c1f, 2026-12-25, signoff 1.6c. That run passed DRC, LVS (port order included) and extraction for both cells and both tiles, and its
+specification check printed `stretch row cell_area, met: 9.6432 um2`. Its report.json gives the
+extracted wiring capacitance as 5.59 fF for sram8t and 3.22 fF for sram6t.
 
 ### Attempts at the 8T's area
 
 | attempt | what changed | sram8t.area_um2 | run |
 |---|---|---|---|
 | 1 | first drawing: one NMOS and one PMOS strip across the cell, every gate at a contacted pitch, full-width rails and ties in each cell, bitlines at the cell's sides clear of the edge, storage lines stacked above the NMOS strip | 16.382 um2 | clean-clone CI run of a8982f7, 2026-12-25 |
-| 2 | the chains run along the bitlines, with the bitline contacts and rails shared on the mirrored edges. Gates use the smallest pitch that each pair of devices allows, and the row-line contacts are tucked under the NMOS chain. | 9.643 um2 | RUNREF |
+| 2 | the chains run along the bitlines, with the bitline contacts and rails shared on the mirrored edges. Gates use the smallest pitch that each pair of devices allows, and the row-line contacts are tucked under the NMOS chain. | 9.643 um2 | clean-clone CI run of 59c3c1f, 2026-12-25 |
 
 What still holds the 8T up, along the bitlines (2.585 um): the PMOS chain must start Act.b/2 from
 the edge. Its P3 sits Act.c and Gat.d from P2 because their widths differ (0.30 and 0.15 um), and
@@ -201,7 +206,7 @@ above joins. A tie holds no device, and
 signoff's LVS refuses a schematic with none, so each tap cell ties the body of the smallest stack of
 its kind. Figures are from run 2026-12-25 of `HOME=$(mktemp -d) bash .ci/run` on a clean clone of
 commit 922706b (signoff 1.6c), which passed DRC, LVS and extraction for all 16 cells, except the
-tiles' rows, which are from TILERUN.
+tiles' rows, which are from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of commit 59c3c1f, 2026-12-25, signoff 1.6c.
 
 | cell | part | ports | width x height | area | wiring |
 |---|---|---|---|---|---|
@@ -219,8 +224,8 @@ tiles' rows, which are from TILERUN.
 | `prim_nring_3f` | n ring around the 3-finger PMOS stack | D G S VDD | 5.290 x 2.870 um | 15.182 um2 | 2.48 fF |
 | `prim_ccpair_2` | pair, w 0.5, 2 units a device (ABBA) | DA DB GA GB S VSS | 6.000 x 3.835 um | 23.010 um2 | 5.56 fF |
 | `prim_ccpair_4` | pair, w 1.0, 4 units a device (ABBABAAB) | DA DB GA GB S VSS | 10.560 x 4.345 um | 45.883 um2 | 12.02 fF |
-| `prim_tile_sram8t_2x2` | tile of sram8t, 2 x 2 | BL0 BLB0 BL1 BLB1 WL0 R0 W0 WB0 WL1 R1 W1 WB1 VDD VSS | 6.400 x 5.580 um | 35.712 um2 | TILE8 |
-| `prim_tile_sram6t_2x2` | tile of sram6t, 2 x 2 | BL0 BLB0 BL1 BLB1 WL0 WL1 VDD VSS | 5.500 x 5.070 um | 27.885 um2 | TILE6 |
+| `prim_tile_sram8t_2x2` | tile of sram8t, 2 x 2 | BL0 BLB0 BL1 BLB1 WL0 R0 W0 WB0 WL1 R1 W1 WB1 VDD VSS | 6.400 x 5.580 um | 35.712 um2 | 22.05 fF |
+| `prim_tile_sram6t_2x2` | tile of sram6t, 2 x 2 | BL0 BLB0 BL1 BLB1 WL0 WL1 VDD VSS | 5.500 x 5.070 um | 27.885 um2 | 11.88 fF |
 
 Widths and heights are the bounding boxes that `make layouts` printed in that run. Areas and wiring
 capacitance are signoff's figures `CELL.area_um2` and `CELL.wiring_fF`.
@@ -276,8 +281,8 @@ unreadable layout, one with no top cell, or a crash fails the target.
 
 Every value is read from the kit's rule table; a test holds them to the statement of work's numbers.
 
-Figures from run 2026-12-25 of `make margins` on a clean clone of commit 5837397. Distances are
-printed rounded up to the nm and margins rounded down, so a margin of 0.000 or more is no violation.
+Figures from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of commit 59c3c1f, 2026-12-25, signoff 1.6c, which runs the measurement in `make test`. Distances are printed
+rounded up to the nm and margins rounded down, so a margin of 0.000 or more is no violation.
 
 | cell | LU.b distance | LU.b margin | wide-line margins (M1 to M5, TM2) |
 |---|---|---|---|
@@ -295,15 +300,16 @@ printed rounded up to the nm and margins rounded down, so a margin of 0.000 or m
 | prim_pring_4f | 1.260 um | 18.740 um | none |
 | prim_ptap_1 | 1.289 um | 18.711 um | none |
 | prim_ptap_4 | 1.044 um | 18.956 um | none |
-| sram6t | 1.170 um | 18.830 um | none |
-| sram8t | 1.470 um | 18.530 um | none |
+| prim_tile_sram6t_2x2 | 1.454 um | 18.546 um | none |
+| prim_tile_sram8t_2x2 | 1.875 um | 18.125 um | none |
+| sram6t | 1.576 um | 18.424 um | none |
+| sram8t | 2.007 um | 17.993 um | none |
 
-The run printed `worst of 16 layouts: 17.409 um in prim_ccpair_4`. No built layout holds a wide
+The run printed `worst of 18 layouts: 17.409 um in prim_ccpair_4`. No built layout holds a wide
 line on any metal, so every wide-line column printed `none` and each row's worst is its LU.b
-margin; the cells with no N+ outside a well (the PMOS stacks, the n ties and the n rings) printed
-`none` for LU.b as well. Every cell that holds such N+ holds its own tie. sram6t and sram8t are
-being redrawn in parallel on another branch, so their rows will change; the figures above are those
-of commit 5837397.
+margin. The cells with no N+ outside a well (the PMOS stacks, the n ties and the n rings) printed
+`none` for LU.b as well. Every cell that holds such N+ holds its own tie. In the 2 x 2 tiles the
+farthest N+ lies nearer a tie than in the lone cells, because the mirrored neighbours' ties count.
 
 Known limits of the measurement:
 
