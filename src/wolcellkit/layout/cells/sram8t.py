@@ -14,9 +14,12 @@ Q and QB cross in the gap between the wells on two Metal1 runs, Q on the lower.
 
 from __future__ import annotations
 
+import klayout.db as db
+
 from wolcellkit.devices import SRAM8T_PORTS
 from wolcellkit.layout import bitcell as bc
-from wolcellkit.layout.draw import Canvas, abutment, r, snap
+from wolcellkit import kit
+from wolcellkit.layout.draw import Canvas, abutment, nm, r, snap
 from wolcellkit.layout.mos import chain, contact_diffusion
 from wolcellkit.layout.rings import well_tap
 from wolcellkit.sizing import SRAM8T, Sram8tSizing
@@ -53,19 +56,34 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     if n3 - to_contact(s.n3) < -1e-9:
         raise ValueError("sram8t: the access N3 does not fit between BL and Q")
 
-    # row-line contacts below the NMOS diffusion: W lowest, clear of the VSS rail and of N1's end cap
+    # the NMOS chain, and how far below its top edge it reaches near each row-line contact
+    gates_n = [(n3, s.n3), (p2, s.n2), (p1, s.n1), (n5, s.n5), (n4, s.n4)]
+    places_n = [(0.0, True), (q_n, True), (vdd, True), (snap((p1 + n5) / 2), False), (qb_n, True), (length, True)]
+    caps_n = {0: "x", 1: "x", 2: "x", 4: "x", 5: "x"}
+    probe = Canvas("probe")
+    chain(probe, "nmos", gates_n, places_n, 0.0, "top", l, caps=caps_n)
+
+    def depth(x: float) -> float:
+        near = probe.region("Activ.drawing") & db.Region(db.Box(nm(snap(x - clear, up=False)), -nm(10.0), nm(snap(x + clear)), 0))
+        return -near.bbox().bottom * kit.DBU_UM if not near.is_empty() else 0.0
+
     w_x = snap(max(n5, p1 + half + r("Gat_b") + pad / 2))
-    w_y = snap(rail + r("M1_b") + short / 2)
-    top_n = snap(w_y + clear + max(s.n1, s.n5))
     r_x = snap(max(n4, n5 + half + r("Act_c") + clear))
-    # R's pad keeps M1.b under BLB's contact metal, whose end caps point along x
-    r_y = snap(top_n - hole / 2 - cnt / 2 - r("M1_b") - long / 2, up=False)
     wl_x = snap(min(n3, p2 - half - r("Act_c") - clear), up=False)
-    wl_y = r_y
-    for name, y, width in (("WL", wl_y, s.n3), ("R", r_y, s.n4)):
-        if y > top_n - width - clear + 1e-9:
-            raise ValueError(f"sram8t: the {name} contact is too close to its diffusion")
-    bc.spaced((w_x, w_y, long, short), (r_x, r_y, short, long), "W and R pads")
+    def substrate_tie(top: float, wl_x: float, wl_y: float) -> tuple[float, float]:
+        """The substrate tie's centre under N2: pSD.d from N1's diffusion, pSD.j from N2's gate and
+        M1.b from the WL pad, corner to corner."""
+        tap = well_tap(Canvas("size"), "ptap")
+        reach, metal = (tap.bbox[2] - tap.bbox[0]) / 2, (tap.metal[2] - tap.metal[0]) / 2
+        x = snap(p1 - half - r("Act_c") - r("pSD_d") - reach, up=False)
+        dx = x - metal - (wl_x + short / 2)
+        dy = (max(r("M1_b") ** 2 - max(dx, 0) ** 2, 0)) ** 0.5
+        return x, snap(min(wl_y - long / 2 - dy - metal, top - s.n2 - r("pSD_j") - reach), up=False)
+
+    # the tie keeps Act.b from its mirrored neighbour's across the VSS edge
+    tie_low = r("Act_b") / 2 + (well_tap(Canvas("size"), "ptap").metal[3] - well_tap(Canvas("size"), "ptap").metal[1]) / 2
+    top_n, w_y, r_y, wl_y = row_contacts(s, (w_x, depth(w_x)), (r_x, depth(r_x)), (wl_x, depth(wl_x)), q_p,
+                                         lambda top, y: substrate_tie(top, wl_x, y)[1] >= tie_low - 1e-9)
 
     # the gap: Q's run, then QB's, then the PMOS diffusion
     q_y = snap(top_n + clear)
@@ -81,9 +99,7 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     vdd_y = snap(wb_y + short / 2 + r("M1_b") + rail)
 
     # diffusions
-    nmos = chain(cv, "nmos", [(n3, s.n3), (p2, s.n2), (p1, s.n1), (n5, s.n5), (n4, s.n4)],
-                 [(0.0, True), (q_n, True), (vdd, True), (snap((p1 + n5) / 2), False), (qb_n, True), (length, True)],
-                 top_n, "top", l, caps={0: "x", 1: "x", 2: "x", 4: "x", 5: "x"})
+    nmos = chain(cv, "nmos", gates_n, places_n, top_n, "top", l, caps=caps_n)
     pmos = chain(cv, "pmos", [(p3, s.p3), (p2, s.p2), (p1, s.p1)],
                  [(q_p, True), (snap((p3 + p2) / 2), False), (vdd, True), (qb_p, True)],
                  low_p, "bottom", l, caps={0: "x", 2: "x"})
@@ -108,12 +124,8 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
 
     # supplies: rails on both long edges, a substrate tie below N2 and an n-well tie past the PMOS
     bc.rails(cv, length, vdd_y, vdd, nmos.contacts[2][-1], pmos.contacts[2][0])
-    tap = well_tap(Canvas("size"), "ptap")
-    reach, metal = (tap.bbox[2] - tap.bbox[0]) / 2, (tap.metal[2] - tap.metal[0]) / 2
-    tap_x = snap(p1 - half - r("Act_c") - r("pSD_d") - reach, up=False)
-    dx = tap_x - metal - (wl_x + short / 2)
-    dy = (max(r("M1_b") ** 2 - max(dx, 0) ** 2, 0)) ** 0.5
-    tap_y = snap(min(wl_y - long / 2 - dy - metal, top_n - s.n2 - r("pSD_j") - reach), up=False)
+    tap_x, tap_y = substrate_tie(top_n, wl_x, wl_y)
+    reach = (well_tap(Canvas("size"), "ptap").bbox[2] - well_tap(Canvas("size"), "ptap").bbox[0]) / 2
     ptap = well_tap(cv, "ptap", x=snap(tap_x - reach), y=snap(tap_y - reach))
     cv.box("Metal1.drawing", ptap.metal[0], 0.0, ptap.metal[2], ptap.metal[1])
     # pSD down to the edge, so that it merges with the mirrored neighbour's instead of facing it under pSD.b
@@ -132,8 +144,7 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
            max(qb_p + hole / 2 + r("pSD_c"), p1 + half + r("pSD_i")), low_p + s.p3 + r("pSD_i"))
 
     # bitlines on Metal2 along the diffusions, joined at both ends
-    stub_top = max(wl_y, r_y) - bc.via_slack(long) + bc.stub_width() / 2
-    bl_y = snap(stub_top + r("Mn_b") + bc.stub_width() / 2)
+    bl_y = bitline_height(w_y, r_y, wl_y)
     blb_y = snap(bl_y + r("Mn_a") + r("Mn_b"))
     bc.bitline(cv, "BL", 0.0, nmos.contacts[0][0], bl_y, length)
     bc.bitline(cv, "BLB", length, nmos.contacts[5][0], blb_y, length)
@@ -142,7 +153,7 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     gap = r("Mn_a") + r("Mn_b")
     wl_line = snap(r("Mn_b") / 2 + r("Mn_a") / 2 + bc.stub_end())
     wb_line = snap(max(wl_line + gap, wb_x))
-    rows = {"WL": (wl_x, wl_y - bc.via_slack(long), wl_line, 1), "W": (w_x, w_y - bc.via_slack(short, capped=False), w_x, 0),
+    rows = {"WL": (wl_x, wl_y - bc.via_slack(long), wl_line, 1), "W": (w_x, w_y - bc.via_slack(short, False), w_x, 0),
             "R": (r_x, r_y - bc.via_slack(long), r_x, -1), "WB": (wb_x, wb_y, wb_line, 1)}
     for net, (x, y, line_x, grow) in rows.items():
         bc.stub(cv, x, y, line_x, grow)
@@ -151,3 +162,51 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     abutment(cv, (0.0, 0.0, length, vdd_y))
     bc.stand_up(cv, vdd_y)
     return cv
+
+
+def bitline_height(w_y: float, r_y: float, wl_y: float) -> float:
+    """The BL line just above the row-line stubs below the NMOS chain."""
+    long, short = bc.pad_metal()
+    vias = (wl_y - bc.via_slack(long), r_y - bc.via_slack(long), w_y - bc.via_slack(short, False))
+    return snap(max(vias) + bc.stub_width() + r("Mn_b"))
+
+
+def row_contacts(s: Sram8tSizing, w: tuple[float, float], rr: tuple[float, float], wl: tuple[float, float],
+                 q_p: float, tie_fits) -> tuple[float, float, float, float]:
+    """The lowest top edge of the NMOS chain that leaves room below it for the W, R and WL contacts,
+    and their heights. Each contact is given by its x and how deep the chain reaches near it.
+
+    W and R sit side by side, so one of them goes low and the other above it; both ways are tried.
+    WL and R keep M1.b under the contact metal beside them, whose end caps point along x, and the
+    BL line over the stubs must pass under Q's column from the PMOS chain. tie_fits(top, wl_y) says
+    whether the substrate tie still fits under N2.
+    """
+    long, short = bc.pad_metal()
+    rail, hole, cnt = r("M1_a") / 2, contact_diffusion(), r("Cnt_a")
+    clear, base = bc.pad_clearance(), rail + r("M1_b")
+    beside = hole / 2 + cnt / 2 + r("M1_b") + long / 2
+    dx = (q_p - cnt / 2) - (r("V1_a") / 2 + r("V1_c"))
+    rise = (r("M1_b") ** 2 - dx ** 2) ** 0.5 if 0 < dx < r("M1_b") else (r("M1_b") if dx <= 0 else 0.0)
+    under_q = clear - cnt / 2 - rise - snap(r("V1_a") / 2 + r("V1_c1"))
+    low = base + short / 2 + clear + max(w[1], rr[1], wl[1]) - 2 * (long - short)
+    for step in range(400):
+        top = snap(low + step * kit.grid_um())
+        wl_y = snap(min(top - wl[1] - clear, top - beside), up=False)
+        if wl_y < base + long / 2 - 1e-9 or not tie_fits(top, wl_y):
+            continue
+        w_span = (snap(base + short / 2), snap(top - w[1] - clear, up=False))
+        r_span = (snap(base + long / 2), snap(min(top - rr[1] - clear, top - beside), up=False))
+        if w_span[1] < w_span[0] - 1e-9 or r_span[1] < r_span[0] - 1e-9:
+            continue
+        for w_y, r_y in ((w_span[0], r_span[1]), (w_span[1], r_span[0])):
+            try:
+                bc.spaced((w[0], w_y, long, short), (rr[0], r_y, short, long), "W and R pads")
+            except ValueError:
+                continue
+            # their Metal2 stubs overlap along x, so they stand a stub and Mn.b apart
+            stubs = abs((w_y - bc.via_slack(short, False)) - (r_y - bc.via_slack(long)))
+            if stubs < bc.stub_width() + r("Mn_b") - 1e-9:
+                continue
+            if bitline_height(w_y, r_y, wl_y) <= top + under_q + 1e-9:
+                return top, w_y, r_y, wl_y
+    raise ValueError("sram8t: no top edge of the NMOS chain leaves room for the W, R and WL contacts")
