@@ -12,7 +12,7 @@ PY       := PYTHONPATH=src $(VENV)/bin/python
 PY_HDL   := PYTHONPATH=src $(VENV_HDL)/bin/python
 CONFIG   := signoff/wolcellkit.toml
 
-.PHONY: all venvs netlists layouts pictures margins build signoff test pytest pending studies release clean
+.PHONY: all venvs netlists layouts bitcells pictures margins build signoff test pytest pending studies release clean
 
 all: build signoff
 
@@ -43,6 +43,11 @@ margins: layouts
 	$(PY) -m wolcellkit.layout.margins
 
 build: netlists layouts
+
+# the two bitcells alone, for the weak pull-down fault
+bitcells: $(VENV)/.installed $(VENV_HDL)/.installed
+	$(PY_HDL) -m wolcellkit.circuits.emit sram6t sram8t
+	$(PY) -m wolcellkit.layout.build sram6t sram8t
 
 signoff: build
 	signoff run $(CONFIG)
