@@ -12,7 +12,7 @@ PY       := PYTHONPATH=src $(VENV)/bin/python
 PY_HDL   := PYTHONPATH=src $(VENV_HDL)/bin/python
 CONFIG   := signoff/wolcellkit.toml
 
-.PHONY: all venvs netlists layouts bitcells pictures margins build signoff test pytest pending studies release clean
+.PHONY: all venvs netlists layouts bitcells pictures margins build signoff test pytest pending studies mc release clean
 
 all: build signoff
 
@@ -69,6 +69,17 @@ test: build
 # Schematic studies outside CI (studies/*/README.md says what each shows).
 studies: netlists
 	$(MAKE) -C studies/review_cases
+
+# Mismatch samples of the snm bench at tt, then their summary. The summary runs even when a sample
+# misses its row, because the worst sample is what it reports; the target fails if either step fails.
+N = 300
+MC_RUNS := build/signoff/wolcellkit.sim.snm/spec/snm
+
+mc: build
+	@status=0; \
+	signoff sim $(CONFIG) snm --samples $(N) || status=1; \
+	$(PY) -m wolcellkit.measure.mc $(MC_RUNS) || status=1; \
+	exit $$status
 
 pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'

@@ -54,6 +54,7 @@ Each row there names the item and its reason.
 | `make pictures` | the layouts, then build/png/CELL.png of every build/gds/CELL.gds, drawn by KLayout with the kit's layer colours (`wolcellkit.layout.pictures`) |
 | `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
 | `make pending` | prints the open items |
+| `make mc N=300` | the build, then N mismatch samples of the snm bench at tt (`signoff sim ... snm --samples N`) and a table of each figure's mean, sigma, worst sample and mean minus 6 sigma (`wolcellkit.measure.mc`) |
 | `make studies` | schematic studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan) |
 | `make release` | refused while `signoff/pending` holds a row; then `signoff run --release` |
 
