@@ -140,7 +140,7 @@ def test_closed_lobe_is_printed_as_zero_by_the_post_script(tmp_path):
 
 
 def test_curves_that_never_cross_raise():
-    stuck = (SWEEP, SWEEP * 0 + 1.4)
+    stuck = (SWEEP, np.full_like(SWEEP, 1.4))
     with pytest.raises(SnmError, match="never cross"):
         butterfly(inverter(0.5), stuck)
 
