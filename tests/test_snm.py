@@ -195,3 +195,15 @@ def test_short_or_unfinished_curve_file_raises(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(SnmError, match=message):
         read_curves(path)
+
+
+def test_post_script_refuses_a_curve_file_without_the_6t(tmp_path):
+    (sweep, qb), (_, q) = smooth(0.6), smooth(0.6, low=0.7)
+    for mode in ("hold", "read"):
+        write(tmp_path / f"{mode}_q.dat", sweep, qb)
+        write(tmp_path / f"{mode}_qb.dat", sweep, q)
+    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(tmp_path)}
+    done = subprocess.run([sys.executable, "benches/post/snm.py"], env=environment, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "the sweep, the 8T's value and the 6T's" in done.stderr
+    assert "Traceback" not in done.stderr

@@ -12,8 +12,11 @@ def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         for mode in ("hold", "read"):
-            sweep_q, qb8, qb6 = read_curves(folder / f"{mode}_q.dat")
-            sweep_qb, q8, q6 = read_curves(folder / f"{mode}_qb.dat")
+            forced_q, forced_qb = read_curves(folder / f"{mode}_q.dat"), read_curves(folder / f"{mode}_qb.dat")
+            if len(forced_q) != 3 or len(forced_qb) != 3:
+                raise SnmError(f"{mode}: each curve file must hold the sweep, the 8T's value and the 6T's")
+            sweep_q, qb8, qb6 = forced_q
+            sweep_qb, q8, q6 = forced_qb
             for suffix, forced_q, forced_qb in (("", qb8, q8), ("6t", qb6, q6)):
                 found = butterfly((sweep_q, forced_q), (sweep_qb, forced_qb))
                 lobes = " ".join(f"{millivolts(lobe):.1f}" for lobe in found.lobes)
