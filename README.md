@@ -56,6 +56,7 @@ Each row there names the item and its reason.
 | `make pending` | prints the open items |
 | `make mc N=300` | the build, then N mismatch samples of the snm bench at tt (`signoff sim ... snm --samples N`) and a table of each figure's mean, sigma, worst sample and mean minus 6 sigma (`wolcellkit.measure.mc`) |
 | `make studies` | schematic studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan) |
+| `make bitcells` | the netlists and layouts of sram6t and sram8t alone (the weak pull-down fault's build) |
 | `make release` | refused while `signoff/pending` holds a row; then `signoff run --release` |
 
 ## Repository
@@ -63,11 +64,14 @@ Each row there names the item and its reason.
 | path | holds |
 |---|---|
 | `src/wolcellkit/kit.py` | layer numbers and rule values read from the kit's own files |
-| `src/wolcellkit/sizing.py` | the sizes of every cell: the one source for netlist and layout |
+| `src/wolcellkit/sizing.py` | the sizes of every cell, set by its ratios: the one source for netlist and layout |
 | `src/wolcellkit/devices.py` | port lists and device tables of the bitcells, and the tiles' port order, read by circuits and layout alike |
 | `src/wolcellkit/primitives.py` | parameters of the primitives, their nets and the table of demonstration cells |
 | `src/wolcellkit/circuits/` | Hdl21 generators and the netlist writer |
 | `src/wolcellkit/layout/` | drawing helpers, the primitives, one module a cell, the GDS writer, pictures |
+| `src/wolcellkit/measure/` | figures from simulator output: the butterfly SNM (`snm.py`) and the Monte Carlo summary (`mc.py`) |
+| `benches/` | ngspice decks that signoff runs on the extracted cells; `post/` turns their data files into figures |
+| `studies/` | runs outside CI: the sizing sweep, the crossings, the review cases |
 | `signoff/` | the configuration, the locked specification and the open items |
 | `tests/` | pytest; `cases/` own inputs; `faults/` deliberate test bugs for the faults check |
 | `doc/` | design notes and the design review table |
