@@ -69,6 +69,7 @@ test: build
 # Schematic studies outside CI (studies/*/README.md says what each shows).
 studies: netlists
 	$(MAKE) -C studies/review_cases
+	$(MAKE) -C studies/sizing
 
 pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'

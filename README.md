@@ -54,7 +54,7 @@ Each row there names the item and its reason.
 | `make pictures` | the layouts, then build/png/CELL.png of every build/gds/CELL.gds, drawn by KLayout with the kit's layer colours (`wolcellkit.layout.pictures`) |
 | `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
 | `make pending` | prints the open items |
-| `make studies` | schematic studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan) |
+| `make studies` | schematic studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan; studies/sizing: the sizing sweep and the 8T's other wirings) |
 | `make release` | refused while `signoff/pending` holds a row; then `signoff run --release` |
 
 ## Repository
