@@ -179,6 +179,14 @@ def main() -> int:
         status = "the starting sizes" if candidate.sizing in (SRAM8T, SRAM6T) else "not the starting sizes"
         lines.append(f"- {candidate.key}, {status}: margin {100 * candidate.margin(bounds):+.0f} % "
                      f"(required {100 * MARGIN:+.0f} %).")
+    lines += ["", "## Chosen sizes at every corner", "",
+              f"| corner | {chosen8.key} hold (mV) | read (mV) | read current (uA) "
+              f"| {chosen6.key} hold (mV) | read (mV) | read current (uA) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in bench.corners():
+        row = [f"{candidate.figures[corner.name][f'{figure}{candidate.suffix}']:.{digits}f}"
+               for candidate in (chosen8, chosen6) for figure, digits in (("hold", 0), ("read", 0), ("icell", 1))]
+        lines.append(f"| {corner.name} | " + " | ".join(row) + " |")
     text = "\n".join(lines) + "\n"
     OUT.write_text(text)
     print(text, end="")
