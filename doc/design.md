@@ -32,14 +32,21 @@ The decision and its reasons:
   write. This too follows the paper's text: write 1 with P3 and N5 on, through R.
 - The read path of a stored 1 (QB = 0) is N4, N5 and N1, as in the paper's Figure 3a.
 - The paper lists P3 in the read path of a stored 0 (N4, P3 and N2, its Figure 3b). That places a
-  PMOS in a pull-down, which passes a weak 0. The plan's section 3 reports a schematic run with that
-  wiring that held Q at 0.14 V in hold, and a read would lift it past |Vtp|. The project therefore
-  puts P3 in Q's pull-up (P2 and P3 in series to VDD), so Q's pull-down N2 is a plain NMOS.
-- The plan's section 3 also reports a wiring with both accesses on Q that wrote 1 by pulling Q up
-  through an NMOS; it failed to write at ss, -40 C.
+  PMOS in a pull-down, which passes a weak 0. With P3 in series with N2 between Q and VSS, Q holds
+  its 0 at 161 to 253 mV over tt, ss and ff at -40 C and 125 C, the hold SNM is 84 to 194 mV, and a
+  read current into Q's side (WL high, BL at vdd) flips the cell at all six corners. The project
+  therefore puts P3 in Q's pull-up (P2 and P3 in series to VDD), so Q's pull-down N2 is a plain NMOS.
+- A wiring with both accesses on Q writes 1 by pulling Q up through an NMOS. With the feedback on it
+  never writes, because N4 loses to N2 (Q reaches 111 to 170 mV). With N5 moved into Q's pull-down
+  and the feedback cut, Q reaches only 592 mV at ss, -40 C while R is high, and at the other corners
+  it crosses vdd/2 183 to 768 ps after R, against 117 to 214 ps for the cell as built. The cell
+  therefore keeps N4 on QB.
 
-The two runs named in the last two points are the plan's. The project has not repeated them; the
-comparison of wirings is left to the sizing study (pending row brief:sizing).
+The figures of the last two points come from `make studies` at commit e251aa3 (schematic, ideal
+sources, the starting widths), and studies/sizing/README.md gives the set-up and the tables. The
+same study sweeps the sizes over the seven corners and keeps the starting sizes of both cells:
+the 8T holds 401 mV hold and 198 mV read SNM at its worst corner (ff, 125 C), at least 32 % above
+the rows.
 
 The 6T reference `sram6t` (ports `BL BLB WL VDD VSS`) is the textbook cell: pull-ups 0.15 um,
 pull-downs 0.50 um, accesses 0.30 um, all L 0.13 um.
@@ -113,8 +120,9 @@ P2 and P1 sit a widened contact pitch apart. That places N2, and so the whole NM
 further along than the NMOS chain alone would need. Across (3.120 um): N1 and N5 are 0.80 um wide,
 the gap between the chains holds two Metal1 runs and the NMOS-to-PMOS well spacing (NW.c + NW.d,
 0.62 um), and the WB contact and the VDD rail sit above the PMOS chain. The sizes are the plan's
-first ones. The sizing study (pending row brief:sizing) can move N1, N5 and P3, and with them the
-area.
+first ones. The sizing study (studies/sizing) kept them. Its row with q_trip 0.3, where P2 and P3
+are both 0.30 um, draws the lone 8T with its ties in 9.25 um2 against 9.64 um2 with the same SNM
+margin, and is the candidate to revisit once the write-energy bench exists.
 
 ## 3. The 8x8 block: when inputs are sampled, and how phases are timed
 
