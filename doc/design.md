@@ -42,7 +42,7 @@ The decision and its reasons:
   it crosses vdd/2 183 to 768 ps after R, against 117 to 214 ps for the cell as built. The cell
   therefore keeps N4 on QB.
 
-The figures of the last two points come from `make studies` at commit e251aa3 (schematic, ideal
+The figures of the last two points come from `make studies` at commit d2064f5 (schematic, ideal
 sources, the starting widths), and studies/sizing/README.md gives the set-up and the tables. The
 same study sweeps the sizes over the seven corners and keeps the starting sizes of both cells:
 the 8T holds 401 mV hold and 198 mV read SNM at its worst corner (ff, 125 C), at least 32 % above

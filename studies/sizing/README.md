@@ -35,10 +35,10 @@ error or missing result. The runs are spread over a fixed number of workers, hal
 | `results.md` | `sweep.py` | the sweep table, the choice, the chosen sizes at every corner |
 | `wirings.md` | `wirings.py` | the two other wirings at the six extreme corners |
 
-With 4 workers the sweep (32 8T and 8 6T candidates, 560 runs) takes 56 s and the wirings 5 s. `make
-studies` takes 70 s in all on this machine.
+With 4 workers the sweep (32 8T and 8 6T candidates, 560 runs) takes 48 s and the wirings 6 s.
+`make studies` takes 63 s in all on this 8-core machine.
 
-Every figure below comes from `make studies` at commit e251aa3 (ngspice-45), and the two generated
+Every figure below comes from `make studies` at commit d2064f5 (ngspice-45), and the two generated
 files name the same run.
 
 ## Sweep

@@ -1,6 +1,6 @@
 # Sizing sweep: results
 
-Written by studies/sizing/sweep.py, commit e251aa3 (ngspice-45), 4 workers, 56 s. Do not edit.
+Written by studies/sizing/sweep.py, commit d2064f5 (ngspice-45), 4 workers, 48 s. Do not edit.
 
 Schematic netlists at 1.2 V over the corners tt (tt, 27 C), tt_cold (tt, -40 C), tt_hot (tt, 125 C), ss_cold (ss, -40 C), ss_hot (ss, 125 C), ff_cold (ff, -40 C), ff_hot (ff, 125 C). Each figure is the worst of the corners, with that corner in brackets. Margin is the smaller of hold SNM against 300 mV and read SNM against 150 mV, at the worst corner of each. Area is the bounding box of the lone cell with its ties. Widths are in um and all lengths are 0.13 um. The chosen row is in bold.
 

@@ -1,6 +1,6 @@
 # Wirings of the 8T: results
 
-Written by studies/sizing/wirings.py, commit e251aa3 (ngspice-45), 4 workers, 5 s. Do not edit.
+Written by studies/sizing/wirings.py, commit d2064f5 (ngspice-45), 4 workers, 6 s. Do not edit.
 
 Schematic netlists at 1.2 V with ideal sources. Every wiring has the 8T's starting widths.
 
