@@ -168,13 +168,13 @@ def write_body(corner: bench.Corner) -> str:
 def main() -> int:
     started = time.monotonic()
     chosen = bench.corners(CORNERS)
-    cut = netlist(("sram8t", P3_IN_PULLDOWN))
+    pulldown = netlist(("sram8t", P3_IN_PULLDOWN))
     writes = netlist(("sram8t", devices.SRAM8T_DEVICES), ("sram8t_on", ACCESS_ON_Q), ("sram8t_cut", ACCESS_ON_Q_CUT))
     jobs = []
     for corner in chosen:
         title = f"wirings at {corner.name}"
-        jobs += [bench.Job(FOLDER / f"pulldown_{corner.name}_snm", bench.header(corner, title) + bench.snm_body(), cut),
-                 bench.Job(FOLDER / f"pulldown_{corner.name}_levels", bench.header(corner, title) + level_body(corner), cut),
+        jobs += [bench.Job(FOLDER / f"pulldown_{corner.name}_snm", bench.header(corner, title) + bench.snm_body(), pulldown),
+                 bench.Job(FOLDER / f"pulldown_{corner.name}_levels", bench.header(corner, title) + level_body(corner), pulldown),
                  bench.Job(FOLDER / f"access_{corner.name}_write", bench.header(corner, title) + write_body(corner), writes)]
     folders = iter(bench.run_all(jobs))
 
