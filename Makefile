@@ -69,6 +69,7 @@ test: build
 # Schematic studies outside CI (studies/*/README.md says what each shows).
 studies: netlists
 	$(MAKE) -C studies/review_cases
+	$(MAKE) -C studies/sizing
 
 # Mismatch samples of the snm bench at tt, then their summary. The summary runs even when a sample
 # misses its row, because the worst sample is what it reports; the target fails if either step fails.
