@@ -330,3 +330,72 @@ Known limits of the measurement:
   than 10 um over 10 um) is not measured. The kit does not check TM2.bR inside IND; the
   measurement ignores IND. Both are strict xfail tests, listed in tests/misses.md.
 - signoff's DRC checks LU.b by the kit's own method; near 20 um the two figures may differ.
+
+## 8. Sizing and static noise margins
+
+`wolcellkit.sizing` builds each cell from one reference width and its ratios, and rounds every
+other width to the nearest grid point. Schematics and layouts both read the widths from there, so a
+change of ratio redraws the cell.
+
+| cell | ratio | meaning | value | widths that follow |
+|---|---|---|---|---|
+| sram8t | n4 | read access N4 (reference) | 0.30 um | N4 0.30 um |
+| sram8t | cell_ratio | N1 in series with N5, against N4 | 4/3 | N1 0.80 um |
+| sram8t | n5_wl | W/L of the NMOS cut N5 | 0.80/0.13 | N5 0.80 um |
+| sram8t | pullup_ratio | P1 against N4 (writing 1) | 0.5 | P1 0.15 um |
+| sram8t | p3_wl | W/L of the PMOS cut P3 | 0.30/0.13 | P3 0.30 um |
+| sram8t | q_trip | P2 in series with P3, against N2 (the trip of Q's inverter) | 0.2 | P2 0.15 um |
+| sram8t | n2_ratio, n3_ratio | N2 and N3 against N4 | 5/3, 1 | N2 0.50 um, N3 0.30 um |
+| sram6t | ax | access (reference) | 0.30 um | AX 0.30 um |
+| sram6t | cell_ratio, pullup_ratio | PD and PU against AX | 5/3, 0.5 | PD 0.50 um, PU 0.15 um |
+
+Every length is 0.13 um. These are the plan's starting sizes. The sizing study (studies/sizing,
+schematic, `make studies` at commit d2064f5) swept 32 8T and 8 6T candidates over the seven corners
+and kept them, because each holds both SNM rows with at least 20 % margin at its worst corner: the
+8T by 32 % and the 6T by 24 %, both set by read SNM at ff, 125 C. The study's README holds the table.
+Its row with q_trip 0.3 (P2 and P3 both 0.30 um) keeps the same margin in 9.25 um2 and is to be
+revisited with the write-energy objective of the architecture's section 5, once that bench exists.
+
+The snm bench (`benches/snm.sp`) forces one storage net of the extracted cell through 1 mohm and
+sweeps it 0.1 V past both rails while the other net hangs on 1 tohm; alterparam swaps the two, so
+both curves of a butterfly come from one cell and one mismatch sample. Hold has both accesses off
+and the bitlines at vdd. Read has R high with BLB at vdd on the 8T, and WL high with both bitlines
+at vdd on the 6T. `wolcellkit.measure.snm` turns the axes by 45 degrees and takes the largest
+square of each closed lobe. A lobe that the curves do not close is 0 mV.
+
+Results on the extracted cells, from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of
+commit fb8f380, 2026-12-25, signoff 1.6c:
+
+| corner | hold, 8T | read, 8T | hold, 6T | read, 6T |
+|---|---|---|---|---|
+| tt, 27 C | 471.7 mV | 268.8 mV | 476.7 mV | 243.8 mV |
+| tt, -40 C | 497.3 mV | 290.5 mV | 498.9 mV | 262.9 mV |
+| tt, 125 C | 428.6 mV | 228.6 mV | 439.3 mV | 209.5 mV |
+| ss, -40 C | 518.5 mV | 309.3 mV | 520.7 mV | 277.2 mV |
+| ss, 125 C | 456.2 mV | 259.2 mV | 465.0 mV | 232.7 mV |
+| ff, -40 C | 471.5 mV | 268.9 mV | 474.6 mV | 247.4 mV |
+| ff, 125 C | 401.1 mV | 197.9 mV | 414.0 mV | 186.7 mV |
+
+| 30 mismatch samples at tt | mean | sigma | worst sample |
+|---|---|---|---|
+| hold, 8T | 469.5 mV | 6.84 mV | 444.8 mV (sample 14) |
+| read, 8T | 271.5 mV | 11.89 mV | 250.8 mV (sample 16) |
+| hold, 6T | 470.6 mV | 5.97 mV | 455.0 mV (sample 15) |
+| read, 6T | 236.5 mV | 7.67 mV | 220.4 mV (sample 12) |
+
+The mismatch figures are the four figures that the post script printed in the 30 sample folders of
+that run. The 8T meets hold_snm (at least 300 mV), read_snm (at least 150 mV) and both mismatch rows
+at every corner and sample. Its read SNM is above the 6T's at every corner because the read
+disturbs only QB, which Q's inverter (P2 and P3 against N2) holds with a trip set apart from the
+pull-down of QB. `make mc N=300` runs more samples. The crossings (sf and fs at -40 and 125 C, ss
+cold and ff hot at 1.08 and 1.32 V) are in studies/crossings/README.md; the least is 373.2 mV hold
+and 191.6 mV read at ff, 125 C and 1.08 V.
+
+For context only, "Low Power High Performance SRAM cell" (section "Simulation results and
+discussions", Table 4) reports SNM at 1.2 V in its 0.12 um process of 165 mV for the proposed cell
+against 195 mV for the 6T at a threshold of 0.4 V, and 330 mV against 195 mV at 0.44 V with a
+W/L of 2.5. It does not say whether these are hold or read margins.
+
+The planted fault read_snm_weak_pulldown (N1 and N5 at 0.15 um, N4 at 0.60 um) takes the 8T's read
+SNM to 0 mV at ff, 125 C and under 143.5 mV at every corner; the faults check of the same run
+caught it by spec:read_snm.
