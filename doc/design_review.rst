@@ -58,11 +58,10 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - medium
      - Q and QB carry texts on Metal1 in both cells. The SNM bench forces one storage net at a
        time on the intact cell.
-     - labels covered, fault open.
-       ``tests/test_layouts.py::test_storage_nets_are_labelled_on_metal1`` checks the labels of Q
-       and QB on Metal1, and LVS still matches with the labels in run 2026-12-25 (``.ci/run``).
-       The weak pull-down fault and its catch by ``spec:read_snm`` wait for the SNM bench
-       (brief:bench:butterfly_snm, brief:fault:read_snm_weak_pulldown).
+     - ``tests/test_layouts.py::test_storage_nets_are_labelled_on_metal1`` checks the labels of Q
+       and QB on Metal1. The faults check of the clean-clone CI run of commit fb8f380 caught the
+       weak pull-down fault, which rebuilds both cells' layouts, by ``spec:read_snm`` (0 mV at
+       ff, 125 C).
    * - DR-5
      - Only a write of 0 cuts the feedback. A write of 1 is a ratioed write like the 6T's, so a
        bench on the write of 0 with a partial swing prints a saving that the array cannot reach.
@@ -88,8 +87,9 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - high
      - A closed lobe counts as 0 mV and is printed. Unit tests take one lobe away in both
        orientations. The fault builds only the 8T and 6T cells.
-     - open. No SNM measurement code exists yet (brief:bench:butterfly_snm,
-       brief:fault:read_snm_weak_pulldown).
+     - ``tests/test_snm.py`` closes one lobe in both orientations and counts 0 mV, and checks
+       that the post script prints it. The fault's build is ``make bitcells``. The CI run of
+       fb8f380 caught it by ``spec:read_snm``.
    * - DR-8
      - A fault whose target item does not yet pass on the clean copy fails the faults check, and
        the locked pending list has no row for that failure.

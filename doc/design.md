@@ -385,9 +385,8 @@ commit fb8f380, 2026-12-25, signoff 1.6c:
 
 The mismatch figures are the four figures that the post script printed in the 30 sample folders of
 that run. The 8T meets hold_snm (at least 300 mV), read_snm (at least 150 mV) and both mismatch rows
-at every corner and sample. Its read SNM is above the 6T's at every corner because the read
-disturbs only QB, which Q's inverter (P2 and P3 against N2) holds with a trip set apart from the
-pull-down of QB. `make mc N=300` runs more samples. The crossings (sf and fs at -40 and 125 C, ss
+at every corner and sample, and its read SNM is above the 6T's at every corner. `make mc N=300`
+runs more samples. The crossings (sf and fs at -40 and 125 C, ss
 cold and ff hot at 1.08 and 1.32 V) are in studies/crossings/README.md; the least is 373.2 mV hold
 and 191.6 mV read at ff, 125 C and 1.08 V.
 
