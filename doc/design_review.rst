@@ -112,9 +112,9 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - The kit's ``.spiceinit`` sets no thread count, and ngspice 45 used two cores.
      - low
      - Every ngspice run outside signoff sets ``num_threads=1``.
-     - open. The project runs no ngspice of its own yet, because signoff runs the benches. The
-       review-case decks in studies/review_cases set ``num_threads=1``. The study runner and its
-       test (the plan, section 6) have no row in signoff/pending.
+     - The sizing study's runner puts ``set num_threads=1`` at the head of every control block,
+       and ``studies/sizing/test_study.py`` checks it. The review-case decks in
+       studies/review_cases set it too. Both run outside CI (``make studies``).
    * - RC-1
      - Nothing says when the block samples SEL, WE and DIN. A user who moves SEL to row 1 just
        after the edge that starts a write of FF to row 0 makes phase 1 raise R on row 1 while every
