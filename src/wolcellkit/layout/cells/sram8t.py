@@ -70,18 +70,21 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     w_x = snap(max(n5, p1 + half + r("Gat_b") + pad / 2))
     r_x = snap(max(n4, n5 + half + r("Act_c") + clear))
     wl_x = snap(min(n3, p2 - half - r("Act_c") - clear), up=False)
+
+    # substrate tie: its implant's half side and its diffusion's
+    tap = well_tap(Canvas("size"), "ptap")
+    reach, metal = (tap.bbox[2] - tap.bbox[0]) / 2, (tap.metal[2] - tap.metal[0]) / 2
+
     def substrate_tie(top: float, wl_x: float, wl_y: float) -> tuple[float, float]:
         """The substrate tie's centre under N2: pSD.d from N1's diffusion, pSD.j from N2's gate and
         M1.b from the WL pad, corner to corner."""
-        tap = well_tap(Canvas("size"), "ptap")
-        reach, metal = (tap.bbox[2] - tap.bbox[0]) / 2, (tap.metal[2] - tap.metal[0]) / 2
         x = snap(p1 - half - r("Act_c") - r("pSD_d") - reach, up=False)
         dx = x - metal - (wl_x + short / 2)
         dy = (max(r("M1_b") ** 2 - max(dx, 0) ** 2, 0)) ** 0.5
         return x, snap(min(wl_y - long / 2 - dy - metal, top - s.n2 - r("pSD_j") - reach), up=False)
 
     # the tie keeps Act.b from its mirrored neighbour's across the VSS edge
-    tie_low = r("Act_b") / 2 + (well_tap(Canvas("size"), "ptap").metal[3] - well_tap(Canvas("size"), "ptap").metal[1]) / 2
+    tie_low = r("Act_b") / 2 + metal
     top_n, w_y, r_y, wl_y = row_contacts(s, (w_x, depth(w_x)), (r_x, depth(r_x)), (wl_x, depth(wl_x)), q_p,
                                          lambda top, y: substrate_tie(top, wl_x, y)[1] >= tie_low - 1e-9)
 
@@ -125,7 +128,6 @@ def draw(sizing: Sram8tSizing = SRAM8T) -> Canvas:
     # supplies: rails on both long edges, a substrate tie below N2 and an n-well tie past the PMOS
     bc.rails(cv, length, vdd_y, vdd, nmos.contacts[2][-1], pmos.contacts[2][0])
     tap_x, tap_y = substrate_tie(top_n, wl_x, wl_y)
-    reach = (well_tap(Canvas("size"), "ptap").bbox[2] - well_tap(Canvas("size"), "ptap").bbox[0]) / 2
     ptap = well_tap(cv, "ptap", x=snap(tap_x - reach), y=snap(tap_y - reach))
     cv.box("Metal1.drawing", ptap.metal[0], 0.0, ptap.metal[2], ptap.metal[1])
     # pSD down to the edge, so that it merges with the mirrored neighbour's instead of facing it under pSD.b
