@@ -1,5 +1,5 @@
 """Butterfly SNM of wolcellkit.measure.snm on ideal inverters, on the curves of a real run against a
-brute-force square search, and the curve files it reads."""
+brute-force square search, the curves and sweeps it refuses, and the curve files it reads."""
 
 import os
 import subprocess
@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from scipy import ndimage
 
-from wolcellkit.measure.snm import SnmError, butterfly, millivolts, read_curves
+from wolcellkit.measure.snm import RISE_LIMIT, SnmError, butterfly, check_reach, crossing_points, millivolts, read_curves
 
 VDD = 1.2
 SWEEP = np.round(np.arange(701) * 0.002 - 0.1, 6)
@@ -35,6 +35,22 @@ def smooth(threshold: float, low: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
 def write(path: Path, *columns: np.ndarray) -> Path:
     np.savetxt(path, np.column_stack(columns))
     return path
+
+
+def bumped(height: float, at: float, width: float = 0.03) -> tuple[np.ndarray, np.ndarray]:
+    sweep, output = smooth(0.6)
+    return sweep, output + np.where(np.abs(sweep - at) <= width / 2, height, 0.0)
+
+
+def post_script(folder: Path, **environment: str) -> subprocess.CompletedProcess:
+    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"} | environment
+    return subprocess.run([sys.executable, "benches/post/snm.py"], env=environment, capture_output=True, text=True)
+
+
+def run_folder(folder: Path) -> Path:
+    for name in ("hold_q.dat", "hold_qb.dat", "read_q.dat", "read_qb.dat"):
+        (folder / name).write_text((RUN / name).read_text())
+    return folder
 
 
 # brute force
@@ -86,7 +102,7 @@ def test_ideal_inverters_match_the_hand_calculation():
     # Q's inverter switches at 0.5 V and QB's at 0.7 V. The upper-left lobe is the box 0 < Q < 0.5,
     # 0.7 < QB < 1.2, whose largest square is 0.5 V. The lower-right lobe is 0.5 < Q < 1.2,
     # 0 < QB < 0.7, a 0.7 V square. The SNM is the smaller, 0.5 V.
-    found = butterfly(inverter(0.5), inverter(0.7))
+    found = butterfly(inverter(0.5), inverter(0.7), VDD)
     assert found.lobes == pytest.approx((0.7, 0.5), abs=1e-3)
     assert found.snm == pytest.approx(0.5, abs=1e-3)
     assert found.crossings == 3
@@ -94,7 +110,7 @@ def test_ideal_inverters_match_the_hand_calculation():
 
 @pytest.mark.parametrize("q_step, qb_step, lobes", [(0.5, 0.7, (0.7, 0.5)), (0.7, 0.5, (0.5, 0.7))])
 def test_unequal_lobes_report_the_smaller_in_both_orders(q_step, qb_step, lobes):
-    found = butterfly(inverter(q_step), inverter(qb_step))
+    found = butterfly(inverter(q_step), inverter(qb_step), VDD)
     assert found.lobes == pytest.approx(lobes, abs=1e-3)
     assert found.snm == pytest.approx(0.5, abs=1e-3)
 
@@ -103,7 +119,7 @@ def test_unequal_lobes_report_the_smaller_in_both_orders(q_step, qb_step, lobes)
 def test_case_just_past_the_limit(snm_mv, limit_mv):
     # the upper-left lobe is the smaller one: Q's step sets it, and QB's step leaves it square
     threshold = snm_mv / 1000
-    found = butterfly(inverter(threshold), inverter(VDD - threshold))
+    found = butterfly(inverter(threshold), inverter(VDD - threshold), VDD)
     assert found.snm == pytest.approx(threshold, abs=1e-3)
     assert (millivolts(found.snm) >= limit_mv) == (snm_mv > limit_mv)
 
@@ -112,37 +128,196 @@ def test_case_just_past_the_limit(snm_mv, limit_mv):
 
 @pytest.mark.parametrize("forced_q, forced_qb, lobes", [
     (inverter(0.5), inverter(0.7, low=0.5), (0.7, 0.0)),
-    (inverter(0.5, low=0.7), inverter(0.7), (0.0, 0.5))], ids=["upper_left", "lower_right"])
+    (inverter(0.5, low=0.55), inverter(0.55), (0.0, 0.5))], ids=["upper_left", "lower_right"])
 def test_lobe_pinched_shut_counts_zero(forced_q, forced_qb, lobes):
-    found = butterfly(forced_q, forced_qb)
+    found = butterfly(forced_q, forced_qb, VDD)
     assert found.lobes == pytest.approx(lobes, abs=1e-3)
     assert found.snm == 0.0
 
 
 @pytest.mark.parametrize("forced_q, forced_qb", [
-    (smooth(0.6), smooth(0.6, low=0.7)), (smooth(0.6, low=0.7), smooth(0.6))], ids=["upper_left", "lower_right"])
+    (smooth(0.5), smooth(0.6, low=0.55)), (smooth(0.6, low=0.55), smooth(0.5))], ids=["upper_left", "lower_right"])
 def test_monostable_cell_counts_zero(forced_q, forced_qb):
-    found = butterfly(forced_q, forced_qb)
+    # one curve falls to 0.55 V, above the other's threshold of 0.5 V, so only one state is left
+    found = butterfly(forced_q, forced_qb, VDD)
     assert found.crossings == 1
     assert found.snm == 0.0
 
 
 def test_closed_lobe_is_printed_as_zero_by_the_post_script(tmp_path):
-    (sweep, qb), (_, q) = smooth(0.6), smooth(0.6, low=0.7)
+    (sweep, qb), (_, q) = smooth(0.5), smooth(0.6, low=0.55)
     for mode in ("hold", "read"):
         write(tmp_path / f"{mode}_q.dat", sweep, qb, qb)
         write(tmp_path / f"{mode}_qb.dat", sweep, q, q)
-    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(tmp_path)}
-    done = subprocess.run([sys.executable, "benches/post/snm.py"], env=environment, capture_output=True, text=True)
+    done = post_script(tmp_path)
     assert done.returncode == 0, done.stderr
     for name in ("hold_mv", "read_mv", "hold6t_mv", "read6t_mv"):
         assert f"{name} = 0.0" in done.stdout.splitlines()
 
 
 def test_curves_that_never_cross_raise():
-    stuck = (SWEEP, np.full_like(SWEEP, 1.4))
+    # Q falls from 2.05 V to 1.4 V, past the end of the other curve's sweep
+    sweep, output = smooth(0.6)
     with pytest.raises(SnmError, match="never cross"):
-        butterfly(inverter(0.5), stuck)
+        butterfly(inverter(0.5), (sweep, 1.4 + output * 0.65 / VDD), VDD)
+
+
+def test_stuck_curve_is_refused():
+    stuck = (SWEEP, np.full_like(SWEEP, 1.4))
+    with pytest.raises(SnmError, match="QB forced: the response falls by 0.0 mV"):
+        butterfly(inverter(0.5), stuck, VDD)
+
+
+# curves that are not whole falling transfer curves
+
+# a pinched and two monostable butterflies in which one curve falls by 0.5 V only
+SHALLOW = [(inverter(0.5, low=0.7), inverter(0.7)), (smooth(0.6), smooth(0.6, low=0.7)),
+           (smooth(0.6, low=0.7), smooth(0.6))]
+
+
+@pytest.mark.parametrize("forced_q, forced_qb", SHALLOW,
+                         ids=["pinched_lower_right", "monostable_upper_left", "monostable_lower_right"])
+def test_curve_falling_by_less_than_half_the_supply_is_refused(forced_q, forced_qb):
+    with pytest.raises(SnmError, match="falls by 500.0 mV .* less than half of vdd 1.2 V"):
+        butterfly(forced_q, forced_qb, VDD)
+
+
+@pytest.mark.parametrize("fall, refused", [(0.599, True), (0.601, False)])
+def test_fall_just_past_half_the_supply(fall, refused):
+    shallow = smooth(0.6, low=VDD - fall)
+    if refused:
+        with pytest.raises(SnmError, match="QB forced: the response falls by 599.0 mV"):
+            butterfly(smooth(0.5), shallow, VDD)
+    else:
+        butterfly(smooth(0.5), shallow, VDD)
+
+
+def test_shallow_curve_is_refused_by_the_post_script(tmp_path):
+    (sweep, qb), (_, q) = smooth(0.6), smooth(0.6, low=0.7)
+    for mode in ("hold", "read"):
+        write(tmp_path / f"{mode}_q.dat", sweep, qb, qb)
+        write(tmp_path / f"{mode}_qb.dat", sweep, q, q)
+    done = post_script(tmp_path)
+    assert done.returncode == 1
+    assert "hold_qb.dat (8T): the response falls by 500.0 mV" in done.stderr
+
+
+@pytest.mark.xfail(strict=True, raises=SnmError, reason=(
+    "a response that falls by less than half the supply is refused, so a read-disturbed 8T whose read "
+    "node QB stays above vdd/2 while Q is high stops the bench instead of counting 0 mV"))
+def test_read_disturbed_cell_with_its_read_node_above_half_the_supply_counts_zero():
+    # N4 holds QB at 0.75 V with Q forced high, so no state with Q high is left
+    found = butterfly(smooth(0.6, low=0.75), smooth(0.6), VDD)
+    assert found.crossings == 1
+    assert found.snm == 0.0
+
+
+def test_bump_in_a_curve_is_refused():
+    # sorted along the turned axis, a 0.25 V bump 30 mV wide at 0.9 V read as a 460 mV lobe
+    assert brute_force(bumped(0.25, 0.9), smooth(0.6))[0] == pytest.approx(0.31, abs=2e-3)
+    with pytest.raises(SnmError, match="Q forced: the response rises by 249.99 mV from 0.8840 V to 0.8860 V"):
+        butterfly(bumped(0.25, 0.9), smooth(0.6), VDD)
+
+
+@pytest.mark.parametrize("height, refused", [(0.9 * RISE_LIMIT, False), (1.1 * RISE_LIMIT, True)])
+def test_rise_just_past_the_tolerance(height, refused):
+    if refused:
+        with pytest.raises(SnmError, match="QB forced: the response rises by 11.00 mV"):
+            butterfly(smooth(0.6), bumped(height, 1.0), VDD)
+    else:
+        butterfly(smooth(0.6), bumped(height, 1.0), VDD)
+
+
+@pytest.mark.parametrize("at", [0.3, 0.7, 0.9, 1.25])
+@pytest.mark.parametrize("width", [0.006, 0.03])
+def test_bump_just_under_the_tolerance_moves_no_lobe(at, width):
+    forced_q, forced_qb = bumped(0.9 * RISE_LIMIT, at, width), smooth(0.6)
+    assert butterfly(forced_q, forced_qb, VDD).lobes == pytest.approx(brute_force(forced_q, forced_qb), abs=1e-3)
+
+
+def test_forced_net_written_in_place_of_the_free_one_is_refused(tmp_path):
+    # the hold file of the QB-forced run holds QB itself, which rises with the sweep
+    run_folder(tmp_path)
+    sweep = read_curves(RUN / "hold_qb.dat")[0]
+    write(tmp_path / "hold_qb.dat", sweep, sweep, sweep)
+    done = post_script(tmp_path)
+    assert done.returncode == 1
+    assert "hold_qb.dat (8T): the response rises by 1400.00 mV from -0.1000 V to 1.3000 V" in done.stderr
+    assert "hold_mv" not in done.stdout
+
+
+# sweeps that stop short or differ
+
+def test_real_run_is_printed_by_the_post_script(tmp_path):
+    done = post_script(run_folder(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert "read_mv = 268.7" in done.stdout.splitlines()
+
+
+def test_cut_off_sweep_is_refused_by_the_post_script(tmp_path):
+    # only the rows with Q at most 0.6 V: the read lobes are then open and read as 0 mV
+    run_folder(tmp_path)
+    table = np.loadtxt(RUN / "read_q.dat")
+    write(tmp_path / "read_q.dat", *table[table[:, 0] <= 0.6].T)
+    done = post_script(tmp_path)
+    assert done.returncode == 1
+    assert "read_q.dat: the sweep runs from -0.1000 V to 0.6000 V, short of -0.1000 V to 1.3000 V" in done.stderr
+    assert "read_mv" not in done.stdout
+
+
+def test_sweeps_that_differ_between_the_files_are_refused(tmp_path):
+    run_folder(tmp_path)
+    table = np.loadtxt(RUN / "read_qb.dat")
+    write(tmp_path / "read_qb.dat", *table[::2].T)
+    done = post_script(tmp_path)
+    assert done.returncode == 1
+    assert "read_qb.dat and read_q.dat do not share one sweep (71 and 141 points)" in done.stderr
+
+
+@pytest.mark.parametrize("text", ["", "one", "-1"], ids=["empty", "word", "negative"])
+def test_post_script_without_a_supply_fails(tmp_path, text):
+    done = post_script(run_folder(tmp_path), SIGNOFF_VDD=text)
+    assert done.returncode == 1
+    assert "SIGNOFF_VDD" in done.stderr
+
+
+@pytest.mark.parametrize("low, high, refused", [
+    (-0.1, 1.3, False), (-0.099, 1.3, True), (-0.1, 1.299, True)], ids=["whole", "late_start", "early_stop"])
+def test_sweep_just_short_of_either_end(low, high, refused):
+    sweep = np.linspace(low, high, 141)
+    if refused:
+        with pytest.raises(SnmError, match="short of -0.1000 V to 1.3000 V at vdd 1.2 V"):
+            check_reach("curve", sweep, VDD)
+    else:
+        check_reach("curve", sweep, VDD)
+
+
+def test_sweep_that_falls_back_is_refused():
+    sweep = SWEEP.copy()
+    sweep[[300, 301]] = sweep[[301, 300]]
+    with pytest.raises(SnmError, match="Q forced: the sweep falls back from 0.5020 V to 0.5000 V"):
+        butterfly((sweep, smooth(0.6)[1]), smooth(0.6), VDD)
+
+
+def test_sweep_of_a_lower_supply_is_judged_by_that_supply():
+    with pytest.raises(SnmError, match="short of -0.1000 V to 1.4000 V at vdd 1.3 V"):
+        butterfly(smooth(0.6), smooth(0.6), 1.3)
+
+
+# crossing points
+
+def test_crossing_points_of_ideal_inverters():
+    points = crossing_points(inverter(0.5), inverter(0.7), VDD)
+    assert points == [pytest.approx(point, abs=1e-6) for point in ((1.2, 0.0), (0.5, 0.7), (0.0, 1.2))]
+
+
+@pytest.mark.parametrize("cell", ["sram8t", "sram6t"])
+def test_crossing_points_of_the_real_read_curves(cell):
+    points = crossing_points(*run_curves("read", cell), VDD)
+    assert len(points) == 3
+    (q_high, qb_low), (q_mid, qb_mid), (q_low, qb_high) = points
+    assert q_high > 1.1 and qb_low < 0.2 and q_low < 0.2 and qb_high > 1.1
+    assert 0.4 < q_mid < 0.7 and 0.4 < qb_mid < 0.7
 
 
 # second method
@@ -155,7 +330,7 @@ def test_brute_force_reads_the_hand_calculation():
 @pytest.mark.parametrize("cell", ["sram8t", "sram6t"])
 def test_real_run_agrees_with_brute_force(mode, cell):
     forced_q, forced_qb = run_curves(mode, cell)
-    found = butterfly(forced_q, forced_qb)
+    found = butterfly(forced_q, forced_qb, VDD)
     assert found.crossings == 3
     assert found.lobes == pytest.approx(brute_force(forced_q, forced_qb), abs=2e-3)
 
@@ -202,8 +377,7 @@ def test_post_script_refuses_a_curve_file_without_the_6t(tmp_path):
     for mode in ("hold", "read"):
         write(tmp_path / f"{mode}_q.dat", sweep, qb)
         write(tmp_path / f"{mode}_qb.dat", sweep, q)
-    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(tmp_path)}
-    done = subprocess.run([sys.executable, "benches/post/snm.py"], env=environment, capture_output=True, text=True)
+    done = post_script(tmp_path)
     assert done.returncode == 1
     assert "the sweep, the 8T's value and the 6T's" in done.stderr
     assert "Traceback" not in done.stderr

@@ -143,14 +143,14 @@ def read_values(folder: Path, names: tuple[str, ...]) -> dict[str, float]:
     return {name: found[name] for name in names}
 
 
-def snm(folder: Path) -> dict[str, float]:
+def snm(folder: Path, vdd: float) -> dict[str, float]:
     """Hold and read SNM in mV of both cells of one snm run, as benches/post/snm.py reads them."""
     found = {}
     for mode in ("hold", "read"):
         sweep_q, *forced_q = read_curves(folder / f"{mode}_q.dat")
         sweep_qb, *forced_qb = read_curves(folder / f"{mode}_qb.dat")
         for suffix, qb, q in zip(("8t", "6t"), forced_q, forced_qb):
-            found[f"{mode}{suffix}"] = 1000.0 * butterfly((sweep_q, qb), (sweep_qb, q)).snm
+            found[f"{mode}{suffix}"] = 1000.0 * butterfly((sweep_q, qb), (sweep_qb, q), vdd).snm
     return found
 
 

@@ -97,10 +97,10 @@ def simulate(candidates: list[Candidate]) -> None:
                                   bench.header(corner, title) + bench.snm_body(), netlist))
             jobs.append(bench.Job(FOLDER / f"{candidate.key}_{corner.name}_read",
                                   bench.header(corner, title) + bench.read_current_body(corner), netlist))
-            owners += [(candidate, corner.name)] * 2
+            owners += [(candidate, corner)] * 2
     for (candidate, corner), folder in zip(owners, bench.run_all(jobs)):
-        found = bench.snm(folder) if folder.name.endswith("_snm") else bench.read_current(folder)
-        candidate.figures.setdefault(corner, {}).update(found)
+        found = bench.snm(folder, corner.vdd) if folder.name.endswith("_snm") else bench.read_current(folder)
+        candidate.figures.setdefault(corner.name, {}).update(found)
 
 
 def fmt(value: float | None, digits: int = 2) -> str:

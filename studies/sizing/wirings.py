@@ -180,7 +180,7 @@ def main() -> int:
 
     levels, writes_found = [], []
     for corner in chosen:
-        margins = bench.snm(next(folders))
+        margins = bench.snm(next(folders), corner.vdd)
         levels.append((corner, bench.read_values(next(folders), LEVEL_NAMES), margins))
         writes_found.append((corner, bench.read_values(next(folders), WRITE_NAMES)))
 

@@ -1,2 +1,3 @@
 - `test_margins.py::test_metal1_over_10_um_wide_is_held_to_m1_f`: the margins measure Metal1 by one wide class (M1.e, 0.22 um), as the statement of work gives it; the kit's M1.f (0.6 um beside Metal1 wider than 10 um over a run above 10 um) is not measured.
 - `test_margins.py::test_wide_topmetal2_inside_ind_is_not_measured`: the kit does not check TM2.bR inside IND; the margins ignore IND and hold an inductor's wide TopMetal2 to 5 um.
+- `test_snm.py::test_read_disturbed_cell_with_its_read_node_above_half_the_supply_counts_zero`: the butterfly refuses a response that falls by less than half the supply, so a read-disturbed 8T whose read node QB stays above vdd/2 while Q is high stops the snm bench with an error instead of printing 0 mV. The row fails either way, but it reads as a broken bench, not a dead cell.
