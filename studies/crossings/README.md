@@ -5,7 +5,7 @@ includes the project's configuration and adds eight corners: sf and fs at -40 an
 at -40 C and ff at 125 C, each at 1.08 V and 1.32 V. The seven locked corners and the 30 mismatch
 samples run as well.
 
-    signoff sim studies/crossings/snm.toml snm
+    signoff sim studies/crossings/crossings.toml snm
 
 Results on the extracted cells, from that command on commit 50398fb, 2026-12-25
 (signoff 1.6c). The rows hold_snm (at least 300 mV) and read_snm (at least 150 mV) are written for
