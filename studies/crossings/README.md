@@ -1,11 +1,13 @@
 # Crossings
 
-The snm bench at the crossings that the specification's ranges allow, outside CI. `snm.toml`
-includes the project's configuration and adds eight corners: sf and fs at -40 and 125 C, and ss
-at -40 C and ff at 125 C, each at 1.08 V and 1.32 V. The seven locked corners and the 30 mismatch
-samples run as well.
+The cell benches at the crossings that the specification's ranges allow, outside CI.
+`crossings.toml` includes the project's configuration and adds eight corners: sf and fs at -40 and
+125 C, and ss at -40 C and ff at 125 C, each at 1.08 V and 1.32 V. The seven locked corners run as
+well, and for the snm bench the 30 mismatch samples too.
 
-    signoff sim studies/crossings/crossings.toml snm
+    signoff sim studies/crossings/crossings.toml BENCH
+
+## snm
 
 Results on the extracted cells, from that command on commit 50398fb, 2026-12-25
 (signoff 1.6c). The rows hold_snm (at least 300 mV) and read_snm (at least 150 mV) are written for
@@ -27,3 +29,55 @@ read 191.6 mV for the 8T. No case needed mending, and none is added to signoff/p
 
 The cells hold no resistor or capacitor device, so the kit's resistor and capacitor corners do not
 bear on this bench; only the extracted wiring capacitance is passive.
+
+## ncurve, write and read
+
+Results on the extracted cells, from `signoff sim studies/crossings/crossings.toml BENCH --samples 0`
+for each of the three benches on commit 630aa46, 2026-12-25 (signoff 1.6c). The rows write_trip
+(WTV at least 200 mV), write_delay (at most 300 ps) and read_current (at least 15 uA) are written
+for 1.2 V and the locked corners only; the figures at the crossings are held to the same limits
+here. The same command on the snm bench at that commit gave the figures of the table above again.
+
+| corner | SVNM, 8T | WTV, 8T | SVNM, 6T | WTV, 6T |
+|---|---|---|---|---|
+| sf, 1.20 V, -40 C | 468.6 mV | 599.5 mV | 488.9 mV | 592.4 mV |
+| sf, 1.20 V, 125 C | 408.2 mV | 637.5 mV | 452.6 mV | 608.7 mV |
+| fs, 1.20 V, -40 C | 370.8 mV | 676.5 mV | 431 mV | 632.7 mV |
+| fs, 1.20 V, 125 C | 302.1 mV | 720.2 mV | 400.5 mV | 640.3 mV |
+| ss, 1.08 V, -40 C | 400.1 mV | 576.5 mV | 421 mV | 565.3 mV |
+| ss, 1.32 V, -40 C | 466.4 mV | 712 mV | 505.3 mV | 687 mV |
+| ff, 1.08 V, 125 C | 311.8 mV | 604.3 mV | 376.8 mV | 556.5 mV |
+| ff, 1.32 V, 125 C | 335.6 mV | 766.4 mV | 438.5 mV | 685.8 mV |
+
+| corner | write 0, 8T | write 1, 8T | 6T, worse | 8T written nodes, from the wrong rail |
+|---|---|---|---|---|
+| sf, 1.20 V, -40 C | 146.2 ps | 107.9 ps | 128.6 ps | 96.6 % |
+| sf, 1.20 V, 125 C | 162.4 ps | 123.7 ps | 147.4 ps | 95.8 % |
+| fs, 1.20 V, -40 C | 138.7 ps | 81.9 ps | 116.1 ps | 96.1 % |
+| fs, 1.20 V, 125 C | 156.1 ps | 94.8 ps | 136.5 ps | 95 % |
+| ss, 1.08 V, -40 C | 232.5 ps | 140.7 ps | 207.3 ps | 90.8 % |
+| ss, 1.32 V, -40 C | 143 ps | 89.7 ps | 121.1 ps | 96.4 % |
+| ff, 1.08 V, 125 C | 151.5 ps | 113.5 ps | 136.6 ps | 95.7 % |
+| ff, 1.32 V, 125 C | 112.3 ps | 87.7 ps | 97.7 ps | 96.5 % |
+
+The write column "from the wrong rail" is how far the written nodes of the 8T stand from the rail
+they left, in % of vdd, as the accesses close (the lesser of the two writes).
+
+| corner | read current, 8T | QB in read, 8T | read current, 6T |
+|---|---|---|---|
+| sf, 1.20 V, -40 C | 67.27 uA | 132 mV | 71.01 uA |
+| sf, 1.20 V, 125 C | 60.22 uA | 154.3 mV | 63.49 uA |
+| fs, 1.20 V, -40 C | 82.16 uA | 152.7 mV | 87.6 uA |
+| fs, 1.20 V, 125 C | 72.45 uA | 177.7 mV | 77.08 uA |
+| ss, 1.08 V, -40 C | 40.03 uA | 103.4 mV | 42.17 uA |
+| ss, 1.32 V, -40 C | 84.25 uA | 141.6 mV | 88.16 uA |
+| ff, 1.08 V, 125 C | 59.04 uA | 163.9 mV | 63.26 uA |
+| ff, 1.32 V, 125 C | 99.93 uA | 217.9 mV | 106.54 uA |
+
+Every crossing holds all three rows. The least figures are at ss, -40 C and 1.08 V: WTV 576.5 mV,
+a write delay of 232.5 ps (22.5 % under the row, 3 % under the 240 ps the block asks of the write
+bench) and a read current of 40.03 uA. That corner also holds the write's narrowest margin: Q of a
+cell written 1 stands 90.8 % of vdd from ground as the accesses close. No case needed mending, and
+none is added to signoff/pending. The write bench's timing trials at these corners are in
+studies/write_timing/README.md.
+
