@@ -23,6 +23,11 @@ $(VENV)/.installed:
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 	touch $@
 
+# matplotlib only for the studies' plots, so that CI does not install it
+$(VENV)/.plotting: $(VENV)/.installed
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
 $(VENV_HDL)/.installed:
 	$(PYTHON) -m venv $(VENV_HDL)
 	$(VENV_HDL)/bin/pip install --quiet --disable-pip-version-check hdl21==7.0.0 ihp-hdl21==7.0.0
@@ -66,10 +71,11 @@ test: build
 	grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'; \
 	exit $$status
 
-# Schematic studies outside CI (studies/*/README.md says what each shows).
-studies: netlists
+# Studies outside CI (studies/*/README.md says what each shows).
+studies: netlists layouts $(VENV)/.plotting
 	$(MAKE) -C studies/review_cases
 	$(MAKE) -C studies/sizing
+	$(MAKE) -C studies/leakage
 
 # Mismatch samples of the snm bench at tt, then their summary. The summary runs even when a sample
 # misses its row, because the worst sample is what it reports; the target fails if either step fails.

@@ -2,32 +2,19 @@
 wti_ua of the 8T, and the same figures of the 6T with the suffix 6t. Run by signoff in the
 project's root after each run of benches/ncurve.sp."""
 
-import math
-import os
 import sys
-from pathlib import Path
 
+from wolcellkit.measure.environment import run_folder, supply
 from wolcellkit.measure.ncurve import FewCrossings, NCurveError, ncurve, read_curve
 
 CELLS = (("8T", "", "ncurve8.dat"), ("6T", "6t", "ncurve6.dat"))
 
 
-def supply() -> float:
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise NCurveError(f"SIGNOFF_VDD is {text!r}, not a supply voltage") from None
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise NCurveError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
-    return vdd
-
-
 def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     lines = []
     try:
-        vdd = supply()
+        vdd = supply(NCurveError)
         curves = {cell: read_curve(folder / name) for cell, _, name in CELLS}
         for cell, suffix, name in CELLS:
             try:

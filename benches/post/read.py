@@ -1,7 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
+from wolcellkit.measure.environment import run_folder
 from wolcellkit.measure.read import (BenchError, LostValue, check_stored, drawn, microamperes, millivolts,
                                      read_point, read_table, slope_current)
 
@@ -15,7 +14,7 @@ TRAN_NAMES = ("time",) + tuple(name for cell in CELLS for name in (cell[5], cell
 
 
 def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     try:
         point = read_point(folder / "read_op.dat", OP_NAMES)
         wave = read_table(folder / "read_tran.dat", TRAN_NAMES)

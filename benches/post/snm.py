@@ -1,30 +1,17 @@
 """Post script of the snm bench: the four curve files of one run to hold_mv, read_mv, hold6t_mv and
 read6t_mv. Run by signoff in the project's root after each run of benches/snm.sp."""
 
-import math
-import os
 import sys
-from pathlib import Path
 
+from wolcellkit.measure.environment import run_folder, supply
 from wolcellkit.measure.snm import SnmError, butterfly, millivolts, read_curves, shared_sweep
 
 
-def supply() -> float:
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise SnmError(f"SIGNOFF_VDD is {text!r}, not a supply voltage") from None
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise SnmError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
-    return vdd
-
-
 def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     lines = []
     try:
-        vdd = supply()
+        vdd = supply(SnmError)
         for mode in ("hold", "read"):
             name_q, name_qb = f"{mode}_q.dat", f"{mode}_qb.dat"
             forced_q, forced_qb = read_curves(folder / name_q), read_curves(folder / name_qb)

@@ -1,8 +1,8 @@
-import os
 import re
 import sys
 from pathlib import Path
 
+from wolcellkit.measure.environment import run_folder, supply
 from wolcellkit.measure.delay import DelayError, crossing, picoseconds, read_waves, swing_delay, value_at, worse
 
 # QB's level before a write is read this long ahead of its trigger, before its first control edge,
@@ -100,11 +100,9 @@ def measured_by_ngspice(log: Path) -> dict[str, float]:
 
 
 def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder()
     try:
-        if "SIGNOFF_VDD" not in os.environ:
-            raise DelayError("SIGNOFF_VDD is not set")
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd = supply(DelayError)
         waves = read_waves(folder / "write.dat")
         time, w = waves["time"], column(waves, "v(w)")
 
