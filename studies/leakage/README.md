@@ -73,13 +73,9 @@ across the full rail, so the stack effect stays in the off-current sum.
 
 ## Results
 
-The temperature sweep comes from the run named in the first line of `results.md`: commit 3057f41
-plus uncommitted changes, through the development configuration build/dev/leakstudy.toml, which
-includes `signoff/wolcellkit.toml`, the leakage bench and the corners of `leakage.toml`
-(ngspice-45, signoff 1.6c). The bench of that run still held lone copies of the off devices. The
-bench without them prints the same cell figures, to every printed digit, at the seven locked
-corners (`signoff sim build/dev/leakage.toml leakage` against build/signoff/readleak.sim.leakage, a
-run of the earlier bench through build/dev/readleak.toml).
+The temperature sweep and the sums come from `make -C studies/leakage` at commit 7a3a278
+(ngspice-45, signoff 1.6c), whose runs are named in the first lines of `results.md` and
+`offsum.md`.
 
 | figure | value |
 |---|---|
@@ -92,9 +88,7 @@ From -40 C to 35 C the 8T's leakage at tt grows 1.15 to 1.45 times every 15 C, a
 1.75 to 1.84 times. Storing 0, the off pull-down of QB is N1 (0.80 um), against N2 (0.50 um) for a
 stored 1, and the stored 0 leaks more once the off devices carry most of the current.
 
-The sums in `offsum.md` come from `signoff sim build/dev/leakage.toml leakage` at the seven locked
-corners and `offsum.py` on its tt and tt_hot folders, both at commit 8a429d9 plus uncommitted
-changes (this study and the bench not yet committed). The full sum meets the cell's figure within
+The sums in `offsum.md` are taken on the study's runs at tt, 27 C and tt, 125 C. The full sum meets the cell's figure within
 0.01 pA at both temperatures and both stored values. At tt, 27 C the off devices carry 39.8 %
 (stored 1) and 64.1 % (stored 0) of the hold leakage, and the rest is gate tunneling through the
 on devices. Storing 1, N1 and N5 (0.80 um each, with 1.2 V across the gate) each take 22.09 pA

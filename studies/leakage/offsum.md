@@ -1,4 +1,4 @@
-Written by `studies/leakage/offsum.py build/signoff/leakage.sim.leakage/spec/leakage/tt build/signoff/leakage.sim.leakage/spec/leakage/tt_hot`, commit 8a429d9 plus uncommitted changes (ngspice-45), on the run folders of `signoff sim build/dev/leakage.toml leakage --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. Do not edit.
+Written by `studies/leakage/offsum.py build/studies/leakage/sim/spec/leakage/tt_27 build/studies/leakage/sim/spec/leakage/tt_125`, commit 7a3a278 (ngspice-45), on the run folders of `signoff sim studies/leakage/leakage.toml leakage --corner tt_m40,tt_m25,tt_m10,tt_5,tt_20,tt_27,tt_35,tt_50,tt_65,tt_80,tt_95,tt_110,tt_125,ss_m40,ss_m25,ss_m10,ss_5,ss_20,ss_27,ss_35,ss_50,ss_65,ss_80,ss_95,ss_110,ss_125,ff_m40,ff_m25,ff_m10,ff_5,ff_20,ff_27,ff_35,ff_50,ff_65,ff_80,ff_95,ff_110,ff_125 -j 2 --out build/studies/leakage/sim`. Do not edit.
 
 # Hold leakage against its lone devices
 
@@ -6,12 +6,12 @@ Currents of sram8t at 1.2 V. The cell figure is the bench's ileak_q1_na or ileak
 
 | run | stored | cell (pA) | full sum (pA) | off-current sum (pA) | off devices | residual (fA) |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 1 | 44.66 | 44.65 (100.0 %) | 17.76 (39.8 %) | N2, N4, P1 | 15.72 |
-| tt, 27 C | 0 | 37.76 | 37.76 (100.0 %) | 24.22 (64.1 %) | N1, N3, P2 | 1.77 |
-| tt_hot, 125 C | 1 | 1328.31 | 1328.30 (100.0 %) | 1268.29 (95.5 %) | N2, N4, P1 | 9.51 |
-| tt_hot, 125 C | 0 | 1747.94 | 1747.93 (100.0 %) | 1648.04 (94.3 %) | N1, N3, P2 | 7.95 |
+| tt_27, 27 C | 1 | 44.66 | 44.65 (100.0 %) | 17.76 (39.8 %) | N2, N4, P1 | 15.72 |
+| tt_27, 27 C | 0 | 37.76 | 37.76 (100.0 %) | 24.22 (64.1 %) | N1, N3, P2 | 1.77 |
+| tt_125, 125 C | 1 | 1328.31 | 1328.30 (100.0 %) | 1268.29 (95.5 %) | N2, N4, P1 | 9.51 |
+| tt_125, 125 C | 0 | 1747.94 | 1747.93 (100.0 %) | 1648.04 (94.3 %) | N1, N3, P2 | 7.95 |
 
-Each device alone at the bias of tt, 27 C:
+Each device alone at the bias of tt_27, 27 C:
 
 | stored | device | channel (pA) | drawn from VDD, BL and BLB (pA) | into the gate (pA) |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ Each device alone at the bias of tt, 27 C:
 | 0 | P2 | 1.91 | 1.92 | 0.05 |
 | 0 | P3 | 1.97 | 0.01 | -0.01 |
 
-Each device alone at the bias of tt_hot, 125 C:
+Each device alone at the bias of tt_125, 125 C:
 
 | stored | device | channel (pA) | drawn from VDD, BL and BLB (pA) | into the gate (pA) |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-Written by studies/leakage/table.py from `signoff sim build/dev/leakstudy.toml leakage --corner tt_m40,tt_m25,tt_m10,tt_5,tt_20,tt_27,tt_35,tt_50,tt_65,tt_80,tt_95,tt_110,tt_125,ss_m40,ss_m25,ss_m10,ss_5,ss_20,ss_27,ss_35,ss_50,ss_65,ss_80,ss_95,ss_110,ss_125,ff_m40,ff_m25,ff_m10,ff_5,ff_20,ff_27,ff_35,ff_50,ff_65,ff_80,ff_95,ff_110,ff_125 -j 2 --out build/studies/leakage/sim`, commit 3057f41 plus uncommitted changes (ngspice-45, signoff 1.6c). Do not edit.
+Written by studies/leakage/table.py from `signoff sim studies/leakage/leakage.toml leakage --corner tt_m40,tt_m25,tt_m10,tt_5,tt_20,tt_27,tt_35,tt_50,tt_65,tt_80,tt_95,tt_110,tt_125,ss_m40,ss_m25,ss_m10,ss_5,ss_20,ss_27,ss_35,ss_50,ss_65,ss_80,ss_95,ss_110,ss_125,ff_m40,ff_m25,ff_m10,ff_5,ff_20,ff_27,ff_35,ff_50,ff_65,ff_80,ff_95,ff_110,ff_125 -j 2 --out build/studies/leakage/sim`, commit 7a3a278 (ngspice-45, signoff 1.6c). Do not edit.
 
 # Hold leakage over temperature: results
 
