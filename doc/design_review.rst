@@ -78,8 +78,8 @@ case yet, the last column says "open" and names the row of signoff/pending that 
        from the slowest corner, a step cap, "c" parasitics and only the compared nodes saved. The
        R-line fault is listed first, and a whole run is timed on two cores under 50 min.
      - open. The array and its pattern bench are not built (brief:block:array8x8,
-       brief:bench:pattern_test, brief:fault:r_line_open). The whole ``.ci/run`` of run 2026-12-25
-       took 65 s.
+       brief:bench:pattern_test, brief:fault:r_line_open). The whole ``.ci/run`` of commit
+       49f8267 took 81 s on 8 cores.
    * - DR-7
      - With N1 and N5 at minimum and N4 doubled, the read lobe closes (read node near 0.49 V
        against a trip near 0.48 V). Code that reports the surviving lobe passes a failed cell, and
@@ -172,9 +172,14 @@ case yet, the last column says "open" and names the row of signoff/pending that 
        bitline low on each column, and the feedback is restored while the accesses are still
        open. Restoring it after the accesses close failed to write 1 at ss, -40 C in the review's
        run.
-     - open: not built yet. The wenergy bench in both directions, the write delay bench at ss,
-       -40 C and the pattern test will cover it (brief:bench:write_energy,
-       brief:bench:write_delay, brief:bench:pattern_test, brief:block:array8x8).
+     - The write bench runs the one-pulse word write with the restore while the accesses are
+       open. In the clean-clone CI run of commit 49f8267 both cells wrote both values at every
+       locked corner, and at ss, -40 C the 8T wrote 0 in 175.9 ps and 1 in 108.3 ps from W
+       falling (design notes, section 10). A restore after the accesses close, run in
+       studies/write_timing, lost the 1 at ff and sf but not at ss, -40 C, so the review's
+       failing corner was not reproduced on the extracted cells. Still open for energy and the
+       block: the wenergy bench in both directions and the pattern test
+       (brief:bench:write_energy, brief:bench:pattern_test, brief:block:array8x8).
    * - DR-12
      - A write of 0 with the cut has no swing threshold. In the review's schematic runs at ss,
        -40 C, 0.66 V of swing writes in 3.8 ns, 0.78 V in 0.87 ns and a full swing in 0.15 ns. The
@@ -184,8 +189,10 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - The swing is the smallest at which the block's own write meets the write delay row with
        20 % margin at every corner and sample. The write bench measures at that swing and with
        that driver.
-     - open: not built yet. The write bench at the chosen swing will cover it
-       (brief:bench:write_delay, brief:bench:write_energy).
+     - partly covered. The write bench measures the block's own write with transistor drivers at
+       full swing, the fallback, and meets the row with 199.1 ps at ss, 125 C in the clean-clone
+       CI run of commit 49f8267, under the 240 ps that leaves 20 % margin. The swing study and
+       the write bench at the chosen swing are open (brief:bench:write_energy).
    * - DR-13
      - The latches and the delay chain are not row lines (about 160 fJ a cycle for a 47-stage
        chain). Charged whole to one column they swamp the 6T's 38.1 fJ, and left out they make the

@@ -134,7 +134,7 @@ bench (brief:bench:pattern_test). They answer review cases RC-1 and RC-2 of the 
 | The rising edge of CLK samples SEL[7:0], WE and DIN[7:0] into latches inside the block. The row drivers and write drivers take only the latched values. | A user who changes SEL just after the edge must not move a write already under way to another row. |
 | Every phase of a read and of a write is timed from the rising edge of CLK by the block's own delay chain, not by the level of CLK. After its last phase the block returns to hold (W = 1, WB = 0, WL = R = 0) and precharges BL and BLB, whatever CLK does. | A slow or stopped clock must not leave BLB floating or a row's feedback cut. |
 | DOUT[7:0] is latched at the sensing instant and holds until the next read. | DOUT must not follow a bitline that leaks or is precharged. |
-| Phase 2 of a write (W = 0, WB = 1) lasts a fixed, self-timed time of the order of 1 ns. | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
+| The cut of a write (W = 0, WB = 1) lasts a fixed, self-timed 270 ps (section 10). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
 | The pattern bench changes SEL, WE and DIN shortly after each rising edge, and one run uses a slow clock at ff, 125 C for one write and one read. | A bench that holds its inputs for the whole cycle cannot see a sampling fault. |
 
 The behavioural Verilog view (brief:view:verilog) models the same edge and the same DOUT hold.
@@ -398,3 +398,162 @@ W/L of 2.5. It does not say whether these are hold or read margins.
 The planted fault read_snm_weak_pulldown (N1 and N5 at 0.15 um, N4 at 0.60 um) takes the 8T's read
 SNM to 0 mV at ff, 125 C and under 143.5 mV at every corner; the faults check of the same run
 caught it by spec:read_snm.
+
+## 9. N-curve
+
+The ncurve bench (`benches/ncurve.sp`) holds each cell in the read condition and forces its read
+node from a swept source through 1 mohm. The 8T has R high, BL and BLB at vdd, W = 1, WB = 0 and WL
+= 0, and QB is forced. The 6T has WL high with both bitlines at vdd, and the node that stores 0 (QB)
+is forced. The N-curve is the current that the source drives into the node while it sweeps from 0 to
+vdd in 1 mV steps. `wolcellkit.measure.ncurve` finds the three zero crossings A, B and C,
+interpolated inside a step, and takes the figures of "Analysis of Power and Stability of 7T SRAM
+Cell" (section III): SVNM = V_B - V_A, SINM the peak current between A and B, WTV = V_C - V_B and
+WTI the peak negative current between B and C, printed as a magnitude. Current into the node is
+positive, the sign of that paper's Table I. A current within 10 pA of zero counts as zero, so C of a
+read N-curve lies at vdd or inside the last step. A curve with fewer than three crossings leaves its
+figures unprinted, and its row fails.
+
+Results on the extracted cells, from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of
+commit 49f8267, 2026-12-25, signoff 1.6c:
+
+| corner | SVNM, 8T | SINM, 8T | WTV, 8T | WTI, 8T | SVNM, 6T | SINM, 6T | WTV, 6T | WTI, 6T |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 395.5 mV | 126.61 uA | 654.3 mV | 39.89 uA | 443.4 mV | 131.33 uA | 622.1 mV | 17.80 uA |
+| tt, -40 C | 420.5 mV | 138.41 uA | 637.6 mV | 42.90 uA | 456.2 mV | 146.90 uA | 616.7 mV | 19.68 uA |
+| tt, 125 C | 354.9 mV | 98.46 uA | 679.3 mV | 37.43 uA | 423.8 mV | 100.42 uA | 627.4 mV | 15.97 uA |
+| ss, -40 C | 434.8 mV | 123.00 uA | 642.3 mV | 33.15 uA | 463.3 mV | 126.21 uA | 625.7 mV | 14.30 uA |
+| ss, 125 C | 381.9 mV | 93.31 uA | 674.3 mV | 28.26 uA | 438.1 mV | 92.42 uA | 632.1 mV | 11.92 uA |
+| ff, -40 C | 398.4 mV | 151.99 uA | 636.9 mV | 50.50 uA | 444.3 mV | 165.07 uA | 609.2 mV | 25.44 uA |
+| ff, 125 C | 325.0 mV | 98.48 uA | 684.3 mV | 49.20 uA | 407.9 mV | 103.18 uA | 621.2 mV | 20.79 uA |
+
+The 8T meets write_trip (WTV at least 200 mV) at every corner, with 636.9 mV at ff, -40 C. Its SVNM
+is below the 6T's at every corner, although its read SNM is above it (section 8). Both ends move: A
+lies higher (150.2 against 134.5 mV at tt), because the read current enters QB against the series
+pair N1 and N5, and B lies lower (545.7 against 577.9 mV), where Q's inverter, with P2 and P3 in
+series against N2, trips. WTV of a read N-curve is set by B alone, since C is at vdd in both cells.
+The crossings of both cells' N-curves at tt agree with the crossings of the read butterfly at the
+same corner within 0.26 mV (`tests/test_ncurve.py`, on the committed curves of both benches).
+
+For context only, "Analysis of Power and Stability of 7T SRAM Cell" (Table I) reports for its 7T
+cell in a 90 nm process at 0.9 V an SVNM of 445.6 mV, a SINM of 284.9 uA, a WTV of 454.5 mV and a
+WTI of -30.09 uA, and for its reference cell 339.8 mV, 263.7 uA, 436.8 mV and -26.65 uA.
+
+## 10. Write delay and the write timing of the block
+
+The write bench (`benches/write.sp`) runs the block's one-pulse word write (the architecture,
+section 7) on the extracted sram8t, writing 0 and then 1, each from the opposite state. Beside it
+the extracted sram6t does its ordinary one-pulse write on its own column. Each bitline has a PMOS
+precharge and an NMOS full-swing write driver, both sg13_lv devices of W/L 1.0/0.13 um, and a
+capacitor for the other seven rows of an 8-row column (studies/loads, "Bitline load per row": 10.4
+fF on the 8T's BL, 7.8 fF on its BLB, 8.9 fF and 7.7 fF on the 6T's). The row lines and the gates of
+the drivers and precharge are ideal sources with 20 ps edges, standing in for the row driver and the
+column logic of the block. Both cells start storing 1 from `.ic` without `uic`.
+
+The write control is W falling on the 8T and WL rising on the 6T. `wolcellkit.measure.delay` takes
+the delay from its 50 % point to 90 % of QB's swing, from QB's level before the write to its level
+after it, and checks that both nodes ended on the written side. A write that fails prints no delay.
+ngspice's own `meas` of the same four delays is printed beside as a cross-check (`meas_gap_ps`, the
+largest difference).
+
+The timing below is the block's planned write, and the block's control will produce it. Times run
+from the 50 % point of W falling. studies/write_timing/README.md gives the trials that chose it.
+
+| event | time |
+|---|---|
+| precharge off | -20 ps |
+| W falls and WB rises (the cut), write driver on | 0 ps |
+| WL and R rise (lead of the cut) | 20 ps |
+| W and WB return to hold (the restore), accesses still open | 270 ps |
+| WL and R fall, write driver off (access pulse 450 ps) | 470 ps |
+| precharge on | 490 ps |
+
+The lead is as short as the cut's edge allows, because it counts in the write delay. The driver
+turns on with the cut, so the bitline is already falling when the accesses open. The restore comes
+after QB's 90 % point at every corner and crossing, and the accesses then stay open 200 ps more, so
+that Q of a cell written 1, which rises only through N3 while the feedback is cut, is pulled to vdd
+through P2 and P3 before they close. The cut lasts 270 ps, far inside the 83 ns for which a stored 1
+survives with its feedback cut at ff, 125 C (section 5).
+
+Results on the extracted cells, from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of
+commit 49f8267, 2026-12-25, signoff 1.6c:
+
+| corner | 8T write 0 | 8T write 1 | 8T write 0 from the access edge | 8T write 1 from the access edge | 6T write 0 | 6T write 1 | 8T written nodes from the wrong rail | meas gap |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 146.3 ps | 95.4 ps | 126.3 ps | 75.4 ps | 125.7 ps | 74.3 ps | 96.0 % | 0.001 ps |
+| tt, -40 C | 140.2 ps | 93.4 ps | 120.2 ps | 73.4 ps | 119.7 ps | 72.4 ps | 96.3 % | 0.000 ps |
+| tt, 125 C | 157.9 ps | 106.3 ps | 137.9 ps | 86.3 ps | 139.9 ps | 83.1 ps | 95.4 % | 0.001 ps |
+| ss, -40 C | 175.9 ps | 108.3 ps | 155.9 ps | 88.3 ps | 152.7 ps | 87.1 ps | 95.1 % | 0.000 ps |
+| ss, 125 C | 199.1 ps | 123.0 ps | 179.1 ps | 103.0 ps | 177.5 ps | 101.8 ps | 93.4 % | 0.000 ps |
+| ff, -40 C | 115.3 ps | 81.9 ps | 95.3 ps | 61.9 ps | 96.5 ps | 59.9 ps | 96.8 % | 0.000 ps |
+| ff, 125 C | 128.3 ps | 97.9 ps | 108.3 ps | 77.9 ps | 113.5 ps | 70.2 ps | 96.2 % | 0.000 ps |
+
+The 8T meets write_delay (at most 300 ps) at every corner, with 199.1 ps at ss, 125 C, and stays
+under the 240 ps that leaves the block 20 % margin. Writing 0 is the slower direction in both cells.
+There QB is pulled up by P1 (0.15 um) and by N4 from the floating BLB, while writing 1 pulls QB down
+through N4 to the driven BLB. Measured from the access edge the 8T writes 0 about as fast as the 6T,
+so the cut saves no delay: its worth is in the write energy, which the wenergy bench will measure
+(signoff/pending, brief:bench:write_energy). The measurement code and ngspice's `meas` agree within
+0.001 ps at every corner. The crossings reach 232.5 ps at ss, -40 C and 1.08 V (studies/crossings),
+and 30 mismatch samples at tt wrote with delays from 137.3 to 153.9 ps (studies/write_timing). The
+drivers and precharge are the bench's own devices and belong to no layout yet, which signoff notes;
+the column cells of the block will replace them.
+
+## 11. Read current
+
+The read bench (`benches/read.sp`) reads the 8T storing 1 (QB = 0) with R high, BL and BLB at vdd, W
+= 1, WB = 0 and WL = 0, and takes the current drawn from BLB. The 6T stores 0 and is read on BL with
+WL high and both bitlines at vdd. The stored values are set by `.nodeset`, so no source touches a
+storage node. The post script prints the storage levels and refuses the current of a cell whose high
+node has fallen to vdd/2 or whose low node has risen to it. As a second method the same bitline
+floats on 1 pF from vdd while the row line rises in 20 ps, and C dV/dt between 10 and 40 mV below
+vdd is printed beside (`icell_slope_ua`).
+
+Results on the extracted cells, from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of
+commit 49f8267, 2026-12-25, signoff 1.6c:
+
+| corner | 8T | 8T, slope | 8T QB in read | 6T | 6T, slope | 6T Q in read |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 72.79 uA | 72.45 uA | 150.2 mV | 77.12 uA | 76.74 uA | 134.5 mV |
+| tt, -40 C | 74.44 uA | 74.09 uA | 142.0 mV | 79.01 uA | 78.62 uA | 127.1 mV |
+| tt, 125 C | 66.57 uA | 66.25 uA | 165.8 mV | 70.54 uA | 70.18 uA | 148.6 mV |
+| ss, -40 C | 60.80 uA | 60.52 uA | 122.9 mV | 63.86 uA | 63.56 uA | 111.0 mV |
+| ss, 125 C | 54.42 uA | 54.17 uA | 143.8 mV | 57.13 uA | 56.85 uA | 129.8 mV |
+| ff, -40 C | 90.39 uA | 89.95 uA | 164.7 mV | 96.87 uA | 96.38 uA | 146.5 mV |
+| ff, 125 C | 78.66 uA | 78.25 uA | 190.7 mV | 84.08 uA | 83.63 uA | 170.0 mV |
+
+The 8T meets read_current (at least 15 uA) at every corner, with 54.42 uA at ss, 125 C, 3.6 times
+the row. Its read path is N4 in series with N5 and N1, against the 6T's access and pull-down, so it
+reads 4.7 to 6.7 % less current. The slope current lies 0.46 to 0.52 % under the DC current for the
+8T and 0.47 to 0.54 % for the 6T, at every corner. The crossings reach 40.03 uA at ss, -40 C and
+1.08 V (studies/crossings).
+
+## 12. Hold leakage
+
+The leakage bench (`benches/leakage.sp`) holds one instance of each cell for each stored value in
+hold (W = 1, WB = 0, WL = R = 0, both bitlines at vdd), each on its own VDD and bitline sources,
+with the stored value set by `.nodeset`. `ileak_q1_na` and `ileak_q0_na` are all the current drawn
+from those three sources, and `ileak_na` is the larger. The row lines are not counted, as the
+specification's row says. Note that W, held at vdd, draws 22.09 pA more into N5's gate for a stored
+1 at tt, 27 C, which the bench prints apart. The row hold_leakage is judged at tt, 27 C only, as the
+specification states, so `signoff run` runs the bench at that corner alone.
+
+| figure | 8T | 6T |
+|---|---|---|
+| storing 1 | 44.66 pA | 31.38 pA |
+| storing 0 | 37.76 pA | 31.38 pA |
+| worse | 44.66 pA | 31.38 pA |
+
+These figures are from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of commit 49f8267,
+2026-12-25, signoff 1.6c. The 8T meets hold_leakage (at most 1 nA) with 44.7 pA, 22 times under the
+row, and leaks 1.42 times as much as the 6T. studies/leakage gives both cells from -40 C to 125 C at
+tt, ss and ff (`make studies`): the 8T passes 1 nA first at tt, 110 C and at ff, 65 C, and never at
+ss.
+
+As a second method studies/leakage simulates every device of the extracted 8T alone, its four
+terminals held at the levels of the bench's operating point. The sum of every lone terminal current
+drawn from VDD, BL and BLB meets the cell's figure within 0.01 pA at tt, 27 C and tt, 125 C, for
+both stored values. The channel currents of the off devices alone (N2, P1 and N4 for a stored 1, N1,
+N3 and P2 for a stored 0) carry 95.5 % and 94.3 % of it at 125 C, but only 39.8 % and 64.1 % at 27
+C, where gate tunneling through the on devices carries the rest (22.09 pA into each of N1's and N5's
+gates storing 1). That comparison is a strict xfail, listed in tests/misses.md. All figures of this
+paragraph are from `make -C studies/leakage` at commit 7a3a278.
