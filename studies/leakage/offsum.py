@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wolcellkit import devices, kit
+from wolcellkit.provenance import stamp
 from wolcellkit.measure.read import BenchError, check_stored, drawn, read_point
 
 CELL = "sram8t"
@@ -17,6 +18,7 @@ TERMINALS = ("d", "g", "s", "b")
 HIGH = ("vdd", "bl", "blb")
 RUNS = Path("build/studies/leakage/offsum")
 DATA = "lone_op.dat"
+GENERATED = ("studies/leakage/offsum.md", "studies/leakage/results.md")
 
 # an off device has its gate this close to its source and at least vdd/2 across its channel
 GATE_SLACK = 0.05
@@ -325,21 +327,6 @@ def cell_leakage(path: Path, value: int) -> float:
 
 # report
 
-def output(*command: str) -> str:
-    try:
-        return subprocess.run(command, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return ""
-
-
-def stamp() -> str:
-    commit = output("git", "rev-parse", "--short", "HEAD") or "unknown"
-    dirty = output("git", "status", "--porcelain", "--", "src", "benches", "signoff", "studies/leakage",
-                   ":(exclude)studies/leakage/offsum.md", ":(exclude)studies/leakage/results.md")
-    ngspice = next((word for word in output("ngspice", "--version").split() if word.startswith("ngspice-")), "ngspice")
-    return f"commit {commit}{' plus uncommitted changes' if dirty else ''} ({ngspice})"
-
-
 def picoamperes(amperes: float) -> str:
     return f"{amperes * 1e12:.2f}"
 
@@ -402,7 +389,7 @@ def main() -> int:
     if arguments.write:
         command = " ".join(["studies/leakage/offsum.py"] + [str(folder) for folder in arguments.folders])
         source = f"`{arguments.bench}`" if arguments.bench else "a run of the leakage bench"
-        text = [f"Written by `{command}`, {stamp()}, on the run folders of {source}. Do not edit.",
+        text = [f"Written by `{command}`, {stamp('studies/leakage', GENERATED)}, on the run folders of {source}. Do not edit.",
                 "", "# Hold leakage against its lone devices", "",
                 "Currents of sram8t at 1.2 V. The cell figure is the bench's ileak_q1_na or ileak_q0_na. The "
                 "residual is the largest current that the lone devices' terminals leave at one of the nets "

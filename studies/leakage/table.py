@@ -1,11 +1,13 @@
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+from wolcellkit.provenance import stamp
+
 RESULTS = Path("studies/leakage/results.md")
+GENERATED = ("studies/leakage/offsum.md", "studies/leakage/results.md")
 PLOT = Path("build/studies/leakage/leakage.png")
 PROCESSES = ("tt", "ss", "ff")
 FIGURES = ("ileak_q1_na", "ileak_q0_na", "ileak_na", "ileak6t_na")
@@ -43,20 +45,6 @@ def figures(log: Path) -> dict[str, float]:
     return found
 
 
-def output(*command: str) -> str:
-    try:
-        return subprocess.run(command, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return ""
-
-
-def stamp() -> str:
-    commit = output("git", "rev-parse", "--short", "HEAD") or "unknown"
-    dirty = output("git", "status", "--porcelain", "--", "src", "benches", "signoff", "studies/leakage",
-                   f":(exclude){RESULTS}")
-    ngspice = next((word for word in output("ngspice", "--version").split() if word.startswith("ngspice-")), "ngspice")
-    signoff = output("signoff", "--version") or "signoff"
-    return f"commit {commit}{' plus uncommitted changes' if dirty else ''} ({ngspice}, {signoff})"
 
 
 def picoamperes(nanoamperes: float) -> str:
@@ -122,7 +110,7 @@ def main() -> int:
         return 1
 
     names = ",".join(corner["name"] for corner in listed)
-    made = stamp()
+    made = stamp("studies/leakage", GENERATED, tools=("ngspice", "signoff"))
     command = f"signoff sim {arguments.config} leakage --corner {names} -j 2 --out {arguments.run}"
     text = [
         f"Written by studies/leakage/table.py from `{command}`, {made}. Do not edit.",

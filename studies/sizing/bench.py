@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "wolcellkit.limits.toml"
 SNM_BENCH = ROOT / "benches" / "snm.sp"
 RUNS = ROOT / "build" / "studies" / "sizing"
+GENERATED = ("studies/sizing/results.md", "studies/sizing/wirings.md")
 MODEL_LIB = "cornerMOSlv.lib"
 BULK = {"nmos": "VSS", "pmos": "VDD"}
 VALUE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")

@@ -14,8 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import bench
-from provenance import stamp
 from wolcellkit import devices
+from wolcellkit.provenance import stamp
 from wolcellkit.layout.cells import sram6t as layout6t, sram8t as layout8t
 from wolcellkit.sizing import SRAM6T, SRAM8T, Sram6tSizing, Sram8tSizing
 
@@ -163,7 +163,7 @@ def main() -> int:
     corners = ", ".join(f"{c.name} ({c.process}, {c.temp:g} C)" for c in bench.corners())
 
     lines = ["# Sizing sweep: results", "",
-             f"Written by studies/sizing/sweep.py, {stamp()}, {bench.workers()} workers, "
+             f"Written by studies/sizing/sweep.py, {stamp('studies/sizing', bench.GENERATED)}, {bench.workers()} workers, "
              f"{time.monotonic() - started:.0f} s. Do not edit.", "",
              f"Schematic netlists at 1.2 V over the corners {corners}. Each figure is the worst of the "
              "corners, with that corner in brackets. Margin is the smaller of hold SNM against "

@@ -11,8 +11,8 @@ import time
 from pathlib import Path
 
 import bench
-from provenance import stamp
 from wolcellkit import devices
+from wolcellkit.provenance import stamp
 from wolcellkit.sizing import SRAM6T, SRAM8T
 
 OUT = Path(__file__).resolve().parent / "wirings.md"
@@ -188,7 +188,7 @@ def main() -> int:
         return "never" if value < 0 else f"{value:.0f}"
 
     lines = ["# Wirings of the 8T: results", "",
-             f"Written by studies/sizing/wirings.py, {stamp()}, {bench.workers()} workers, "
+             f"Written by studies/sizing/wirings.py, {stamp('studies/sizing', bench.GENERATED)}, {bench.workers()} workers, "
              f"{time.monotonic() - started:.0f} s. Do not edit.", "",
              "Schematic netlists at 1.2 V with ideal sources. Every wiring has the 8T's starting widths.", "",
              "## P3 in Q's pull-down", "",
