@@ -1,11 +1,9 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import postrun
 from wolcellkit.measure.delay import DelayError, crossing, picoseconds, read_waves, swing_delay, worse
 
 VDD = 1.2
@@ -229,10 +227,8 @@ def run_post(folder: Path, waves: dict, log: str | None = None):
         log = "\n".join(f"meas_{name}  =  {value:e} targ= 0 trig= 0" for name, value in
                         (("delay0", 120e-12), ("delay1", 75e-12), ("delay6t0", 73.25e-12), ("delay6t1", 46e-12)))
     (folder / "run.log").write_text(log + "\n")
-    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    done = subprocess.run([sys.executable, "benches/post/write.py"], env=environment, capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    return done, {name: float(value) for name, value in figures.items()}
+    done = postrun.run("write", folder, SIGNOFF_VDD=str(VDD))
+    return done, postrun.printed(done)
 
 
 def test_post_script_prints_the_hand_calculation(tmp_path):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+import postrun
 from wolcellkit import devices
 from wolcellkit.measure.leakage import current_sum, worse
 from wolcellkit.measure.read import BenchError, LostValue
@@ -56,17 +57,10 @@ def cell_point(leak8=(40e-12, 30e-12), leak6=(31e-12, 31e-12), levels=None) -> d
 
 def run_post(folder: Path, point=None) -> subprocess.CompletedProcess:
     write_table(folder / "leakage_op.dat", cell_point() if point is None else point)
-    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(POST)], env=environment, capture_output=True, text=True)
+    return postrun.run("leakage", folder)
 
 
-def printed(done: subprocess.CompletedProcess) -> dict[str, float]:
-    found = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name.strip()] = float(value)
-    return found
+printed = postrun.printed
 
 
 def wrdata_names(name: str) -> set[str]:

@@ -1,14 +1,13 @@
 """N-curve figures of wolcellkit.measure.ncurve on hand-made curves, the end points, the curve files
 and the post script, and the crossings of the tt run against those of the read butterfly."""
 
-import os
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import postrun
 from wolcellkit.measure.ncurve import ZERO_FLOOR, FewCrossings, NCurveError, crossings, ncurve, read_curve
 from wolcellkit.measure.snm import crossing_points, read_curves
 
@@ -40,17 +39,10 @@ def write(path: Path, *columns: np.ndarray) -> Path:
 
 
 def post_script(folder: Path, **environment: str) -> subprocess.CompletedProcess:
-    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"} | environment
-    return subprocess.run([sys.executable, "benches/post/ncurve.py"], env=environment, capture_output=True, text=True)
+    return postrun.run("ncurve", folder, **environment)
 
 
-def printed(done: subprocess.CompletedProcess) -> dict[str, float]:
-    found = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
+printed = postrun.printed
 
 
 # a read N-curve: the access drives the node up at 0 V, the stored 1 sits at vdd

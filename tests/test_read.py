@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import postrun
 from wolcellkit.measure.read import (SLOPE_START, BenchError, LostValue, check_stored, drawn,
                                      read_point, read_table, slope_current)
 
@@ -43,17 +44,10 @@ def run_post(folder: Path, point=None, wave=None) -> subprocess.CompletedProcess
     point = operating_point() if point is None else point
     write_table(folder / "read_op.dat", ["vdd"] + list(point), [[VDD] + list(point.values())])
     write_table(folder / "read_tran.dat", TRAN_NAMES, transient() if wave is None else wave)
-    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "benches/post/read.py"], env=environment, capture_output=True, text=True)
+    return postrun.run("read", folder)
 
 
-def printed(done: subprocess.CompletedProcess) -> dict[str, float]:
-    found = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name.strip()] = float(value)
-    return found
+printed = postrun.printed
 
 
 # sign and limit

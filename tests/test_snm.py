@@ -1,15 +1,14 @@
 """Butterfly SNM of wolcellkit.measure.snm on ideal inverters, on the curves of a real run against a
 brute-force square search, the curves and sweeps it refuses, and the curve files it reads."""
 
-import os
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import ndimage
 
+import postrun
 from wolcellkit.measure.snm import RISE_LIMIT, SnmError, butterfly, check_reach, crossing_points, millivolts, read_curves
 
 VDD = 1.2
@@ -43,8 +42,7 @@ def bumped(height: float, at: float, width: float = 0.03) -> tuple[np.ndarray, n
 
 
 def post_script(folder: Path, **environment: str) -> subprocess.CompletedProcess:
-    environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"} | environment
-    return subprocess.run([sys.executable, "benches/post/snm.py"], env=environment, capture_output=True, text=True)
+    return postrun.run("snm", folder, **environment)
 
 
 def run_folder(folder: Path) -> Path:
