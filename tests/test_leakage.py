@@ -39,17 +39,21 @@ def write_table(path: Path, values: dict[str, float], scale: str = "vdd8q1") -> 
     return path
 
 
+# share of each cell's leakage by line held at vdd
+SHARES = {"8": {"dd": 0.60, "w": 0.20, "blb": 0.15, "bl": 0.05}, "6": {"dd": 0.80, "blb": 0.15, "bl": 0.05}}
+
+
 def cell_point(leak8=(40e-12, 30e-12), leak6=(31e-12, 31e-12), levels=None) -> dict[str, float]:
-    """Branch currents that draw each stored value's leakage, split 80/15/5 over VDD, BLB and BL."""
+    """Branch currents that draw each stored value's leakage from the lines at vdd, in the shares of
+    SHARES. The lines at 0 V carry nothing."""
     point = {"v(vdd8q1)": VDD}
     for prefix, leaks in (("8", leak8), ("6", leak6)):
         for value, leak in zip((1, 0), leaks):
-            point[f"vdd{prefix}q{value}#branch"] = -0.80 * leak
-            point[f"vbl{prefix}q{value}#branch"] = -0.05 * leak
-            point[f"vblb{prefix}q{value}#branch"] = -0.15 * leak
+            for line, share in SHARES[prefix].items():
+                point[f"v{line}{prefix}q{value}#branch"] = -share * leak
             point[f"v(x{prefix}q{value}.q)"] = VDD if value else 0.0
             point[f"v(x{prefix}q{value}.qb)"] = 0.0 if value else VDD
-    for name in post.ROW_NAMES + post.INNER_NAMES:
+    for name in post.LOW_NAMES + post.INNER_NAMES:
         point[name] = 0.0
     point.update(levels or {})
     return point
@@ -89,6 +93,44 @@ def test_worse_stored_value_in_both_orders(tmp_path, leak8, value):
     assert f"sram8t leaks more storing {value}" in done.stdout
 
 
+# W at vdd feeds N5's gate, so its current is drawn from vdd like the supply's
+
+def test_w_drawing_2_na_fails_the_row(tmp_path):
+    point = cell_point()
+    point["vw8q1#branch"] = -2e-9
+    figures = printed(run_post(tmp_path, point))
+    assert figures["ileak_q1_na"] == pytest.approx(2 + 0.80 * 0.040)
+    assert figures["ileak_na"] == pytest.approx(2.032) and figures["ileak_na"] > 1
+
+
+@pytest.mark.parametrize("w_pa, value", [((22.0, 0.0), 1), ((0.0, 22.0), 0)])
+def test_worse_stored_value_follows_w_in_both_orders(tmp_path, w_pa, value):
+    point = cell_point(leak8=(30e-12, 30e-12))
+    for stored, extra in zip((1, 0), w_pa):
+        point[f"vw8q{stored}#branch"] -= extra * 1e-12
+    done = run_post(tmp_path, point)
+    figures = printed(done)
+    assert figures[f"ileak_q{value}_na"] == pytest.approx(0.052)
+    assert figures[f"ileak_q{1 - value}_na"] == pytest.approx(0.030)
+    assert figures["ileak_na"] == pytest.approx(0.052)
+    assert f"sram8t leaks more storing {value}" in done.stdout
+    assert f"sram8t storing {value}, W {0.20 * 30 + 22:.2f} pA of it" in done.stdout
+
+
+def test_lines_at_0_v_are_printed_but_not_added(tmp_path):
+    levels = {name: -5e-12 for name in post.LOW_NAMES}
+    done = run_post(tmp_path, cell_point(levels=levels))
+    figures = printed(done)
+    assert figures["ileak_q1_na"] == pytest.approx(0.040) and figures["ileak_q0_na"] == pytest.approx(0.030)
+    assert "drawn from the lines at 0 V: WB 5.00 pA, WL 5.00 pA, R 5.00 pA" in done.stdout
+
+
+def test_6t_adds_its_supply_and_bitlines_only():
+    assert post.supplies("6", 1, post.CELLS[1][3]) == ("vdd6q1#branch", "vbl6q1#branch", "vblb6q1#branch")
+    assert post.supplies("8", 0, post.CELLS[0][3]) == ("vdd8q0#branch", "vbl8q0#branch", "vblb8q0#branch",
+                                                       "vw8q0#branch")
+
+
 @pytest.mark.parametrize("values, key", [({1: 2.0, 0: 1.0}, 1), ({1: 1.0, 0: 2.0}, 0)])
 def test_worse_picks_the_larger_in_both_orders(values, key):
     assert worse(values) == (key, 2.0)
@@ -111,7 +153,7 @@ def test_current_drawn_from_every_source_adds_up():
 
 
 def test_deck_writes_what_the_post_script_reads():
-    read = post.OP_NAMES + post.ROW_NAMES + post.INNER_NAMES
+    read = post.OP_NAMES + post.LOW_NAMES + post.INNER_NAMES
     assert {name.lower() for name in read} <= wrdata_names("leakage_op.dat")
 
 
@@ -144,6 +186,15 @@ def test_post_without_its_file(tmp_path):
     environment = os.environ | {"PYTHONPATH": "src", "SIGNOFF_DIR": str(tmp_path)}
     done = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
     assert done.returncode == 1 and f"no data file {tmp_path / 'leakage_op.dat'}" in done.stderr
+    assert "Traceback" not in done.stderr and " = " not in done.stdout
+
+
+@pytest.mark.parametrize("name", ["vw8q1#branch", "vw8q0#branch"])
+def test_post_without_a_w_column(tmp_path, name):
+    point = cell_point()
+    del point[name]
+    done = run_post(tmp_path, point)
+    assert done.returncode == 1 and done.stderr.startswith("leakage: ") and f"0 columns named {name}" in done.stderr
     assert "Traceback" not in done.stderr and " = " not in done.stdout
 
 
@@ -251,6 +302,21 @@ def test_pair_sums(tmp_path, value, off, offsum_pa, fullsum_pa, residual_pa):
     assert found.offsum == pytest.approx(offsum_pa * 1e-12)
     assert found.fullsum == pytest.approx(fullsum_pa * 1e-12)
     assert found.residual == pytest.approx(residual_pa * 1e-12)
+
+
+def test_pair_full_sum_counts_a_gate_on_w(tmp_path):
+    point = {name.replace("n1_p1_g_q", "n1_p1_g_w"): amount for name, amount in PAIR_CURRENTS.items()}
+    point["v(n1_p1_g_w)"] = VDD
+    lones = offsum.read_lone(write_table(tmp_path / "lone_op.dat", point, scale="n1_p1_d_qb"))
+    found = offsum.sums(lones, 1, PAIR_TABLE, PAIR_PORTS + ("W",))
+    assert found.off == ("p1",)
+    assert found.fullsum == pytest.approx(5.7e-12)
+
+
+def test_lone_run_without_a_terminal_on_w_is_refused(tmp_path):
+    lones = offsum.read_lone(write_table(tmp_path / "lone_op.dat", PAIR_CURRENTS, scale="n1_p1_d_qb"))
+    with pytest.raises(BenchError, match="no lone device storing 1 has a terminal on w"):
+        offsum.sums(lones, 1, PAIR_TABLE, PAIR_PORTS + ("W",))
 
 
 @pytest.mark.parametrize("gate, off", [(VDD - 0.049, ("p1",)), (VDD - 0.051, ())])
@@ -381,8 +447,9 @@ def test_off_devices_of_each_stored_value_at_tt(value, off):
     assert offsum.sums(offsum.read_lone(RUN / "tt" / "lone_op.dat"), value).off == off
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="at tt, 27 C the off devices carry 40 % (stored 1) and "
-                   "64 % (stored 0) of the hold leakage; the rest is gate tunneling through the on devices")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="at tt, 27 C the off devices carry 27 % (stored 1) and "
+                   "64 % (stored 0) of the hold leakage; the rest is gate tunneling through the on devices, "
+                   "22.09 pA into each of N1's and N5's gates storing 1")
 @pytest.mark.parametrize("value", [1, 0])
 def test_offsum_agrees_within_10_percent_at_tt(value):
     assert abs(agreement("tt", value)[0]) <= 0.10
@@ -391,6 +458,13 @@ def test_offsum_agrees_within_10_percent_at_tt(value):
 @pytest.mark.parametrize("value", [1, 0])
 def test_full_sum_agrees_within_10_percent_at_tt(value):
     assert abs(agreement("tt", value)[1]) <= 0.10
+
+
+@pytest.mark.parametrize("corner", ["tt", "tt_hot"])
+@pytest.mark.parametrize("value", [1, 0])
+def test_full_sum_meets_the_cell_within_10_fa(corner, value):
+    found = offsum.sums(offsum.read_lone(RUN / corner / "lone_op.dat"), value)
+    assert abs(found.fullsum - offsum.cell_leakage(RUN / corner / "post.log", value)) <= 10e-15
 
 
 @pytest.mark.parametrize("value", [1, 0])

@@ -15,7 +15,8 @@ from wolcellkit.measure.read import BenchError, check_stored, drawn, read_point
 CELL = "sram8t"
 VALUES = (1, 0)
 TERMINALS = ("d", "g", "s", "b")
-HIGH = ("vdd", "bl", "blb")
+# the lines held at vdd in hold, which the bench adds
+HIGH = ("vdd", "bl", "blb", "w")
 RUNS = Path("build/studies/leakage/offsum")
 DATA = "lone_op.dat"
 GENERATED = ("studies/leakage/offsum.md", "studies/leakage/results.md")
@@ -281,13 +282,14 @@ def sums(lones: list[Lone], value: int, table=devices.SRAM8T_DEVICES, ports=devi
         raise BenchError(f"the lone devices storing {value} are {sorted(lone.name for lone in held)}, "
                          f"not those of the table {sorted(kinds)}")
     levels = {lone.nets[terminal]: lone.volts[terminal] for lone in held for terminal in TERMINALS}
-    if "vdd" not in levels:
-        raise BenchError(f"no lone device storing {value} has a terminal on vdd")
+    port_nets = {port.lower() for port in ports}
+    for net in ("vdd",) + tuple(net for net in HIGH if net in port_nets):
+        if net not in levels:
+            raise BenchError(f"no lone device storing {value} has a terminal on {net}")
 
     off = tuple(lone.name for lone in held if is_off(lone, kinds[lone.name], levels["vdd"]))
     offsum = sum(lone.channel for lone in held if lone.name in off)
     fullsum = sum(lone.into[terminal] for lone in held for terminal in TERMINALS if lone.nets[terminal] in HIGH)
-    port_nets = {port.lower() for port in ports}
     inner: dict[str, float] = {}
     for lone in held:
         for terminal in TERMINALS:
@@ -351,7 +353,7 @@ def rows(label: str, lones: list[Lone], log: Path) -> list[str]:
 
 
 def devices_table(lones: list[Lone]) -> list[str]:
-    found = ["| stored | device | channel (pA) | drawn from VDD, BL and BLB (pA) | into the gate (pA) |",
+    found = ["| stored | device | channel (pA) | drawn from VDD, BL, BLB and W (pA) | into the gate (pA) |",
              "|---" * 5 + "|"]
     for lone in lones:
         high = sum(lone.into[terminal] for terminal in TERMINALS if lone.nets[terminal] in HIGH)
@@ -391,7 +393,9 @@ def main() -> int:
         source = f"`{arguments.bench}`" if arguments.bench else "a run of the leakage bench"
         text = [f"Written by `{command}`, {stamp('studies/leakage', GENERATED)}, on the run folders of {source}. Do not edit.",
                 "", "# Hold leakage against its lone devices", "",
-                "Currents of sram8t at 1.2 V. The cell figure is the bench's ileak_q1_na or ileak_q0_na. The "
+                "Currents of sram8t at 1.2 V. The cell figure is the bench's ileak_q1_na or ileak_q0_na, all "
+                "current drawn from VDD, BL, BLB and W. The full sum adds every lone terminal current drawn "
+                "from those lines, and the off-current sum the channel currents of the off devices. The "
                 "residual is the largest current that the lone devices' terminals leave at one of the nets "
                 "Q, QB, a and b. A negative gate current leaves the device through its gate.", ""] + table + details
         arguments.write.write_text("\n".join(text) + "\n")

@@ -45,8 +45,6 @@ def figures(log: Path) -> dict[str, float]:
     return found
 
 
-
-
 def picoamperes(nanoamperes: float) -> str:
     return f"{nanoamperes * 1000:.2f}"
 
@@ -117,8 +115,9 @@ def main() -> int:
         "",
         "# Hold leakage over temperature: results",
         "",
-        "Hold leakage of the extracted cells at 1.2 V, the worse of the two stored values, in pA. The "
-        "8T's worse stored value is in brackets (1 for Q high).",
+        "Hold leakage of the extracted cells at 1.2 V, the worse of the two stored values, in pA. It is "
+        "all current drawn from the lines held at vdd, which are VDD, BL and BLB for both cells and W for "
+        "the 8T. The 8T's worse stored value is in brackets (1 for Q high).",
         "",
     ] + table(rows, temperatures)
     RESULTS.write_text("\n".join(text) + "\n")
