@@ -3,7 +3,8 @@
 The N-curve is the current that a source drives into a storage node while it sweeps the node from
 0 to vdd. It crosses zero at the stable point A, the metastable point B and the other stable point
 C. SVNM is V_B - V_A, SINM the peak current between A and B, WTV is V_C - V_B and WTI the peak
-negative current between B and C, taken here as a magnitude.
+negative current between B and C, taken here as a magnitude. A cell that is not symmetric has an
+N-curve at each storage node, and each figure is judged on the worse of the two.
 
 Current into the node is positive. The text of that paper's section III gives no sign, and its
 Table I prints SINM positive and WTI negative, which is this convention: between A and B the cell
@@ -48,6 +49,32 @@ class NCurve:
     @property
     def wtv(self) -> float:
         return self.crossings[2] - self.crossings[1]
+
+    def figures(self) -> dict[str, float]:
+        """SVNM and WTV in V, SINM and WTI in A."""
+        return {"svnm": self.svnm, "sinm": self.sinm, "wtv": self.wtv, "wti": self.wti}
+
+
+def worse(first: NCurve, second: NCurve) -> dict[str, float]:
+    """The smaller of each figure of two storage nodes."""
+    return {name: min(value, second.figures()[name]) for name, value in first.figures().items()}
+
+
+def side_difference(first: NCurve, second: NCurve) -> tuple[float, str]:
+    """The largest difference of a figure between two storage nodes, as a fraction of the smaller
+    value, and the figure's name (empty when every figure is equal)."""
+    largest, which = 0.0, ""
+    for name, one in first.figures().items():
+        other = second.figures()[name]
+        if one == other:
+            continue
+        smaller = min(one, other)
+        if smaller <= 0:
+            raise NCurveError(f"{name} is {one:.6g} at one node and {other:.6g} at the other, "
+                              "so their difference has no relative size")
+        if abs(one - other) / smaller > largest:
+            largest, which = abs(one - other) / smaller, name
+    return largest, which
 
 
 def check_curve(name: str, voltage: np.ndarray, current: np.ndarray, vdd: float) -> None:

@@ -1,42 +1,50 @@
 """Writes the decimated N-curves beside this file from the tt run of the ncurve bench. Run from the
-project's root after `signoff sim CONFIG ncurve --corner tt`, with CONFIG as the first argument
-(signoff/wolcellkit.toml unless given)."""
+project's root after `signoff sim CONFIG ncurve`, at every corner or with --corner tt, with CONFIG as
+the first argument (signoff/wolcellkit.toml unless given)."""
 
 import argparse
 import subprocess
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path("tests/cases/ncurve_tt")
-FILES = ("ncurve8.dat", "ncurve6.dat")
+FILES = ("ncurve8_q.dat", "ncurve8_qb.dat", "ncurve6_q.dat", "ncurve6_qb.dat", "ncurve8cut_q.dat", "ncurve8cut_qb.dat")
 STEP = 5
 
+# the sources that bear on the run; other workers' commits elsewhere do not change it
+INPUTS = ("benches", "src", "signoff")
 
-def git(*words: str) -> str:
-    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
+
+def command(*words: str) -> str:
+    return subprocess.run(list(words), capture_output=True, text=True, check=True).stdout.strip()
 
 
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("config", nargs="?", default="signoff/wolcellkit.toml")
+    parser.add_argument("--commit", default="HEAD", help="the commit that the run was made from")
     parser.add_argument("--uncommitted", action="store_true",
                         help="write from a worktree with uncommitted changes, and say so in the header")
     options = parser.parse_args()
 
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--untracked-files=no"):
+    commit = command("git", "rev-parse", "--short", options.commit)
+    if command("git", "diff", "--name-only", commit, "--", *INPUTS):
         if not options.uncommitted:
-            print("make_fixture: the worktree has uncommitted changes, so the curves would name no commit", file=sys.stderr)
+            print(f"make_fixture: {', '.join(INPUTS)} differ from commit {commit}, so the curves would name no commit",
+                  file=sys.stderr)
             return 1
         commit += " with uncommitted changes"
+    version = command("signoff", "--version")
     run = Path("build/signoff") / f"{Path(options.config).stem}.sim.ncurve/spec/ncurve/tt"
 
     for name in FILES:
         table = np.loadtxt(run / name, ndmin=2)[::STEP]
-        title = (f"every {STEP}th row of {run / name}, from `signoff sim {options.config} ncurve --corner tt` "
-                 f"at commit {commit}; written by {HERE / 'make_fixture.py'}")
+        day = datetime.fromtimestamp((run / name).stat().st_mtime, timezone.utc).date()
+        title = (f"every {STEP}th row of {run / name}, the tt run of `signoff sim {options.config} ncurve` "
+                 f"at commit {commit}, {day} ({version}); written by {HERE / 'make_fixture.py'}")
         np.savetxt(HERE / name, table, fmt=("%.6f", "%.6e"), header=title)
         print(f"wrote {HERE / name}: {len(table)} rows")
     return 0
