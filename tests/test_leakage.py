@@ -157,6 +157,16 @@ def test_deck_writes_what_the_post_script_reads():
     assert {name.lower() for name in read} <= wrdata_names("leakage_op.dat")
 
 
+def test_every_line_at_vdd_in_the_deck_is_counted():
+    held: dict[tuple[str, str], set[str]] = {}
+    for line, prefix, value, level in re.findall(r"^V(\w+?)([86])q([01]) \S+ 0 (\S+)$", DECK.read_text(), re.M):
+        held.setdefault((prefix, level), set()).add(line.lower())
+    for _, _, prefix, lines in post.CELLS:
+        assert held[(prefix, "{vdd}")] == set(lines)
+    assert held[("8", "0")] == set(post.LOW_LINES)
+    assert {"vdd" if line == "dd" else line for line in post.CELLS[0][3]} == set(offsum.HIGH)
+
+
 def test_deck_writes_every_net_of_the_8t_that_the_study_reads():
     nets = {net.lower() for _, _, drain, gate, source in devices.SRAM8T_DEVICES for net in (drain, gate, source)}
     nets |= {"vdd", "vss"}
