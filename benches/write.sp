@@ -1,6 +1,6 @@
 * write: one-pulse word write of sram8t, 0 and then 1, beside the one-pulse write of sram6t
 .param tr=20p start=300p period=1.5n
-.param pre=20p drive=0 lead=20p restore=250p access=450p pcon=20p
+.param pre=20p drive=0 lead=20p restore=250p wlag=100p wedge=100p access=450p pcon=20p
 .param second={start+period}
 .csparam stop={second+period-start}
 .csparam half={vdd/2}
@@ -8,7 +8,10 @@
 Vdd vdd 0 {vdd}
 
 * 8T row lines, ideal sources standing in for the block's row driver
-Vw w 0 pulse({vdd} 0 {start-tr/2} {tr} {tr} {lead+restore-tr} {period})
+* WB returns first and W wlag later on a slow edge: W rising together with WB on a 20 ps edge
+* kicked QB of a written 1 back through its 90 % level at six of the seven corners, through N5's
+* overlap and the charge left on node b while Q was still low
+Vw w 0 pulse({vdd} 0 {start-tr/2} {tr} {wedge} {lead+restore+wlag-tr/2-wedge/2} {period})
 Vwb wb 0 pulse(0 {vdd} {start-tr/2} {tr} {tr} {lead+restore-tr} {period})
 Vwl wl 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
 Vr r 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
@@ -66,7 +69,7 @@ meas tran first6t when v(wl6)=$&half rise=1
 meas tran second6t when v(wl6)=$&half rise=2
 let before0 = first - 100e-12
 let before1 = second - 100e-12
-let last = length(time) - 1
+let final = length(time) - 1
 let qb8 = v(x8.QB)
 let qb6 = v(x6.QB)
 meas tran qb8start find v(x8.QB) at=$&before0
@@ -74,12 +77,18 @@ meas tran qb8mid find v(x8.QB) at=$&before1
 meas tran qb6start find v(x6.QB) at=$&before0
 meas tran qb6mid find v(x6.QB) at=$&before1
 let level0 = qb8start + 0.9 * (qb8mid - qb8start)
-let level1 = qb8mid + 0.9 * (qb8[last] - qb8mid)
+let level1 = qb8mid + 0.9 * (qb8[final] - qb8mid)
 let level6t0 = qb6start + 0.9 * (qb6mid - qb6start)
-let level6t1 = qb6mid + 0.9 * (qb6[last] - qb6mid)
-meas tran meas_delay0 trig v(w) val=$&half fall=1 targ v(x8.QB) val=$&level0 td=$&first rise=1
-meas tran meas_delay1 trig v(w) val=$&half fall=2 targ v(x8.QB) val=$&level1 td=$&second fall=1
-meas tran meas_delay6t0 trig v(wl6) val=$&half rise=1 targ v(x6.QB) val=$&level6t0 td=$&first6t rise=1
-meas tran meas_delay6t1 trig v(wl6) val=$&half rise=2 targ v(x6.QB) val=$&level6t1 td=$&second6t fall=1
+let level6t1 = qb6mid + 0.9 * (qb6[final] - qb6mid)
+
+* the edge is QB's last crossing of its level inside the write's window, so that a kick through
+* the level which sags back is not taken; QB is held at its value at the window's end beyond it
+let inside0 = time le before1
+let qb8first = qb8 * inside0 + qb8mid * (1 - inside0)
+let qb6first = qb6 * inside0 + qb6mid * (1 - inside0)
+meas tran meas_delay0 trig v(w) val=$&half fall=1 targ qb8first val=$&level0 td=$&first rise=last
+meas tran meas_delay1 trig v(w) val=$&half fall=2 targ v(x8.QB) val=$&level1 td=$&second fall=last
+meas tran meas_delay6t0 trig v(wl6) val=$&half rise=1 targ qb6first val=$&level6t0 td=$&first6t rise=last
+meas tran meas_delay6t1 trig v(wl6) val=$&half rise=2 targ v(x6.QB) val=$&level6t1 td=$&second6t fall=last
 .endc
 .end

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import postrun
-from wolcellkit.measure.delay import DelayError, crossing, picoseconds, read_waves, swing_delay, worse
+from wolcellkit.measure.delay import DelayError, crossing, last_crossing, picoseconds, read_waves, swing_delay, worse
 
 VDD = 1.2
 PS = 1e-12
@@ -114,12 +114,34 @@ def test_rising_target_is_not_taken_for_a_fall():
         delay_of(falling_trigger(110), ramp((150, 0.0), (250, VDD)), direction="fall")
 
 
-@pytest.mark.xfail(strict=True, reason="the first crossing of the level is taken, not the last one before the target settles")
 def test_target_that_dips_back_through_its_level_is_timed_at_its_last_crossing():
-    # a kick (the restoring W couples into QB) lifts QB past 1.08 V at 199 ps; it sags to 1.0 V and
-    # rises for good through 1.08 V at 250 + 0.4 * 150 = 310 ps, 200 ps after the trigger
-    target = ramp((150, 0.0), (200, 1.1), (250, 1.0), (400, VDD))
-    assert delay_of(falling_trigger(110), target).delay == pytest.approx(200 * PS, abs=1e-3 * PS)
+    # W falls at 300 ps; the restoring W lifts QB through 1.08 V at 574 ps, QB sags to 1.0 V and
+    # rises through 1.08 V for good at 614 ps, so the write takes 314 ps, not 274 ps
+    target = ramp((400, 0.0), (570, 1.06), (578, 1.10), (590, 1.0), (610, 1.06), (618, 1.10), (700, VDD))
+    found = delay_of(falling_trigger(300), target)
+    assert found.target == pytest.approx(614 * PS, abs=1e-3 * PS)
+    assert picoseconds(found.delay) == 314.0
+    assert crossing(TIME, target, 1.08, "rise", 300 * PS) == pytest.approx(574 * PS, abs=1e-3 * PS)
+
+
+def test_falling_target_kicked_back_after_its_edge_is_timed_at_its_return():
+    # writing 1: QB falls through 0.12 V at 390 ps, a kick lifts it to 0.2 V at 570 ps and it falls
+    # through 0.12 V again at 570 + 0.4 * 50 = 590 ps, from which it stays low
+    target = ramp((300, VDD), (400, 0.0), (550, 0.0), (570, 0.2), (620, 0.0))
+    found = delay_of(falling_trigger(300), target, direction="fall")
+    assert found.target == pytest.approx(590 * PS, abs=1e-3 * PS)
+    assert picoseconds(found.delay) == 290.0
+
+
+def test_last_crossing_takes_only_the_window():
+    wave = ramp((100, 0.0), (200, VDD), (300, 0.0), (400, VDD), (500, 0.0), (600, VDD))
+    assert last_crossing(TIME, wave, 0.6, "rise", 0.0, 3000 * PS) == pytest.approx(550 * PS)
+    assert last_crossing(TIME, wave, 0.6, "rise", 0.0, 500 * PS) == pytest.approx(350 * PS)
+    assert last_crossing(TIME, wave, 0.6, "fall", 0.0, 3000 * PS) == pytest.approx(450 * PS)
+    with pytest.raises(DelayError, match="no rise through 0.6 V between 160.0 ps and 340.0 ps"):
+        last_crossing(TIME, wave, 0.6, "rise", 160 * PS, 340 * PS)
+    with pytest.raises(DelayError, match="neither rise nor fall"):
+        last_crossing(TIME, wave, 0.6, "up", 0.0, 3000 * PS)
 
 
 def test_crossing_skips_an_edge_of_the_wrong_direction():
@@ -195,16 +217,18 @@ def test_binary_waveform_file_fails(tmp_path):
 
 # post script on a synthetic run
 
-def synthetic_run(restore_ps=570.0, q_written1=VDD):
+def synthetic_run(restore_ps=570.0, q_written1=VDD, restore1_ps=None):
     """Both cells write 0 with W falling at 300 ps and 1 with W falling at 1800 ps; WL rises 20 ps
     later each time. The 8T's QB ramps from 0 at 330 ps to 1.2 V at 430 ps, so it reaches 1.08 V at
     420 ps, 120 ps after W and 100 ps after WL. It falls from 1.2 V at 1830 ps to 0 at 1880 ps and
     passes 0.12 V at 1875 ps, 75 ps after W. The 6T's QB reaches 1.08 V at 393 ps and 0.12 V at
     1866 ps, 73 ps and 46 ps after WL. The driven bitline ramps up over 100 ps from the precharge's
-    50 % point and reaches 90 % of vdd 90 ps after it."""
+    50 % point and reaches 90 % of vdd 90 ps after it. W returns at restore_ps and restore1_ps
+    (by default 1500 ps after restore_ps)."""
+    restore1_ps = restore_ps + 1500 if restore1_ps is None else restore1_ps
     waves = {
         "v(w)": ramp((290, VDD), (310, 0), (restore_ps - 10, 0), (restore_ps + 10, VDD),
-                     (1790, VDD), (1810, 0), (restore_ps + 1490, 0), (restore_ps + 1510, VDD)),
+                     (1790, VDD), (1810, 0), (restore1_ps - 10, 0), (restore1_ps + 10, VDD)),
         "v(wl)": ramp((310, 0), (330, VDD), (760, VDD), (780, 0), (1810, 0), (1830, VDD), (2260, VDD), (2280, 0)),
         "v(pc8)": ramp((270, 0), (290, VDD), (780, VDD), (800, 0), (1770, 0), (1790, VDD), (2280, VDD), (2300, 0)),
         "v(bl8)": ramp((300, VDD), (360, 0), (790, 0), (890, VDD)),
@@ -219,13 +243,19 @@ def synthetic_run(restore_ps=570.0, q_written1=VDD):
     return waves
 
 
+MEASURED = {"delay0": 120e-12, "delay1": 75e-12, "delay6t0": 73.25e-12, "delay6t1": 46e-12}
+
+
+def meas_log(**changed: float) -> str:
+    return "\n".join(f"meas_{name}  =  {value:e} targ= 0 trig= 0" for name, value in (MEASURED | changed).items())
+
+
 def run_post(folder: Path, waves: dict, log: str | None = None):
     names = list(waves)
     table = np.column_stack([TIME] + [waves[name] for name in names])
     np.savetxt(folder / "write.dat", table, header=" ".join(["time"] + names), comments="")
     if log is None:
-        log = "\n".join(f"meas_{name}  =  {value:e} targ= 0 trig= 0" for name, value in
-                        (("delay0", 120e-12), ("delay1", 75e-12), ("delay6t0", 73.25e-12), ("delay6t1", 46e-12)))
+        log = meas_log()
     (folder / "run.log").write_text(log + "\n")
     done = postrun.run("write", folder, SIGNOFF_VDD=str(VDD))
     return done, postrun.printed(done)
@@ -239,6 +269,42 @@ def test_post_script_prints_the_hand_calculation(tmp_path):
     assert figures["delay6t0_ps"] == 73.0 and figures["delay6t1_ps"] == 46.0 and figures["delay6t_ps"] == 73.0
     assert figures["precharge_ps"] == 90.0
     assert figures["meas_gap_ps"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_restore_slack_matches_the_hand_calculation(tmp_path):
+    # W returns at 570 ps, 150 ps after QB's 90 % point at 420 ps, and at 2070 ps, 195 ps after
+    # QB's 90 % point of the write of 1 at 1875 ps
+    done, figures = run_post(tmp_path, synthetic_run())
+    assert done.returncode == 0, done.stderr
+    assert figures["restore_slack0_ps"] == 150.0 and figures["restore_slack1_ps"] == 195.0
+    assert figures["restore_slack_ps"] == 150.0
+
+
+@pytest.mark.parametrize("restore_ps, restore1_ps, least", [(570.0, 2070.0, 150.0), (700.0, 1950.0, 75.0)],
+                         ids=["write0_least", "write1_least"])
+def test_restore_slack_is_the_least_in_both_orders(tmp_path, restore_ps, restore1_ps, least):
+    done, figures = run_post(tmp_path, synthetic_run(restore_ps=restore_ps, restore1_ps=restore1_ps))
+    assert done.returncode == 0, done.stderr
+    assert figures["restore_slack0_ps"] == restore_ps - 420.0
+    assert figures["restore_slack1_ps"] == restore1_ps - 1875.0
+    assert figures["restore_slack_ps"] == least
+
+
+@pytest.mark.parametrize("name, gap_ps, agrees", [("delay0", 0.5, True), ("delay0", 1.5, False), ("delay0", 50.0, False),
+                                                  ("delay6t1", -1.5, False), ("delay1", -0.5, True)])
+def test_cross_check_just_past_its_limit(tmp_path, name, gap_ps, agrees):
+    log = meas_log(**{name: MEASURED[name] + gap_ps * PS})
+    done, figures = run_post(tmp_path, synthetic_run(), log=log)
+    assert done.returncode == (0 if agrees else 1), done.stderr
+    assert "Traceback" not in done.stderr
+    if agrees:
+        assert figures["delay_ps"] == 120.0
+        return
+    assert "delay_ps" not in figures and "meas_gap_ps" not in figures
+    ours = {"delay0": 120.0, "delay1": 75.0, "delay6t0": 73.0, "delay6t1": 46.0}[name]
+    assert f"{name} is {ours:.3f} ps by the post script" in done.stderr
+    assert f"{(MEASURED[name] + gap_ps * PS) * 1e12:.3f} ps by ngspice's meas_{name}" in done.stderr
+    assert "the run is void" in done.stderr
 
 
 def test_failed_write_leaves_its_delay_unprinted(tmp_path):

@@ -8,6 +8,8 @@ from wolcellkit.measure.delay import DelayError, crossing, picoseconds, read_wav
 # QB's level before a write is read this long ahead of its trigger, before its first control edge,
 # because the falling W couples into QB; the deck's meas reads the same instants.
 SETTLE = 100e-12
+# largest gap between the post script's delay and ngspice's meas of it
+AGREE = 1e-12
 # a written node lies within this share of vdd of its rail
 MARGIN = 0.2
 MEASURE = re.compile(r"^\s*(meas_delay\w+)\s*=\s*([-+0-9.eE]+)")
@@ -64,6 +66,7 @@ def measure_write(waves, cell, suffix, value, before, settled, vdd):
     figures[f"written{suffix}{value}"] = written
     if suffix == "":
         figures[f"access{value}"] = swing.target - opened
+        figures[f"slack{value}"] = restored - swing.target
 
     # the driven bitline back to 90 % of vdd after the precharge turns on
     precharge, driven = column(waves, cell["precharge"]), column(waves, cell["bitlines"][value])
@@ -120,28 +123,39 @@ def main() -> int:
             for kind in ("delay", "precharge"):
                 if f"{kind}{suffix}0" in figures and f"{kind}{suffix}1" in figures:
                     figures[f"{kind}{suffix}"] = worse(figures[f"{kind}{suffix}0"], figures[f"{kind}{suffix}1"])
-
-        for name in ("delay", "delay0", "delay1", "access0", "access1", "delay6t", "delay6t0", "delay6t1",
-                     "precharge", "precharge6t"):
-            if name in figures:
-                print(f"{name}_ps = {picoseconds(figures[name]):.1f}")
-        for suffix in CELLS:
-            shares = [figures[f"written{suffix}{value}"] for value in (0, 1) if f"written{suffix}{value}" in figures]
-            if len(shares) == 2:
-                print(f"written{suffix}_pct = {100 * min(shares):.1f}")
+        if "slack0" in figures and "slack1" in figures:
+            figures["slack"] = min(figures["slack0"], figures["slack1"])
 
         # cross-check against the deck's meas of the same delays
         ngspice = measured_by_ngspice(folder / "run.log")
-        gaps = []
+        gaps = {}
         for name in ("delay0", "delay1", "delay6t0", "delay6t1"):
             if name not in figures:
                 continue
             if name not in ngspice:
                 raise DelayError(f"the log holds no meas_{name}, so the cross-check cannot run")
+            gaps[name] = abs(figures[name] - ngspice[name])
+        for name, gap in gaps.items():
+            if gap > AGREE:
+                raise DelayError(f"{name} is {figures[name] * 1e12:.3f} ps by the post script and "
+                                 f"{ngspice[name] * 1e12:.3f} ps by ngspice's meas_{name}, {gap * 1e12:.3f} ps apart "
+                                 f"(at most {AGREE * 1e12:g} ps), so the run is void")
+
+        for name in ("delay", "delay0", "delay1", "access0", "access1", "delay6t", "delay6t0", "delay6t1",
+                     "precharge", "precharge6t"):
+            if name in figures:
+                print(f"{name}_ps = {picoseconds(figures[name]):.1f}")
+        for name in ("slack0", "slack1", "slack"):
+            if name in figures:
+                print(f"restore_{name}_ps = {picoseconds(figures[name]):.1f}")
+        for suffix in CELLS:
+            shares = [figures[f"written{suffix}{value}"] for value in (0, 1) if f"written{suffix}{value}" in figures]
+            if len(shares) == 2:
+                print(f"written{suffix}_pct = {100 * min(shares):.1f}")
+        for name in gaps:
             print(f"meas_{name}_ps = {picoseconds(ngspice[name]):.1f}")
-            gaps.append(abs(figures[name] - ngspice[name]))
         if gaps:
-            print(f"meas_gap_ps = {max(gaps) * 1e12:.3f}")
+            print(f"meas_gap_ps = {max(gaps.values()) * 1e12:.3f}")
     except DelayError as error:
         print(f"write: {error}", file=sys.stderr)
         return 1

@@ -51,9 +51,9 @@ def read_waves(path: str | Path) -> dict[str, np.ndarray]:
     return {name.lower(): table[:, k] for k, name in enumerate(names)}
 
 
-def crossing(time: np.ndarray, values: np.ndarray, level: float, direction: str, after: float) -> float:
-    """First time after `after` at which values cross level going in direction, linearly interpolated.
-    A sample exactly on the level counts when the wave arrives there from the other side."""
+def crossings(time: np.ndarray, values: np.ndarray, level: float, direction: str) -> np.ndarray:
+    """Every time at which values cross level going in direction, linearly interpolated. A sample
+    exactly on the level counts when the wave arrives there from the other side."""
     if direction not in DIRECTIONS:
         raise DelayError(f"direction {direction!r} is neither rise nor fall")
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
@@ -62,14 +62,27 @@ def crossing(time: np.ndarray, values: np.ndarray, level: float, direction: str,
     offset = values - level if direction == "rise" else level - values
 
     # below the level at k, at or above it at k + 1
-    below = offset[:-1] < 0
-    reached = offset[1:] >= 0
-    for k in np.flatnonzero(below & reached):
-        fraction = -offset[k] / (offset[k + 1] - offset[k])
-        when = time[k] + fraction * (time[k + 1] - time[k])
-        if when > after:
-            return float(when)
-    raise DelayError(f"no {direction} through {level:.4g} V after {after * 1e12:.1f} ps")
+    found = np.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))
+    fraction = -offset[found] / (offset[found + 1] - offset[found])
+    return time[found] + fraction * (time[found + 1] - time[found])
+
+
+def crossing(time: np.ndarray, values: np.ndarray, level: float, direction: str, after: float) -> float:
+    """First crossing after `after`."""
+    later = [when for when in crossings(time, values, level, direction) if when > after]
+    if not later:
+        raise DelayError(f"no {direction} through {level:.4g} V after {after * 1e12:.1f} ps")
+    return float(later[0])
+
+
+def last_crossing(time: np.ndarray, values: np.ndarray, level: float, direction: str, after: float,
+                  before: float) -> float:
+    """Last crossing after `after` and before `before`: the instant from which the wave stays past
+    the level up to `before`, so a kick through the level that sags back is not taken."""
+    inside = [when for when in crossings(time, values, level, direction) if after < when < before]
+    if not inside:
+        raise DelayError(f"no {direction} through {level:.4g} V between {after * 1e12:.1f} ps and {before * 1e12:.1f} ps")
+    return float(inside[-1])
 
 
 def value_at(time: np.ndarray, values: np.ndarray, when: float) -> float:
@@ -82,10 +95,10 @@ def value_at(time: np.ndarray, values: np.ndarray, when: float) -> float:
 def swing_delay(time, trigger, target, *, trigger_level: float, trigger_direction: str, after: float,
                 direction: str, before: float, settled: float, fraction: float = 0.9,
                 steady: float = 50e-12, tolerance: float = 0.02) -> Swing:
-    """Delay from the trigger's first crossing after `after` to the target reaching `fraction` of its
-    swing, the swing running from its value at time `before` to its value at time `settled`. The
-    target must swing in `direction`, stay within `tolerance` of its swing for `steady` seconds up to
-    `settled`, and cross its level after the trigger."""
+    """Delay from the trigger's first crossing after `after` to the target's last crossing of
+    `fraction` of its swing before `settled`, the swing running from its value at time `before` to
+    its value at time `settled`. The target must swing in `direction`, stay within `tolerance` of
+    its swing for `steady` seconds up to `settled`, and cross its level after the trigger."""
     if direction not in DIRECTIONS:
         raise DelayError(f"direction {direction!r} is neither rise nor fall")
     if not 0 < fraction < 1:
@@ -101,9 +114,11 @@ def swing_delay(time, trigger, target, *, trigger_level: float, trigger_directio
     if not before <= when <= settled:
         raise DelayError(f"the trigger at {when * 1e12:.1f} ps lies outside its swing's window")
     level = start + fraction * (end - start)
-    reached = crossing(time, target, level, direction, when)
-    if reached >= settled:
-        raise DelayError(f"the target reaches {level:.4g} V only at {reached * 1e12:.1f} ps, after it was taken as settled")
+    try:
+        reached = last_crossing(time, target, level, direction, when, settled)
+    except DelayError:
+        late = crossing(time, target, level, direction, when)
+        raise DelayError(f"the target reaches {level:.4g} V only at {late * 1e12:.1f} ps, after it was taken as settled") from None
     return Swing(when, reached, start, end, level)
 
 
