@@ -1,4 +1,4 @@
 - `test_margins.py::test_metal1_over_10_um_wide_is_held_to_m1_f`: the margins measure Metal1 by one wide class (M1.e, 0.22 um), as the statement of work gives it; the kit's M1.f (0.6 um beside Metal1 wider than 10 um over a run above 10 um) is not measured.
 - `test_margins.py::test_wide_topmetal2_inside_ind_is_not_measured`: the kit does not check TM2.bR inside IND; the margins ignore IND and hold an inductor's wide TopMetal2 to 5 um.
 - `test_snm.py::test_read_disturbed_cell_with_its_read_node_above_half_the_supply_counts_zero`: the butterfly refuses a response that falls by less than half the supply, so a read-disturbed 8T whose read node QB stays above vdd/2 while Q is high stops the snm bench with an error instead of printing 0 mV. The row fails either way, but it reads as a broken bench, not a dead cell.
-- `test_leakage.py::test_offsum_agrees_within_10_percent_at_tt`: at tt, 27 C the channel currents of the 8T's off devices, each simulated alone at the bench's bias, carry 39.8 % (stored 1) and 64.1 % (stored 0) of the hold leakage. The rest is gate tunneling through the on devices (22.09 pA into each of N1's and N5's gates storing 1). The sum of every lone terminal current drawn from VDD, BL and BLB meets the cell within 0.01 pA, and at tt, 125 C the off-current sum is within 6 %.
+- `test_leakage.py::test_offsum_agrees_within_10_percent_at_tt`: at tt, 27 C the channel currents of the 8T's off devices, each simulated alone at the bench's bias, carry 26.6 % (stored 1) and 64.1 % (stored 0) of the hold leakage, which now counts W. The rest is gate tunneling through the on devices (22.09 pA into each of N1's and N5's gates storing 1, N5's from W). The sum of every lone terminal current drawn from VDD, BL, BLB and W meets the cell within 0.01 pA, and at tt, 125 C the off-current sum is within 7 %. Figures from `make -C studies/leakage` at commit 72cc20b.
