@@ -14,8 +14,9 @@ HERE = Path("tests/cases/ncurve_tt")
 FILES = ("ncurve8_q.dat", "ncurve8_qb.dat", "ncurve6_q.dat", "ncurve6_qb.dat", "ncurve8cut_q.dat", "ncurve8cut_qb.dat")
 STEP = 5
 
-# the sources that bear on the run; other workers' commits elsewhere do not change it
-INPUTS = ("benches", "src", "signoff")
+# the sources that the run reads; changes elsewhere in the tree leave the curves alone
+INPUTS = ("benches/ncurve.sp", "benches/post/ncurve.py", "src/wolcellkit/measure/ncurve.py",
+          "src/wolcellkit/measure/environment.py", "signoff")
 
 
 def command(*words: str) -> str:
@@ -33,7 +34,7 @@ def main() -> int:
     commit = command("git", "rev-parse", "--short", options.commit)
     if command("git", "diff", "--name-only", commit, "--", *INPUTS):
         if not options.uncommitted:
-            print(f"make_fixture: {', '.join(INPUTS)} differ from commit {commit}, so the curves would name no commit",
+            print(f"make_fixture: the bench's sources differ from commit {commit}, so the curves would name no commit",
                   file=sys.stderr)
             return 1
         commit += " with uncommitted changes"
