@@ -30,24 +30,43 @@ read 191.6 mV for the 8T. No case needed mending, and none is added to signoff/p
 The cells hold no resistor or capacitor device, so the kit's resistor and capacitor corners do not
 bear on this bench; only the extracted wiring capacitance is passive.
 
-## ncurve, write and read
+## ncurve
+
+Results on the extracted cells, from `signoff sim studies/crossings/crossings.toml ncurve --samples 0 -j 2`
+on commit 1ce8ac3, 2026-12-25 (signoff 1.6c). The bench takes the N-curve of each cell at both
+storage nodes, the 8T's at Q with WL open and at QB with R open, and the 8T's again with its
+feedback cut (W = 0, WB = vdd). The row write_trip (WTV at least 200 mV, the worse node) is written
+for 1.2 V and the locked corners only; the figures at the crossings are held to the same limit
+here. The seven locked corners of this run repeat the figures of `signoff sim
+signoff/wolcellkit.toml ncurve -j 2` on commit 508c771.
+
+| corner | SVNM, 8T at Q | SVNM, 8T at QB | WTV, 8T at Q | WTV, 8T at QB | SVNM, 6T | WTV, 6T |
+|---|---|---|---|---|---|---|
+| sf, 1.20 V, -40 C | 462.4 mV | 468.6 mV | 619.0 mV | 599.5 mV | 488.9 mV | 592.4 mV |
+| sf, 1.20 V, 125 C | 392.1 mV | 408.2 mV | 669.2 mV | 637.5 mV | 452.6 mV | 608.7 mV |
+| fs, 1.20 V, -40 C | 369.6 mV | 370.8 mV | 694.2 mV | 676.5 mV | 431.0 mV | 632.7 mV |
+| fs, 1.20 V, 125 C | 290.7 mV | 302.1 mV | 750.5 mV | 720.2 mV | 400.5 mV | 640.3 mV |
+| ss, 1.08 V, -40 C | 399.6 mV | 400.1 mV | 586.7 mV | 576.5 mV | 421.0 mV | 565.3 mV |
+| ss, 1.32 V, -40 C | 460.8 mV | 466.4 mV | 731.5 mV | 712.0 mV | 505.3 mV | 687.0 mV |
+| ff, 1.08 V, 125 C | 300.3 mV | 311.8 mV | 633.6 mV | 604.3 mV | 376.8 mV | 556.5 mV |
+| ff, 1.32 V, 125 C | 320.0 mV | 335.6 mV | 805.6 mV | 766.4 mV | 438.5 mV | 685.8 mV |
+
+Every crossing holds write_trip, and QB sets the 8T's WTV at each of them. The least is 576.5 mV at
+ss, -40 C and 1.08 V, with 586.7 mV at Q. Q sets the 8T's SVNM at every crossing, and its least is
+290.7 mV at fs, 125 C and 1.20 V. The 6T's two nodes gave equal figures at every crossing
+(ncurve_6t_sides, 0 %). With the feedback cut, each of the 8T's curves crossed zero once at every
+crossing, at Q between 93.8 mV (ss, 1.08 V, -40 C) and 194.1 mV (ff, 1.32 V, 125 C) and at QB at
+vdd, so the cut cell holds a single state under this bias and has no write trip to print. No case
+needed mending, and none is added to signoff/pending.
+
+## write and read
 
 Results on the extracted cells, from `signoff sim studies/crossings/crossings.toml BENCH --samples 0`
-for each of the three benches on commit 630aa46, 2026-12-25 (signoff 1.6c). The rows write_trip
-(WTV at least 200 mV), write_delay (at most 300 ps) and read_current (at least 15 uA) are written
-for 1.2 V and the locked corners only; the figures at the crossings are held to the same limits
-here. The same command on the snm bench at that commit gave the figures of the table above again.
-
-| corner | SVNM, 8T | WTV, 8T | SVNM, 6T | WTV, 6T |
-|---|---|---|---|---|
-| sf, 1.20 V, -40 C | 468.6 mV | 599.5 mV | 488.9 mV | 592.4 mV |
-| sf, 1.20 V, 125 C | 408.2 mV | 637.5 mV | 452.6 mV | 608.7 mV |
-| fs, 1.20 V, -40 C | 370.8 mV | 676.5 mV | 431 mV | 632.7 mV |
-| fs, 1.20 V, 125 C | 302.1 mV | 720.2 mV | 400.5 mV | 640.3 mV |
-| ss, 1.08 V, -40 C | 400.1 mV | 576.5 mV | 421 mV | 565.3 mV |
-| ss, 1.32 V, -40 C | 466.4 mV | 712 mV | 505.3 mV | 687 mV |
-| ff, 1.08 V, 125 C | 311.8 mV | 604.3 mV | 376.8 mV | 556.5 mV |
-| ff, 1.32 V, 125 C | 335.6 mV | 766.4 mV | 438.5 mV | 685.8 mV |
+for each of the two benches on commit 630aa46, 2026-12-25 (signoff 1.6c). The rows write_delay (at
+most 300 ps) and read_current (at least 15 uA) are written for 1.2 V and the locked corners only;
+the figures at the crossings are held to the same limits here. The same command on the snm bench at
+that commit gave the figures of the snm table above again. The ncurve bench of that commit forced
+QB alone, and its figures equal the QB and 6T columns of the ncurve table above.
 
 | corner | write 0, 8T | write 1, 8T | 6T, worse | 8T written nodes, from the wrong rail |
 |---|---|---|---|---|
@@ -74,9 +93,9 @@ they left, in % of vdd, as the accesses close (the lesser of the two writes).
 | ff, 1.08 V, 125 C | 59.04 uA | 163.9 mV | 63.26 uA |
 | ff, 1.32 V, 125 C | 99.93 uA | 217.9 mV | 106.54 uA |
 
-Every crossing holds all three rows. The least figures are at ss, -40 C and 1.08 V: WTV 576.5 mV,
-a write delay of 232.5 ps (22.5 % under the row, 3 % under the 240 ps the block asks of the write
-bench) and a read current of 40.03 uA. That corner also holds the write's narrowest margin: Q of a
+Every crossing holds both rows. The least figures are at ss, -40 C and 1.08 V: a write delay of
+232.5 ps (22.5 % under the row, 3 % under the 240 ps the block asks of the write bench) and a read
+current of 40.03 uA. That corner also holds the write's narrowest margin: Q of a
 cell written 1 stands 90.8 % of vdd from ground as the accesses close. No case needed mending, and
 none is added to signoff/pending. The write bench's timing trials at these corners are in
 studies/write_timing/README.md.
