@@ -59,28 +59,42 @@ crossing, at Q between 93.8 mV (ss, 1.08 V, -40 C) and 194.1 mV (ff, 1.32 V, 125
 vdd, so the cut cell holds a single state under this bias and has no write trip to print. No case
 needed mending, and none is added to signoff/pending.
 
-## write and read
+## write
 
-Results on the extracted cells, from `signoff sim studies/crossings/crossings.toml BENCH --samples 0`
-for each of the two benches on commit 630aa46, 2026-12-25 (signoff 1.6c). The rows write_delay (at
-most 300 ps) and read_current (at least 15 uA) are written for 1.2 V and the locked corners only;
-the figures at the crossings are held to the same limits here. The same command on the snm bench at
-that commit gave the figures of the snm table above again. The ncurve bench of that commit forced
-QB alone, and its figures equal the QB and 6T columns of the ncurve table above.
+Results on the extracted cells, from `signoff sim studies/crossings/crossings.toml write --samples 0
+-j 4` on commit 758653b, 2026-12-25 (signoff 1.6c). The row write_delay (at most 300 ps) is written
+for 1.2 V and the locked corners only; the figures at the crossings are held to the same limit
+here. The write's edge is QB's last crossing of its 90 % level inside the write's window, and W
+returns to hold 100 ps after WB on a 100 ps edge (studies/write_timing, "W's return").
 
-| corner | write 0, 8T | write 1, 8T | 6T, worse | 8T written nodes, from the wrong rail |
-|---|---|---|---|---|
-| sf, 1.20 V, -40 C | 146.2 ps | 107.9 ps | 128.6 ps | 96.6 % |
-| sf, 1.20 V, 125 C | 162.4 ps | 123.7 ps | 147.4 ps | 95.8 % |
-| fs, 1.20 V, -40 C | 138.7 ps | 81.9 ps | 116.1 ps | 96.1 % |
-| fs, 1.20 V, 125 C | 156.1 ps | 94.8 ps | 136.5 ps | 95 % |
-| ss, 1.08 V, -40 C | 232.5 ps | 140.7 ps | 207.3 ps | 90.8 % |
-| ss, 1.32 V, -40 C | 143 ps | 89.7 ps | 121.1 ps | 96.4 % |
-| ff, 1.08 V, 125 C | 151.5 ps | 113.5 ps | 136.6 ps | 95.7 % |
-| ff, 1.32 V, 125 C | 112.3 ps | 87.7 ps | 97.7 ps | 96.5 % |
+| corner | write 0, 8T | write 1, 8T | 6T, worse | 8T written nodes, from the wrong rail | restore slack |
+|---|---|---|---|---|---|
+| sf, 1.20 V, -40 C | 146.2 ps | 107.9 ps | 128.6 ps | 96.6 % | 223.8 ps |
+| sf, 1.20 V, 125 C | 162.4 ps | 123.7 ps | 147.4 ps | 95.8 % | 207.6 ps |
+| fs, 1.20 V, -40 C | 138.7 ps | 81.9 ps | 116.1 ps | 96.1 % | 231.3 ps |
+| fs, 1.20 V, 125 C | 156.1 ps | 94.8 ps | 136.5 ps | 95.0 % | 213.9 ps |
+| ss, 1.08 V, -40 C | 232.5 ps | 140.7 ps | 207.3 ps | 91.7 % | 137.5 ps |
+| ss, 1.32 V, -40 C | 143.0 ps | 89.7 ps | 121.1 ps | 96.4 % | 227.0 ps |
+| ff, 1.08 V, 125 C | 151.5 ps | 113.5 ps | 136.6 ps | 95.7 % | 218.5 ps |
+| ff, 1.32 V, 125 C | 112.3 ps | 87.7 ps | 97.7 ps | 96.3 % | 257.7 ps |
 
-The write column "from the wrong rail" is how far the written nodes of the 8T stand from the rail
-they left, in % of vdd, as the accesses close (the lesser of the two writes).
+The column "from the wrong rail" is how far the written nodes of the 8T stand from the rail they
+left, in % of vdd, as the accesses close, and the restore slack runs from QB's 90 % point to W's
+return. Each is the lesser of the two writes.
+
+Every crossing holds the row. The least figures are at ss, -40 C and 1.08 V: a write delay of 232.5
+ps (22.5 % under the row, 3 % under the 240 ps the block asks of the write bench), 91.7 % for Q of a
+cell written 1 as the accesses close, and 137.5 ps of restore slack. With W and WB returning
+together on 20 ps edges, the timing of commit 630aa46, the last-crossing edge timed the 8T's write 1
+at 302.6 ps at that crossing, because W's return kicked QB back through its level. The timing was
+mended, and the case stays as the row write_delay_low_supply of the project's configuration, which
+runs the write bench at ss, -40 C and 1.08 V in every `signoff run`.
+
+## read
+
+Results on the extracted cells, from `signoff sim studies/crossings/crossings.toml read --samples 0`
+on commit 630aa46, 2026-12-25 (signoff 1.6c). The row read_current (at least 15 uA) is written for
+1.2 V and the locked corners only; the figures at the crossings are held to the same limit here.
 
 | corner | read current, 8T | QB in read, 8T | read current, 6T |
 |---|---|---|---|
@@ -93,10 +107,6 @@ they left, in % of vdd, as the accesses close (the lesser of the two writes).
 | ff, 1.08 V, 125 C | 59.04 uA | 163.9 mV | 63.26 uA |
 | ff, 1.32 V, 125 C | 99.93 uA | 217.9 mV | 106.54 uA |
 
-Every crossing holds both rows. The least figures are at ss, -40 C and 1.08 V: a write delay of
-232.5 ps (22.5 % under the row, 3 % under the 240 ps the block asks of the write bench) and a read
-current of 40.03 uA. That corner also holds the write's narrowest margin: Q of a
-cell written 1 stands 90.8 % of vdd from ground as the accesses close. No case needed mending, and
-none is added to signoff/pending. The write bench's timing trials at these corners are in
-studies/write_timing/README.md.
+Every crossing holds the row. The least is 40.03 uA at ss, -40 C and 1.08 V. No case needed
+mending, and none is added to signoff/pending.
 
