@@ -221,3 +221,84 @@ case yet, the last column says "open" and names the row of signoff/pending that 
        section 11.
      - open: not built yet. The array's recorded two-core timing will cover it
        (brief:block:array8x8, brief:bench:pattern_test).
+
+Review of the cell benches
+--------------------------
+
+CR-1 to CR-4 are faults of the project's own cell benches, found by reading the N-curve, write,
+read and leakage benches and replaying crafted inputs through their post scripts on the clean-clone
+CI run of commit b89a4f1. The plan's review record lists them in its section "Review of the cell
+benches". Severity follows the scale above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - id
+     - the failing case
+     - severity
+     - the fix (or the reason for none)
+     - the test or run that covers it
+   * - CR-1
+     - The leakage post script added the currents of VDD, BL and BLB only. In hold W sits at vdd
+       and drives N5's gate, so for a stored 1 at tt, 27 C the 8T drew 22.09 pA more from W than
+       it printed (66.74 pA against the 44.66 pA printed), and leaked 2.13 times as much as the 6T,
+       not 1.42. With W drawing 2 nA the script still printed 0.044655 nA and exited 0, so
+       hold_leakage passed.
+     - high
+     - The 8T's ``ileak_q1_na``, ``ileak_q0_na`` and ``ileak_na`` count every line held at vdd
+       (VDD, BL, BLB and W). WB, WL and R, at 0 V, are printed apart and not added. The 6T counts
+       its supply and both bitlines. A missing W column fails the post script. The lone-device
+       full sum of studies/leakage counts W as well.
+     - covered by ``test_w_drawing_2_na_fails_the_row``,
+       ``test_worse_stored_value_follows_w_in_both_orders``, ``test_post_without_a_w_column`` and
+       ``test_full_sum_meets_the_cell_within_10_fa`` in tests/test_leakage.py. The clean-clone CI
+       run of commit 61c63fe gives 66.74 pA at tt, 27 C, and ``make -C studies/leakage`` at
+       commit 72cc20b puts the full sum within 0.01 pA of it.
+   * - CR-2
+     - The write post script printed ngspice's own ``meas`` of the four delays beside its own, but
+       never compared them. A log whose ``meas_delay0`` lay 200 ps from the post script's delay
+       still exited 0.
+     - medium
+     - A gap above 1 ps between the post script's delay and ngspice's ``meas`` of it voids the
+       run (exit 1), with both values named, and no delay is printed.
+     - covered by ``test_cross_check_just_past_its_limit`` in tests/test_delay.py (0.5 ps passes,
+       1.5 ps and 50 ps fail, in both signs and on two of the four delays). In the clean-clone CI
+       run of commit 61c63fe the largest gap was 0.001 ps at every corner.
+   * - CR-3
+     - The write's 90 % point was the first crossing of the level after the trigger. A slow write
+       of 0 whose QB the restoring W lifts through 1.08 V at 574 ps, and which sags back and
+       crosses for good at 614 ps, printed 274 ps for a 314 ps write that fails write_delay.
+       ngspice's ``meas`` did the same, so the cross-check could not see it.
+     - high
+     - The 90 % point is QB's last crossing of the level inside the write's window, in the post
+       script and in the deck's ``meas``, and ``restore_slack_ps`` (QB's 90 % point to W's return,
+       the lesser of the two writes) is printed at every corner. Timed that way, the write of 1
+       with W and WB returning together on 20 ps edges was kicked back through its level by W's
+       return at six of the seven corners and read 280.7 to 294.4 ps, and 302.6 ps at ss, -40 C
+       and 1.08 V. The timing was mended: W returns 100 ps after WB on a 100 ps edge. That
+       crossing stays as the project's row write_delay_low_supply.
+     - covered by ``test_target_that_dips_back_through_its_level_is_timed_at_its_last_crossing``
+       (the case above, timed at 314 ps), ``test_falling_target_kicked_back_after_its_edge_is_timed_at_its_return``,
+       ``test_last_crossing_takes_only_the_window`` and the restore slack's tests in
+       tests/test_delay.py. The clean-clone CI run of commit 61c63fe meets write_delay with 199.1
+       ps at ss, 125 C and write_delay_low_supply with 232.5 ps. The trials of W's return are in
+       studies/write_timing, section "W's return".
+   * - CR-4
+     - The 8T's N-curve was taken at QB alone, with R open. The 8T is not symmetric (P3 in series
+       in Q's pull-up, N5 in series in QB's pull-down, WL on Q and R on QB), so a write trip below
+       200 mV at Q would leave write_trip met.
+     - high
+     - The ncurve bench takes the 8T's N-curve at QB with R open and at Q with WL open, both in
+       read (W = vdd, WB = 0), and the 6T's at both nodes. write_trip judges ``wtv_mv``, the
+       smaller WTV of the two nodes, and SVNM, SINM and WTI are printed the same way. A node
+       whose curve crosses zero fewer than three times leaves its figures and the cell's worse
+       figures unprinted, so the row fails. The 6T's two nodes must agree within 5 % (the
+       project's row ncurve_6t_sides), as a check of the bench. The 8T's curves with the feedback
+       cut are taken at both nodes as well.
+     - covered. ``tests/test_ncurve.py`` picks the smaller of each figure with either node the
+       smaller, holds a WTV of 199 mV at either node to a failing ``wtv_mv``, takes the 6T's
+       nodes 4.9 % and 5.1 % apart, fails on a missing or garbled file of any curve, and reads
+       the deck's wiring of every curve. The clean-clone CI run of commit 61c63fe meets
+       write_trip with 636.9 mV at ff, -40 C, set by QB at every corner, and ncurve_6t_sides with
+       0 % at every corner.

@@ -134,7 +134,7 @@ bench (brief:bench:pattern_test). They answer review cases RC-1 and RC-2 of the 
 | The rising edge of CLK samples SEL[7:0], WE and DIN[7:0] into latches inside the block. The row drivers and write drivers take only the latched values. | A user who changes SEL just after the edge must not move a write already under way to another row. |
 | Every phase of a read and of a write is timed from the rising edge of CLK by the block's own delay chain, not by the level of CLK. After its last phase the block returns to hold (W = 1, WB = 0, WL = R = 0) and precharges BL and BLB, whatever CLK does. | A slow or stopped clock must not leave BLB floating or a row's feedback cut. |
 | DOUT[7:0] is latched at the sensing instant and holds until the next read. | DOUT must not follow a bitline that leaks or is precharged. |
-| The cut of a write (W = 0, WB = 1) lasts a fixed, self-timed 270 ps (section 10). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
+| The cut of a write (W = 0, WB = 1) is fixed and self-timed: WB returns 270 ps and W 370 ps after W falls (section 10). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
 | The pattern bench changes SEL, WE and DIN shortly after each rising edge, and one run uses a slow clock at ff, 125 C for one write and one read. | A bench that holds its inputs for the whole cycle cannot see a sampling fault. |
 
 The behavioural Verilog view (brief:view:verilog) models the same edge and the same DOUT hold.
@@ -401,38 +401,123 @@ caught it by spec:read_snm.
 
 ## 9. N-curve
 
-The ncurve bench (`benches/ncurve.sp`) holds each cell in the read condition and forces its read
-node from a swept source through 1 mohm. The 8T has R high, BL and BLB at vdd, W = 1, WB = 0 and WL
-= 0, and QB is forced. The 6T has WL high with both bitlines at vdd, and the node that stores 0 (QB)
-is forced. The N-curve is the current that the source drives into the node while it sweeps from 0 to
-vdd in 1 mV steps. `wolcellkit.measure.ncurve` finds the three zero crossings A, B and C,
-interpolated inside a step, and takes the figures of "Analysis of Power and Stability of 7T SRAM
-Cell" (section III): SVNM = V_B - V_A, SINM the peak current between A and B, WTV = V_C - V_B and
-WTI the peak negative current between B and C, printed as a magnitude. Current into the node is
-positive, the sign of that paper's Table I. A current within 10 pA of zero counts as zero, so C of a
-read N-curve lies at vdd or inside the last step. A curve with fewer than three crossings leaves its
-figures unprinted, and its row fails.
+The ncurve bench (`benches/ncurve.sp`) takes the N-curve of each cell at both storage nodes. The
+8T is not symmetric. P3 is in series in Q's pull-up and N5 in series in QB's pull-down, and WL
+reaches Q while R reaches QB, so a figure taken at one node says nothing of the other. Every curve
+comes from an instance of its own, in which one storage node is forced from a swept source through
+1 mohm while the other is free, and the N-curve is the current that the source drives into the node
+while it sweeps from 0 to vdd in 1 mV steps. Both bitlines of every instance are at vdd.
+
+| curve | cell | row lines | forced node |
+|---|---|---|---|
+| 8T at QB | sram8t | R = vdd, WL = 0, W = vdd, WB = 0 | QB |
+| 8T at Q | sram8t | WL = vdd, R = 0, W = vdd, WB = 0 | Q |
+| 6T at QB | sram6t | WL = vdd | QB |
+| 6T at Q | sram6t | WL = vdd | Q |
+| 8T cut at QB | sram8t | R = vdd, WL = 0, W = 0, WB = vdd | QB |
+| 8T cut at Q | sram8t | WL = vdd, R = 0, W = 0, WB = vdd | Q |
+
+`wolcellkit.measure.ncurve` finds the three zero crossings A, B and C of each curve, interpolated
+inside a step, and takes the figures of "Analysis of Power and Stability of 7T SRAM Cell" (section
+III): SVNM = V_B - V_A, SINM the peak current between A and B, WTV = V_C - V_B and WTI the peak
+negative current between B and C, printed as a magnitude. Current into the node is positive, the
+sign of that paper's Table I. A current within 10 pA of zero counts as zero, so C of a read N-curve
+lies at vdd or inside the last step.
+
+For the 8T and the 6T the post script prints each figure at both nodes (`wtv_q_mv`, `wtv_qb_mv`,
+`wtv6t_q_mv` and so on) and the smaller of the two (`wtv_mv`, `wtv6t_mv`). The smaller is the worse
+for all four figures, WTV and WTI included, because write_trip holds WTV to a minimum, although the
+paper reads a small WTV as an easy write. A curve that crosses zero fewer than three times leaves
+its figures unprinted, and so does the worse figure of its cell, so its rows fail while the bench
+itself has run. The 6T is symmetric, so its two nodes must agree. The post script prints the
+largest difference of the four figures between them, in % of the smaller (`sides6t_pct`), and the
+row ncurve_6t_sides holds it to at most 5 % at every corner, as a check of the bench.
+
+### Results
 
 Results on the extracted cells, from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of
-commit 49f8267, 2026-12-25, signoff 1.6c:
+commit 61c63fe, 2026-12-25, signoff 1.6c. `signoff sim signoff/wolcellkit.toml ncurve -j 2` on
+commit 508c771 printed the same figures.
 
-| corner | SVNM, 8T | SINM, 8T | WTV, 8T | WTI, 8T | SVNM, 6T | SINM, 6T | WTV, 6T | WTI, 6T |
+| corner | SVNM at Q | SVNM at QB | SINM at Q | SINM at QB | WTV at Q | WTV at QB | WTI at Q | WTI at QB |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 395.5 mV | 126.61 uA | 654.3 mV | 39.89 uA | 443.4 mV | 131.33 uA | 622.1 mV | 17.80 uA |
-| tt, -40 C | 420.5 mV | 138.41 uA | 637.6 mV | 42.90 uA | 456.2 mV | 146.90 uA | 616.7 mV | 19.68 uA |
-| tt, 125 C | 354.9 mV | 98.46 uA | 679.3 mV | 37.43 uA | 423.8 mV | 100.42 uA | 627.4 mV | 15.97 uA |
-| ss, -40 C | 434.8 mV | 123.00 uA | 642.3 mV | 33.15 uA | 463.3 mV | 126.21 uA | 625.7 mV | 14.30 uA |
-| ss, 125 C | 381.9 mV | 93.31 uA | 674.3 mV | 28.26 uA | 438.1 mV | 92.42 uA | 632.1 mV | 11.92 uA |
-| ff, -40 C | 398.4 mV | 151.99 uA | 636.9 mV | 50.50 uA | 444.3 mV | 165.07 uA | 609.2 mV | 25.44 uA |
-| ff, 125 C | 325.0 mV | 98.48 uA | 684.3 mV | 49.20 uA | 407.9 mV | 103.18 uA | 621.2 mV | 20.79 uA |
+| tt, 27 C | 387.8 mV | 395.5 mV | 129.01 uA | 126.61 uA | 677.6 mV | 654.3 mV | 25.82 uA | 39.89 uA |
+| tt, -40 C | 416.8 mV | 420.5 mV | 145.53 uA | 138.41 uA | 656.1 mV | 637.6 mV | 26.21 uA | 42.90 uA |
+| tt, 125 C | 341.0 mV | 354.9 mV | 96.22 uA | 98.46 uA | 710.4 mV | 679.3 mV | 27.91 uA | 37.43 uA |
+| ss, -40 C | 432.3 mV | 434.8 mV | 125.44 uA | 123.00 uA | 656.7 mV | 642.3 mV | 20.02 uA | 33.15 uA |
+| ss, 125 C | 368.8 mV | 381.9 mV | 90.03 uA | 93.31 uA | 701.4 mV | 674.3 mV | 19.67 uA | 28.26 uA |
+| ff, -40 C | 393.7 mV | 398.4 mV | 162.22 uA | 151.99 uA | 659.8 mV | 636.9 mV | 34.75 uA | 50.50 uA |
+| ff, 125 C | 311.4 mV | 325.0 mV | 96.30 uA | 98.48 uA | 718.5 mV | 684.3 mV | 39.48 uA | 49.20 uA |
 
-The 8T meets write_trip (WTV at least 200 mV) at every corner, with 636.9 mV at ff, -40 C. Its SVNM
-is below the 6T's at every corner, although its read SNM is above it (section 8). Both ends move: A
-lies higher (150.2 against 134.5 mV at tt), because the read current enters QB against the series
-pair N1 and N5, and B lies lower (545.7 against 577.9 mV), where Q's inverter, with P2 and P3 in
-series against N2, trips. WTV of a read N-curve is set by B alone, since C is at vdd in both cells.
-The crossings of both cells' N-curves at tt agree with the crossings of the read butterfly at the
-same corner within 0.26 mV (`tests/test_ncurve.py`, on the committed curves of both benches).
+The table above is the 8T. The 6T's two nodes gave equal figures at every corner of the same run
+(sides6t_pct 0.00 %, ncurve_6t_sides met), so one column serves both.
+
+| corner | SVNM, 6T | SINM, 6T | WTV, 6T | WTI, 6T |
+|---|---|---|---|---|
+| tt, 27 C | 443.4 mV | 131.33 uA | 622.1 mV | 17.80 uA |
+| tt, -40 C | 456.2 mV | 146.90 uA | 616.7 mV | 19.68 uA |
+| tt, 125 C | 423.8 mV | 100.42 uA | 627.4 mV | 15.97 uA |
+| ss, -40 C | 463.3 mV | 126.21 uA | 625.7 mV | 14.30 uA |
+| ss, 125 C | 438.1 mV | 92.42 uA | 632.1 mV | 11.92 uA |
+| ff, -40 C | 444.3 mV | 165.07 uA | 609.2 mV | 25.44 uA |
+| ff, 125 C | 407.9 mV | 103.18 uA | 621.2 mV | 20.79 uA |
+
+The 8T meets write_trip (WTV at least 200 mV, the worse node) at every corner. Its worst is 636.9
+mV at ff, -40 C, and QB sets it there and at every other corner. C lies at vdd in every curve, so
+WTV is set by B alone, and B lies lower at Q than at QB (522.4 against 545.7 mV at tt). A lies lower
+at Q as well (134.5 against 150.2 mV at tt), because the current of the open access enters Q
+against N2 alone but enters QB against the series pair N5 and N1. The two shifts leave SVNM smaller
+at Q at every corner, with a least of 311.4 mV at ff, 125 C. WTI is smaller at Q at every corner,
+where the pull-up that holds a 1 is the series pair P2 and P3. The worse SINM is at QB at -40 C
+and 27 C and at Q at 125 C. The 8T's SVNM at either node is below the 6T's at every corner, and its
+WTV at either node is above it.
+
+### The feedback cut
+
+With W = 0 and WB = vdd each of the 8T's two curves crossed zero once at every corner of the same
+run, so SVNM, SINM, WTV and WTI of the cut are undefined, and the post script leaves
+`wtv_cut_q_mv`, `wtv_cut_qb_mv` and the other cut figures unprinted with the reason. The cut
+figures gate nothing.
+
+| corner | cut, Q forced: crossing | cut, QB forced: crossing |
+|---|---|---|
+| tt, 27 C | 134.5 mV | 1200.0 mV |
+| tt, -40 C | 127.1 mV | 1200.0 mV |
+| tt, 125 C | 148.6 mV | 1200.0 mV |
+| ss, -40 C | 111.0 mV | 1200.0 mV |
+| ss, 125 C | 129.8 mV | 1200.0 mV |
+| ff, -40 C | 146.5 mV | 1200.0 mV |
+| ff, 125 C | 169.9 mV | 1200.0 mV |
+
+Under this bias the cut cell holds a single state, Q low and QB high. The crossing at Q lies within
+0.2 mV of A of the 8T's own curve at Q, and the crossing at QB is at vdd. The cell pulls Q down from
+every level above its crossing and pulls QB up from every level below vdd. Near vdd at Q the cut
+leaves QB with no device on, so QB's level and the current at Q are set by leakage there.
+
+The single state is the value that write 0 stores, and write 0 is the write that the cut serves
+(section 1). Write 0 moves Q from vdd down past B. With the feedback on, that is the WTV at Q,
+656.1 to 718.5 mV over the locked corners (677.6 mV at tt), against a WTI at Q of 19.67 to 39.48 uA.
+With the feedback cut there is no B to pass. The cut therefore removes the write trip of write 0
+rather than lowering it, and its gain cannot be given as a difference of two WTVs. The curves say
+nothing of write 1, whose BLB is driven low. The curve at QB also shows that a cell whose feedback
+is cut cannot hold a stored 1 with R open onto a BLB at vdd, because nothing pulls QB down. Every
+cell of a row whose feedback is cut while R is open must therefore have its bitlines driven, which
+bears on the column mux of the next release (brief:next:column_mux).
+
+### Crossings and the read butterfly
+
+At the eight crossings of the crossings study ("Crossings", section "ncurve"), from `signoff sim
+studies/crossings/crossings.toml ncurve --samples 0 -j 2` on commit 1ce8ac3, 2026-12-25, signoff
+1.6c, the 8T holds write_trip everywhere. The least WTV is 576.5 mV at ss, -40 C and 1.08 V, set by
+QB (586.7 mV at Q). The least SVNM is 290.7 mV at fs, 125 C and 1.20 V, at Q. The least SINM is
+80.12 uA at ff, 125 C and 1.08 V, at QB, and the least WTI 13.45 uA at ss, -40 C and 1.08 V, at Q.
+The 6T's nodes agreed exactly at every crossing, and the cut curves crossed zero once at each,
+at Q between 93.8 and 194.1 mV and at QB at vdd.
+
+The crossings of the N-curves at QB of both cells at tt, and at Q of the 6T, agree with the
+crossings of the read butterfly at the same corner within 0.3 mV (`tests/test_ncurve.py`, on the
+committed curves of both benches; the largest difference is 0.262 mV, at B of the 8T). The 8T's
+curve at Q has no butterfly beside it, because the snm bench reads the 8T through R.
 
 For context only, "Analysis of Power and Stability of 7T SRAM Cell" (Table I) reports for its 7T
 cell in a 90 nm process at 0.9 V an SVNM of 445.6 mV, a SINM of 284.9 uA, a WTV of 454.5 mV and a
@@ -446,14 +531,19 @@ the extracted sram6t does its ordinary one-pulse write on its own column. Each b
 precharge and an NMOS full-swing write driver, both sg13_lv devices of W/L 1.0/0.13 um, and a
 capacitor for the other seven rows of an 8-row column (studies/loads, "Bitline load per row": 10.4
 fF on the 8T's BL, 7.8 fF on its BLB, 8.9 fF and 7.7 fF on the 6T's). The row lines and the gates of
-the drivers and precharge are ideal sources with 20 ps edges, standing in for the row driver and the
-column logic of the block. Both cells start storing 1 from `.ic` without `uic`.
+the drivers and precharge are ideal sources standing in for the row driver and the column logic of
+the block. Their edges are 20 ps, except W's return to hold, which is 100 ps. Both cells start
+storing 1 from `.ic` without `uic`.
 
 The write control is W falling on the 8T and WL rising on the 6T. `wolcellkit.measure.delay` takes
 the delay from its 50 % point to 90 % of QB's swing, from QB's level before the write to its level
-after it, and checks that both nodes ended on the written side. A write that fails prints no delay.
-ngspice's own `meas` of the same four delays is printed beside as a cross-check (`meas_gap_ps`, the
-largest difference).
+after it, and checks that both nodes ended on the written side. The 90 % point is QB's last
+crossing of that level inside the write's window, which runs to 100 ps before the next write, so a
+node that a coupled edge lifts through the level and that sags back is timed where it crosses for
+good. A write that fails prints no delay. ngspice's own `meas` of the same four delays, taken at the
+last crossing too, is printed beside as a cross-check, and a gap above 1 ps between the two voids
+the run (`meas_gap_ps`, the largest difference). `restore_slack_ps` is the time from the 8T's 90 %
+point to W's return, the lesser of the two writes.
 
 The timing below is the block's planned write, and the block's control will produce it. Times run
 from the 50 % point of W falling. studies/write_timing/README.md gives the trials that chose it.
@@ -463,40 +553,52 @@ from the 50 % point of W falling. studies/write_timing/README.md gives the trial
 | precharge off | -20 ps |
 | W falls and WB rises (the cut), write driver on | 0 ps |
 | WL and R rise (lead of the cut) | 20 ps |
-| W and WB return to hold (the restore), accesses still open | 270 ps |
+| WB returns to hold, accesses still open | 270 ps |
+| W returns to hold on a 100 ps edge (320 to 420 ps), accesses still open | 370 ps |
 | WL and R fall, write driver off (access pulse 450 ps) | 470 ps |
 | precharge on | 490 ps |
 
 The lead is as short as the cut's edge allows, because it counts in the write delay. The driver
-turns on with the cut, so the bitline is already falling when the accesses open. The restore comes
-after QB's 90 % point at every corner and crossing, and the accesses then stay open 200 ps more, so
-that Q of a cell written 1, which rises only through N3 while the feedback is cut, is pulled to vdd
-through P2 and P3 before they close. The cut lasts 270 ps, far inside the 83 ns for which a stored 1
-survives with its feedback cut at ff, 125 C (section 5).
+turns on with the cut, so the bitline is already falling when the accesses open. WB returns after
+QB's 90 % point at every corner and crossing, and the accesses then stay open 200 ps more, so that
+Q of a cell written 1, which rises only through N3 while P3 is off, is pulled to vdd through P2 and
+P3 before they close. W returns 100 ps after WB, on a slow edge. Its rising edge couples into QB
+through N5's overlap, and through node b, which N1 cannot discharge while Q of a cell written 1 is
+still near half the supply. With W and WB back together on 20 ps edges the kick lifted the written
+QB back through its 10 % level at six of the seven corners, and the write was timed at the kick's
+return, 280.7 to 294.4 ps, and 302.6 ps at ss, -40 C and 1.08 V (trial F1 of studies/write_timing). Once WB is back, P2 and P3 pull Q
+up and N1 holds b, so the later, slower W leaves QB below the level. The block's row driver must
+give W a return edge of at least 100 ps, 100 ps after WB's. The cut lasts 270 ps on P3 and 370 ps
+on N5, far inside the 83 ns for which a stored 1 survives with its feedback cut at ff, 125 C
+(section 5).
 
 Results on the extracted cells, from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of
-commit 49f8267, 2026-12-25, signoff 1.6c:
+commit 61c63fe, 2026-12-25, signoff 1.6c:
 
-| corner | 8T write 0 | 8T write 1 | 8T write 0 from the access edge | 8T write 1 from the access edge | 6T write 0 | 6T write 1 | 8T written nodes from the wrong rail | meas gap |
-|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 146.3 ps | 95.4 ps | 126.3 ps | 75.4 ps | 125.7 ps | 74.3 ps | 96.0 % | 0.001 ps |
-| tt, -40 C | 140.2 ps | 93.4 ps | 120.2 ps | 73.4 ps | 119.7 ps | 72.4 ps | 96.3 % | 0.000 ps |
-| tt, 125 C | 157.9 ps | 106.3 ps | 137.9 ps | 86.3 ps | 139.9 ps | 83.1 ps | 95.4 % | 0.001 ps |
-| ss, -40 C | 175.9 ps | 108.3 ps | 155.9 ps | 88.3 ps | 152.7 ps | 87.1 ps | 95.1 % | 0.000 ps |
-| ss, 125 C | 199.1 ps | 123.0 ps | 179.1 ps | 103.0 ps | 177.5 ps | 101.8 ps | 93.4 % | 0.000 ps |
-| ff, -40 C | 115.3 ps | 81.9 ps | 95.3 ps | 61.9 ps | 96.5 ps | 59.9 ps | 96.8 % | 0.000 ps |
-| ff, 125 C | 128.3 ps | 97.9 ps | 108.3 ps | 77.9 ps | 113.5 ps | 70.2 ps | 96.2 % | 0.000 ps |
+| corner | 8T write 0 | 8T write 1 | 8T write 0 from the access edge | 8T write 1 from the access edge | 6T write 0 | 6T write 1 | 8T written nodes from the wrong rail | restore slack | meas gap |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 146.3 ps | 95.4 ps | 126.3 ps | 75.4 ps | 125.7 ps | 74.3 ps | 96.0 % | 223.7 ps | 0.000 ps |
+| tt, -40 C | 140.2 ps | 93.4 ps | 120.2 ps | 73.4 ps | 119.7 ps | 72.4 ps | 96.4 % | 229.8 ps | 0.000 ps |
+| tt, 125 C | 157.9 ps | 106.3 ps | 137.9 ps | 86.3 ps | 139.9 ps | 83.1 ps | 95.4 % | 212.1 ps | 0.001 ps |
+| ss, -40 C | 175.9 ps | 108.3 ps | 155.9 ps | 88.3 ps | 152.7 ps | 87.1 ps | 95.3 % | 194.1 ps | 0.000 ps |
+| ss, 125 C | 199.1 ps | 123.0 ps | 179.1 ps | 103.0 ps | 177.5 ps | 101.8 ps | 93.6 % | 170.9 ps | 0.000 ps |
+| ff, -40 C | 115.3 ps | 81.9 ps | 95.3 ps | 61.9 ps | 96.5 ps | 59.9 ps | 96.8 % | 254.7 ps | 0.000 ps |
+| ff, 125 C | 128.3 ps | 97.9 ps | 108.3 ps | 77.9 ps | 113.5 ps | 70.2 ps | 96.1 % | 241.7 ps | 0.000 ps |
+| ss, -40 C, 1.08 V | 232.5 ps | 140.7 ps | 212.5 ps | 120.7 ps | 207.3 ps | 119.0 ps | 91.7 % | 137.5 ps | 0.000 ps |
 
 The 8T meets write_delay (at most 300 ps) at every corner, with 199.1 ps at ss, 125 C, and stays
-under the 240 ps that leaves the block 20 % margin. Writing 0 is the slower direction in both cells.
-There QB is pulled up by P1 (0.15 um) and by N4 from the floating BLB, while writing 1 pulls QB down
-through N4 to the driven BLB. Measured from the access edge the 8T writes 0 about as fast as the 6T,
-so the cut saves no delay: its worth is in the write energy, which the wenergy bench will measure
-(signoff/pending, brief:bench:write_energy). The measurement code and ngspice's `meas` agree within
-0.001 ps at every corner. The crossings reach 232.5 ps at ss, -40 C and 1.08 V (studies/crossings),
-and 30 mismatch samples at tt wrote with delays from 137.3 to 153.9 ps (studies/write_timing). The
-drivers and precharge are the bench's own devices and belong to no layout yet, which signoff notes;
-the column cells of the block will replace them.
+under the 240 ps that leaves the block 20 % margin. The last row is the project's own row
+write_delay_low_supply, the crossing where the kick was found, held to the same 300 ps in every
+`signoff run`. Writing 0 is the slower direction in both cells. There QB is pulled up by P1 (0.15
+um) and by N4 from the floating BLB, while writing 1 pulls QB down through N4 to the driven BLB.
+Measured from the access edge the 8T writes 0 about as fast as the 6T, so the cut saves no delay:
+its worth is in the write energy, which the wenergy bench will measure (signoff/pending,
+brief:bench:write_energy). The measurement code and ngspice's `meas` agree within 0.001 ps at every
+corner. The least restore slack is 170.9 ps at the locked corners and 137.5 ps at ss, -40 C and
+1.08 V. Every other crossing and 30 mismatch samples at tt are in studies/write_timing: the samples
+wrote with delays from 137.3 to 153.9 ps and a restore slack of at least 216.1 ps. The drivers and
+precharge are the bench's own devices and belong to no layout yet, which signoff notes. The column
+cells of the block will replace them.
 
 ## 11. Read current
 
@@ -530,30 +632,57 @@ reads 4.7 to 6.7 % less current. The slope current lies 0.46 to 0.52 % under the
 ## 12. Hold leakage
 
 The leakage bench (`benches/leakage.sp`) holds one instance of each cell for each stored value in
-hold (W = 1, WB = 0, WL = R = 0, both bitlines at vdd), each on its own VDD and bitline sources,
-with the stored value set by `.nodeset`. `ileak_q1_na` and `ileak_q0_na` are all the current drawn
-from those three sources, and `ileak_na` is the larger. The row lines are not counted, as the
-specification's row says. Note that W, held at vdd, draws 22.09 pA more into N5's gate for a stored
-1 at tt, 27 C, which the bench prints apart. The row hold_leakage is judged at tt, 27 C only, as the
-specification states, so `signoff run` runs the bench at that corner alone.
+hold (W = 1, WB = 0, WL = R = 0, both bitlines at vdd), each on its own sources, with the stored
+value set by `.nodeset`. `ileak_q1_na` and `ileak_q0_na` are all the current drawn from the lines
+held at vdd: VDD, BL and BLB for both cells, and W for the 8T. `ileak_na` is the larger of the two.
+The lines at 0 V (WB, WL and R) draw nothing from vdd, so their currents are printed apart and not
+added. Because every counted line sits at vdd, the figure times 1.2 V is the cell's hold power. The
+row hold_leakage is judged at tt, 27 C only, as the specification states, so `signoff run` runs the
+bench at that corner alone.
 
 | figure | 8T | 6T |
 |---|---|---|
-| storing 1 | 44.66 pA | 31.38 pA |
-| storing 0 | 37.76 pA | 31.38 pA |
-| worse | 44.66 pA | 31.38 pA |
+| storing 1 | 66.74 pA | 31.38 pA |
+| storing 0 | 37.77 pA | 31.38 pA |
+| worse | 66.74 pA | 31.38 pA |
+| drawn from W, storing 1 | 22.09 pA | |
 
-These figures are from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of commit 49f8267,
-2026-12-25, signoff 1.6c. The 8T meets hold_leakage (at most 1 nA) with 44.7 pA, 22 times under the
-row, and leaks 1.42 times as much as the 6T. studies/leakage gives both cells from -40 C to 125 C at
-tt, ss and ff (`make studies`): the 8T passes 1 nA first at tt, 110 C and at ff, 65 C, and never at
-ss.
+These figures are from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of commit 61c63fe,
+2026-12-25, signoff 1.6c. The tt, 27 C corner of `make -C studies/leakage` at commit 72cc20b printed
+the same six figures. The 8T meets hold_leakage (at
+most 1 nA) with 66.74 pA, 15 times under the row, and leaks 2.13 times as much as the 6T.
+
+W adds a third of the 8T's figure for a stored 1. In hold W is at vdd and drives N5's gate.
+Storing 1, QB and b are at 0 V, so N5 is fully on with 1.2 V across its gate oxide, and gate
+tunneling carries 22.09 pA from W into N5's channel and on to VSS through N1. Storing 0, b settles
+at 1.03 V and QB is at 1.2 V, so N5's gate sees at most 0.17 V and W draws under 0.01 pA. The 6T
+has no such line.
+
+studies/leakage gives both cells from -40 C to 125 C at tt, ss and ff (`make studies`). From the
+same run at commit 72cc20b:
+
+| figure | value |
+|---|---|
+| first corner where the 8T passes 1 nA | tt at 110 C (1000.11 pA), ff at 65 C (1145.72 pA), none at ss |
+| 8T against the 6T | 1.17 times (ff, 80 C) to 3.62 times (ss, -40 C) |
+| 8T's worse stored value | 1 up to 65 C at tt and ff and up to 80 C at ss, 0 above |
+
+The gate current from W grows only 1.6 times from 27 C to 125 C at tt, while the channel leakage of
+the off devices grows 63 to 102 times, so the 8T's lead over the 6T is largest in the cold and at ss.
 
 As a second method studies/leakage simulates every device of the extracted 8T alone, its four
 terminals held at the levels of the bench's operating point. The sum of every lone terminal current
-drawn from VDD, BL and BLB meets the cell's figure within 0.01 pA at tt, 27 C and tt, 125 C, for
+drawn from VDD, BL, BLB and W meets the cell's figure within 0.01 pA at tt, 27 C and tt, 125 C, for
 both stored values. The channel currents of the off devices alone (N2, P1 and N4 for a stored 1, N1,
-N3 and P2 for a stored 0) carry 95.5 % and 94.3 % of it at 125 C, but only 39.8 % and 64.1 % at 27
-C, where gate tunneling through the on devices carries the rest (22.09 pA into each of N1's and N5's
-gates storing 1). That comparison is a strict xfail, listed in tests/misses.md. All figures of this
-paragraph are from `make -C studies/leakage` at commit 7a3a278.
+N3 and P2 for a stored 0) carry 93.0 % and 94.3 % of it at 125 C, but only 26.6 % and 64.1 % at
+27 C, where gate tunneling through the on devices carries the rest (22.09 pA into each of N1's and
+N5's gates storing 1). That comparison is a strict xfail, listed in tests/misses.md. All figures of
+this paragraph are from `make -C studies/leakage` at commit 72cc20b.
+
+For context only, "Low Power High Performance SRAM cell" (section "Simulation results and
+discussions", Table 3) reports hold power at 1.2 V in its 0.12 um process of 6 nW for the proposed
+cell against 15 nW for the 6T at 27 C, and 73 nW against 154 nW at 125 C, so its 8T draws 0.40 and
+0.47 times the 6T's hold power. It does not say at which levels the row lines and bitlines are held
+in hold, nor which currents its hold power counts. Here the 8T draws 2.13 times the 6T at tt, 27 C
+(80.1 pW against 37.7 pW at 1.2 V), and 1.34 times at tt, 125 C, from the run of commit 72cc20b
+above.
