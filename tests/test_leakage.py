@@ -481,3 +481,33 @@ def test_full_sum_meets_the_cell_within_10_fa(corner, value):
 def test_both_sums_agree_within_10_percent_at_tt_hot(value):
     offsum_error, fullsum_error = agreement("tt_hot", value)
     assert abs(offsum_error) <= 0.10 and abs(fullsum_error) <= 0.10
+
+
+# the study's table
+
+table = load(Path("studies/leakage/table.py"), "leakage_table")
+
+
+def test_table_reads_every_figure_of_a_post_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("ileak_q1_na = 0.066744\nileak_q0_na = 0.037765\nleakage: sram8t leaks more storing 1\n"
+                   "ileak_na = 0.066744\nileak6t_na = 0.031375\n")
+    assert table.figures(log) == {"ileak_q1_na": 0.066744, "ileak_q0_na": 0.037765, "ileak_na": 0.066744,
+                                  "ileak6t_na": 0.031375}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ileak_q1_na = 0.06\nileak_q0_na = 0.03\nileak_na = nan!\nileak6t_na = 0.03\n", "which is no number"),
+    ("ileak_q1_na = 0.06\nileak_q0_na = 0.03\nileak_na = nan\nileak6t_na = 0.03\n", "which is no number"),
+    ("ileak_q1_na = 0.06\nileak_q0_na = 0.03\nileak6t_na = 0.03\n", "prints no ileak_na"),
+    ("ileak_q1_na = 0.06\nileak_q1_na = 0.06\n", "twice")], ids=["garbled", "nan", "missing", "twice"])
+def test_table_refuses_a_garbled_post_log(tmp_path, text, message):
+    log = tmp_path / "post.log"
+    log.write_text(text)
+    with pytest.raises(table.StudyError, match=message):
+        table.figures(log)
+
+
+def test_table_refuses_a_missing_post_log(tmp_path):
+    with pytest.raises(table.StudyError, match="no "):
+        table.figures(tmp_path / "post.log")

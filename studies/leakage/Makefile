@@ -6,7 +6,7 @@ CORNERS   := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROOT)/$(CONFIG) | paste 
 BENCH_RUN := signoff sim $(CONFIG) leakage --corner $(CORNERS) -j 2 --out $(RUN)
 OFFSUM    := $(RUN)/spec/leakage/tt_27 $(RUN)/spec/leakage/tt_125
 
-.PHONY: all run table offsum clean
+.PHONY: all run plotting table offsum clean
 
 all: run table offsum
 
@@ -15,7 +15,11 @@ all: run table offsum
 run:
 	cd $(ROOT) && { $(BENCH_RUN) || true; }
 
-table:
+# matplotlib for the plot, which CI's venv leaves out
+plotting:
+	$(MAKE) -C $(ROOT) .venv/.plotting
+
+table: plotting
 	cd $(ROOT) && $(PYTHON) studies/leakage/table.py $(CONFIG) $(RUN)
 
 # every device of the 8T alone at the bias of the runs in OFFSUM, which BENCH_RUN made

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -38,7 +39,13 @@ def figures(log: Path) -> dict[str, float]:
         if match and match[1] in FIGURES:
             if match[1] in found:
                 raise StudyError(f"{log} prints {match[1]} twice")
-            found[match[1]] = float(match[2])
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise StudyError(f"{log} prints {match[1]} as {match[2]!r}, which is no number")
+            found[match[1]] = value
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise StudyError(f"{log} prints no {', '.join(missing)}")
