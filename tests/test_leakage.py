@@ -509,5 +509,5 @@ def test_table_refuses_a_garbled_post_log(tmp_path, text, message):
 
 
 def test_table_refuses_a_missing_post_log(tmp_path):
-    with pytest.raises(table.StudyError, match="no "):
+    with pytest.raises(table.StudyError, match=r"^no .*post\.log$"):
         table.figures(tmp_path / "post.log")
