@@ -1,6 +1,7 @@
 * write: one-pulse word write of sram8t, 0 and then 1, beside the one-pulse write of sram6t
 .param tr=20p start=300p period=1.5n
 .param pre=20p drive=0 lead=20p restore=250p wlag=100p wedge=100p access=450p pcon=20p
+.param pulse={lead+access-drive} wbcut=1
 .param second={start+period}
 .csparam stop={second+period-start}
 .csparam half={vdd/2}
@@ -12,15 +13,16 @@ Vdd vdd 0 {vdd}
 * kicked QB of a written 1 back through its 90 % level at six of the seven corners, through N5's
 * overlap and the charge left on node b while Q was still low
 Vw w 0 pulse({vdd} 0 {start-tr/2} {tr} {wedge} {lead+restore+wlag-tr/2-wedge/2} {period})
-Vwb wb 0 pulse(0 {vdd} {start-tr/2} {tr} {tr} {lead+restore-tr} {period})
+Vwb wb 0 pulse(0 {wbcut*vdd} {start-tr/2} {tr} {tr} {lead+restore-tr} {period})
 Vwl wl 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
 Vr r 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
 
 * 8T column: precharge (gate high is off) and write drivers, gates from ideal sources for the column logic
 Vpc8 pc8 0 pulse(0 {vdd} {start-pre-tr/2} {tr} {tr} {pre+lead+access+pcon-tr} {period})
-* drivers turn on with the cut, so the bitline falls during the lead
-Vd08 d08 0 pulse(0 {vdd} {start+drive-tr/2} {tr} {tr} {lead+access-drive-tr} {3*period})
-Vd18 d18 0 pulse(0 {vdd} {second+drive-tr/2} {tr} {tr} {lead+access-drive-tr} {3*period})
+* drivers turn on with the cut, so the bitline falls during the lead; pulse shortens their drive
+* to limit the swing, and wbcut at 0 leaves P3 on through the write
+Vd08 d08 0 pulse(0 {vdd} {start+drive-tr/2} {tr} {tr} {pulse-tr} {3*period})
+Vd18 d18 0 pulse(0 {vdd} {second+drive-tr/2} {tr} {tr} {pulse-tr} {3*period})
 Xpbl8 bl8 pc8 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 Xpblb8 blb8 pc8 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 Xdbl8 bl8 d08 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
@@ -37,8 +39,8 @@ x8 bl8 blb8 wl r w wb vdd 0 sram8t
 * 6T column on its own sources: WL with the 8T's accesses, precharge and drivers as the 8T's
 Vwl6 wl6 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
 Vpc6 pc6 0 pulse(0 {vdd} {start-pre-tr/2} {tr} {tr} {pre+lead+access+pcon-tr} {period})
-Vd06 d06 0 pulse(0 {vdd} {start+drive-tr/2} {tr} {tr} {lead+access-drive-tr} {3*period})
-Vd16 d16 0 pulse(0 {vdd} {second+drive-tr/2} {tr} {tr} {lead+access-drive-tr} {3*period})
+Vd06 d06 0 pulse(0 {vdd} {start+drive-tr/2} {tr} {tr} {pulse-tr} {3*period})
+Vd16 d16 0 pulse(0 {vdd} {second+drive-tr/2} {tr} {tr} {pulse-tr} {3*period})
 Xpbl6 bl6 pc6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 Xpblb6 blb6 pc6 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 Xdbl6 bl6 d06 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
