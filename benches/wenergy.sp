@@ -1,13 +1,16 @@
 * wenergy: write energy per flip of sram8t and sram6t, one word of 8 columns, column 0 of 8 rows
 .param tr=20p start=300p period=2n
-.param pre=20p drive=0 lead=20p restore=250p wlag=100p access=450p pcon=20p
+.param pre=20p drive=0 lead=20p restore=250p wlag=100p access=450p pcon=200p
 .param pulse={lead+access-drive} held=0 wbcut=1
 .param second={start+period}
 .param ramp={start+2*period}
-.param sink=25u sinkfor=700p cload=200f
+.param sink=25u sinkfor=450p cload=500f
 .csparam sinkcurrent={sink} sinkwindow={sinkfor} capacitor={cload}
-.csparam stop={start+2*period+sinkfor+300p}
+.csparam stop={start+2*period+1.5n}
 .csparam half={vdd/2}
+
+* the precharge returns pcon after the row inputs fall, 200 ps here against the write bench's 20 ps,
+* because the row drivers hold WL and R open up to 174 ps past their inputs (ss, -40 C)
 
 * drivers: ideal sources feed only their inputs and supplies
 .subckt buffer in out sup wn1=0.15u wp1=0.3u wn2=0.5u wp2=1.0u
@@ -19,8 +22,8 @@ Xp2 out mid sup sup sg13_lv_pmos w={wp2} l=0.13u ng=1
 
 * precharge device (gate low is on) with its gate driver, from an active-high input
 .subckt precharge line pcin pre gates
-Xpgn pcg pcin 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xpgp pcg pcin gates gates sg13_lv_pmos w=1.0u l=0.13u ng=1
+Xpgn pcg pcin 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xpgp pcg pcin gates gates sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xp line pcg pre pre sg13_lv_pmos w=1.0u l=0.13u ng=1
 .ends
 
@@ -43,10 +46,18 @@ Vroww8 roww8 0 {vdd}
 Vrowwb8 rowwb8 0 {vdd}
 Vrowwl8 rowwl8 0 {vdd}
 Vrowr8 rowr8 0 {vdd}
-Vw8in w8in 0 pulse({vdd} 0 {start-tr/2} {tr} {tr} {lead+restore+wlag-tr} {period})
-Vwb8in wb8in 0 pulse(0 {wbcut*vdd} {start-tr/2} {tr} {tr} {lead+restore-tr} {period})
-Vwl8in wl8in 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
-Vr8in r8in 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
+Vw8in w8in 0 pwl(0 {vdd} {start-tr/2} {vdd} {start+tr/2} 0
++ {start+lead+restore+wlag-tr/2} 0 {start+lead+restore+wlag+tr/2} {vdd}
++ {second-tr/2} {vdd} {second+tr/2} 0 {second+lead+restore+wlag-tr/2} 0 {second+lead+restore+wlag+tr/2} {vdd})
+Vwb8in wb8in 0 pwl(0 0 {start-tr/2} 0 {start+tr/2} {wbcut*vdd}
++ {start+lead+restore-tr/2} {wbcut*vdd} {start+lead+restore+tr/2} 0
++ {second-tr/2} 0 {second+tr/2} {wbcut*vdd} {second+lead+restore-tr/2} {wbcut*vdd} {second+lead+restore+tr/2} 0)
+Vwl8in wl8in 0 pwl(0 0 {start+lead-tr/2} 0 {start+lead+tr/2} {vdd}
++ {start+lead+access-tr/2} {vdd} {start+lead+access+tr/2} 0
++ {second+lead-tr/2} 0 {second+lead+tr/2} {vdd} {second+lead+access-tr/2} {vdd} {second+lead+access+tr/2} 0)
+Vr8in r8in 0 pwl(0 0 {start+lead-tr/2} 0 {start+lead+tr/2} {vdd}
++ {start+lead+access-tr/2} {vdd} {start+lead+access+tr/2} 0
++ {second+lead-tr/2} 0 {second+lead+tr/2} {vdd} {second+lead+access-tr/2} {vdd} {second+lead+access+tr/2} 0)
 Xw8 w8in w8 roww8 buffer wn1=0.3u wp1=0.6u wn2=1.0u wp2=1.0u
 Xwb8 wb8in wb8 rowwb8 buffer
 Xwl8 wl8in wl8 rowwl8 buffer
@@ -116,7 +127,9 @@ x8c7 bl8c7 blb8c7 wl8 r8 w8 wb8 rest8 0 sram8t
 
 * ---- sram6t word, the same arrangement ----
 Vrow6 row6 0 {vdd}
-Vwl6in wl6in 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
+Vwl6in wl6in 0 pwl(0 0 {start+lead-tr/2} 0 {start+lead+tr/2} {vdd}
++ {start+lead+access-tr/2} {vdd} {start+lead+access+tr/2} 0
++ {second+lead-tr/2} 0 {second+lead+tr/2} {vdd} {second+lead+access-tr/2} {vdd} {second+lead+access+tr/2} 0)
 Xwl6 wl6in wl6 row6 buffer wn1=0.3u wp1=0.6u wn2=1.0u wp2=2.0u
 
 Vpre6 pre6 0 {vdd}
@@ -171,10 +184,11 @@ Isblb8 blb8 0 pulse(0 {sink} {ramp+100p} 1p 1p {sinkfor} {4*period})
 Isbl6 bl6 0 pulse(0 {sink} {ramp+100p} 1p 1p {sinkfor} {4*period})
 Isblb6 blb6 0 pulse(0 {sink} {ramp+100p} 1p 1p {sinkfor} {4*period})
 
-* capacitor-only case: a capacitor from 0 V charged through the precharge device alone
+* capacitor-only case: a capacitor from 0 V charged through the precharge device alone, from the
+* start of the run to its end
 Vcvpre cvpre 0 {vdd}
 Vcvgates cvgates 0 {vdd}
-Vcvin cvin 0 pulse(0 {vdd} {ramp-tr/2} {tr} {tr} {sinkfor} {4*period})
+Vcvin cvin 0 pulse(0 {vdd} 200p {tr} {tr} {4*period} {8*period})
 Xcv cv cvin cvpre cvgates precharge
 Ccv cv 0 {cload}
 

@@ -8,7 +8,7 @@ import pytest
 
 import postrun
 from wolcellkit.measure.delay import read_waves
-from wolcellkit.measure.energy import (EnergyError, capacitor_check, check_state, delivered, error_pct, integral,
+from wolcellkit.measure.energy import (EnergyError, capacitor_check, check_closed, check_state, delivered, error_pct, integral,
                                        largest_error, least, least_saving, logged, restore_end, saving_pct,
                                        sink_capacitance, write_window)
 
@@ -231,9 +231,6 @@ def test_capacitance_outside_the_sink_window_fails():
         sink_capacitance(sunk(), "v(bl)", 25e-6, VDD, 0.0, 500 * PS, 1200 * PS)
 
 
-@pytest.mark.xfail(strict=True, reason="the bitline capacitance is taken from the sink's ramp without a check that row 0's word "
-                   "lines are closed; the deck's row inputs repeat every 2 ns and open them again while the sinks "
-                   "run, so the written cell drains BLB and cblb6t_ff reads 2.62 fF against 12.25 fF for BL at tt")
 def test_word_line_open_during_the_sink_fails(tmp_path):
     def reopened(waves):
         during = (waves["time"] > 4380 * PS) & (waves["time"] < 4900 * PS)
@@ -242,6 +239,16 @@ def test_word_line_open_during_the_sink_fails(tmp_path):
     rewrite(copy_run(tmp_path), reopened)
     done = postrun.run("wenergy", tmp_path)
     assert done.returncode == 1 and "v(wl6)" in done.stderr
+
+
+@pytest.mark.parametrize("peak, refused", [(0.19 * VDD, False), (0.21 * VDD, True)])
+def test_access_line_just_past_the_margin_during_the_sink(peak, refused):
+    waves = table(("v(wl8)", [(0, 0.0), (400, 0.0), (450, peak), (500, 0.0)]), stop_ps=1000.0)
+    if refused:
+        with pytest.raises(EnergyError, match="v\\(wl8\\) reaches"):
+            check_closed(waves, ["v(wl8)"], 300 * PS, 600 * PS, VDD)
+    else:
+        check_closed(waves, ["v(wl8)"], 300 * PS, 600 * PS, VDD)
 
 
 @pytest.mark.parametrize("error_pct_set", [0.99, 1.01])

@@ -1,6 +1,6 @@
 import sys
 
-from wolcellkit.measure.energy import (EnergyError, capacitor_check, check_state, delivered, edge, error_pct,
+from wolcellkit.measure.energy import (EnergyError, capacitor_check, check_closed, check_state, delivered, edge, error_pct,
                                        largest_error, least, least_saving, logged, require, saving_pct,
                                        sink_capacitance, waves, write_window)
 from wolcellkit.measure.environment import run_folder, supply
@@ -23,11 +23,13 @@ CELLS = {
         "row": ("roww8", "rowwb8", "rowwl8", "rowr8", "w8in", "wb8in", "wl8in", "r8in"),
         "lines": {"w": ("roww8", "w8in"), "wb": ("rowwb8", "wb8in"), "wl": ("rowwl8", "wl8in"),
                   "r": ("rowr8", "r8in")},
+        "accesses": ("v(wl8)", "v(r8)"),
     },
     "6": {
         "column": ("cell6", "hold6", "pre6", "gates6", "drv6", "pc6bl", "pc6blb", "d06in", "d16in"),
         "row": ("row6", "wl6in"),
         "lines": {"wl6t": ("row6", "wl6in")},
+        "accesses": ("v(wl6)",),
     },
 }
 
@@ -47,7 +49,7 @@ def nodes(cell: str) -> tuple[str, str]:
 def needed() -> list[str]:
     names = ["v(cvin)", "v(cv)", "v(cvpre)", "i(vcvpre)"]
     for cell, parts in CELLS.items():
-        names += [*inputs(cell), *bitlines(cell), *nodes(cell)]
+        names += [*inputs(cell), *bitlines(cell), *nodes(cell), *parts["accesses"]]
         for source in parts["column"] + parts["row"]:
             names += [f"v({source})", f"i(v{source})"]
     return names
@@ -134,6 +136,7 @@ def main() -> int:
         for cell, (_, second) in found.items():
             ramp = max(edge(table, name, vdd / 2, "fall", second.returned) for name in inputs(cell))
             sinking = ramp + SINK_DELAY
+            check_closed(table, CELLS[cell]["accesses"], sinking, sinking + printed["sinkwindow"], vdd)
             for line in LINES:
                 capacitance[f"{line}{cell}"] = sink_capacitance(table, f"v({line}{cell})", printed["sinkcurrent"],
                                                                 vdd, ramp, sinking, sinking + printed["sinkwindow"])

@@ -14,8 +14,8 @@ RESTORED = 0.99
 # a storage node lies within this share of vdd of its rail
 MARGIN = 0.2
 # the sink's capacitance is read between these shares of vdd on the line's fall
-UPPER = 0.9
-LOWER = 0.2
+UPPER = 0.95
+LOWER = 0.05
 
 
 class EnergyError(RuntimeError):
@@ -145,6 +145,19 @@ def sink_capacitance(table: dict[str, np.ndarray], line: str, sink: float, vdd: 
                           f"{instant(lower)}, outside the sink's window from {instant(start)} to "
                           f"{instant(stop)}")
     return sink * (lower - upper) / ((UPPER - LOWER) * vdd)
+
+
+def check_closed(table: dict[str, np.ndarray], lines: Iterable[str], start: float, stop: float, vdd: float) -> None:
+    """Refuses an access line that rises past MARGIN of vdd between start and stop, because an open
+    access lets the cell drain the line that a sink is timing."""
+    time = column(table, "time")
+    for line in lines:
+        values = column(table, line)
+        inside = (time >= start) & (time <= stop)
+        highest = max([level_at(table, line, start), level_at(table, line, stop), *values[inside]])
+        if highest > MARGIN * vdd:
+            raise EnergyError(f"{line} reaches {highest:.3f} V between {instant(start)} and {instant(stop)}, "
+                              f"so an access is open while the sinks time the bitlines")
 
 
 def capacitor_check(table: dict[str, np.ndarray], source: str, node: str, capacitor: float, vdd: float,
