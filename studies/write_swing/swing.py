@@ -32,6 +32,9 @@ CELLS = {
 }
 WRITE_FIGURES = ("delay_ps", "delay0_ps", "delay1_ps", "delay6t_ps", "delay6t0_ps", "delay6t1_ps", "written_pct",
                  "written6t_pct", "restore_slack_ps")
+# each write's driver input, and the access that writes through its bitline
+ENERGY_ACCESSES = {"8T": (("v(d08in)", "v(wl8)"), ("v(d18in)", "v(r8)")),
+                   "6T": (("v(d06in)", "v(wl6)"), ("v(d16in)", "v(wl6)"))}
 ENERGY_FIGURES = ("e8t0_fj", "e8t1_fj", "e6t0_fj", "e6t1_fj", "saving_pct", "bitline8t0_fj", "bitline8t1_fj",
                   "bitline6t0_fj", "bitline6t1_fj")
 
@@ -53,6 +56,13 @@ class Run:
     failures: dict[str, list[str]]
     swing: dict[str, tuple[float, float]]
     driven: dict[str, tuple[float, float]]
+
+
+@dataclass
+class Energy:
+    figures: dict[str, float]
+    reasons: list[str]
+    access: dict[str, tuple[float, float]]
 
 
 @dataclass
@@ -262,9 +272,41 @@ def mismatch(out: Path, bench: str, corner: str, pulses: list[str], count: int) 
                     for n in range(1, count + 1)} for pulse in pulses}
 
 
-def energies(out: Path, corners: list[str], pulses: list[str]) -> dict[tuple[str, str], tuple[dict, list[str]]]:
-    return {(corner, pulse): read_post(out / "spec" / ENERGY_BENCH / f"{corner}_pulse_{pulse}" / "post.log",
-                                       "wenergy")
+def access_delays(waves: dict[str, np.ndarray], vdd: float) -> dict[str, tuple[float, float]]:
+    """For each cell and write, ps from the driver's input falling to the access that writes through
+    the driven bitline rising at the cell, both at half vdd."""
+    found = {}
+    for cell, writes in ENERGY_ACCESSES.items():
+        delays = []
+        for driver, access in writes:
+            for name in (driver, access):
+                if name not in waves:
+                    raise StudyError(f"the waveforms hold no column {name}")
+            try:
+                on = crossing(waves["time"], waves[driver], vdd / 2, "fall", waves["time"][0])
+                delays.append((crossing(waves["time"], waves[access], vdd / 2, "rise", on) - on) * 1e12)
+            except DelayError as error:
+                raise StudyError(f"{access} after {driver}: {error}") from None
+        found[cell] = tuple(delays)
+    return found
+
+
+def read_energy(folder: Path) -> Energy:
+    deck = folder / "run.sp"
+    vdd = parameter(parameters(deck), "vdd", deck)
+    figures, reasons = read_post(folder / "post.log", "wenergy")
+    missing = [name for name in ENERGY_FIGURES if name not in figures]
+    if missing and not reasons:
+        raise StudyError(f"{folder / 'post.log'} prints no {', '.join(missing)} and gives no reason")
+    try:
+        waves = read_waves(folder / "wenergy.dat")
+    except DelayError as error:
+        raise StudyError(str(error)) from None
+    return Energy(figures, reasons, access_delays(waves, vdd))
+
+
+def energies(out: Path, corners: list[str], pulses: list[str]) -> dict[tuple[str, str], Energy]:
+    return {(corner, pulse): read_energy(out / "spec" / ENERGY_BENCH / f"{corner}_pulse_{pulse}")
             for corner in corners for pulse in pulses}
 
 
@@ -332,26 +374,37 @@ def sample_lines(samples: dict[str, dict[str, Run]]) -> list[str]:
     return lines
 
 
-def energy_lines(found: dict[tuple[str, str], tuple[dict, list[str]]]) -> list[str]:
-    lines = ["| corner | pulse | " + " | ".join(ENERGY_FIGURES) + " | reasons |", "|---" * (len(ENERGY_FIGURES) + 3) + "|"]
-    for (corner, pulse), (figures, reasons) in found.items():
-        values = [f"{figures[name]:.2f}" if name in figures else "-" for name in ENERGY_FIGURES]
-        lines.append(f"| {corner} | {pulse} | " + " | ".join(values) + f" | {'; '.join(reasons) if reasons else 'none'} |")
+def energy_lines(found: dict[tuple[str, str], Energy]) -> list[str]:
+    lines = ["| corner | pulse | " + " | ".join(ENERGY_FIGURES) + " | 8T access after its driver's input 0/1 (ps) | "
+             "6T access after its driver's input 0/1 (ps) | reasons |", "|---" * (len(ENERGY_FIGURES) + 5) + "|"]
+    for (corner, pulse), energy in found.items():
+        values = [f"{energy.figures[name]:.2f}" if name in energy.figures else "-" for name in ENERGY_FIGURES]
+        values += ["/".join(f"{delay:.0f}" for delay in energy.access[cell]) for cell in CELLS]
+        lines.append(f"| {corner} | {pulse} | " + " | ".join(values) +
+                     f" | {'; '.join(energy.reasons) if energy.reasons else 'none'} |")
     return lines
 
 
-def own_lines(found: dict, corners: list[str], choices: dict[str, Choice], default: str) -> list[str]:
+def saving_text(eight: Energy, six: Energy) -> str:
+    """The saving, or why there is none: a run that printed no energy gave its reason in the table above."""
+    if all(f"e8t{write}_fj" in eight.figures and f"e6t{write}_fj" in six.figures for write in (0, 1)):
+        return f"{own_saving(eight.figures, six.figures):.2f}"
+    return "none, a write printed no energy"
+
+
+def own_lines(found: dict[tuple[str, str], Energy], corners: list[str], choices: dict[str, Choice],
+              default: str) -> list[str]:
     lines = ["| corner | 8T pulse | e8t0_fj | e8t1_fj | bitline8t0_fj | bitline8t1_fj | 6T pulse | e6t0_fj | e6t1_fj | "
              "bitline6t0_fj | bitline6t1_fj | saving at own pulses (%) | saving at full swing (%) |",
              "|---" * 13 + "|"]
     for corner in corners:
-        eight, six = found[(corner, choices["8T"].pulse)][0], found[(corner, choices["6T"].pulse)][0]
-        full = found[(corner, default)][0]
-        row = [corner, choices["8T"].pulse] + [f"{eight[n]:.2f}" if n in eight else "-" for n in
+        eight, six = found[(corner, choices["8T"].pulse)], found[(corner, choices["6T"].pulse)]
+        full = found[(corner, default)]
+        row = [corner, choices["8T"].pulse] + [f"{eight.figures[n]:.2f}" if n in eight.figures else "-" for n in
                                                 ("e8t0_fj", "e8t1_fj", "bitline8t0_fj", "bitline8t1_fj")]
-        row += [choices["6T"].pulse] + [f"{six[n]:.2f}" if n in six else "-" for n in
+        row += [choices["6T"].pulse] + [f"{six.figures[n]:.2f}" if n in six.figures else "-" for n in
                                         ("e6t0_fj", "e6t1_fj", "bitline6t0_fj", "bitline6t1_fj")]
-        row += [f"{own_saving(eight, six):.2f}", f"{own_saving(full, full):.2f}"]
+        row += [saving_text(eight, six), saving_text(full, full)]
         lines.append("| " + " | ".join(row) + " |")
     return lines
 

@@ -260,3 +260,58 @@ def test_the_locked_corners_are_those_the_makefile_names():
     makefile = (Path(__file__).parent / "Makefile").read_text()
     locked = next(line.split(":=")[1].strip() for line in makefile.splitlines() if line.startswith("LOCKED"))
     swing.own_corners(Path(__file__).parents[2] / swing.LIMITS, locked.split(","))
+
+
+# the energy runs
+
+def write_energy_waves(folder: Path, lag: float, drop: str = "") -> None:
+    time = np.arange(0, 3000e-12, 1e-12)
+
+    def falls(at):
+        return ramp(time, [(0, VDD), (at - 10, VDD), (at + 10, 0), (at + 110, 0), (at + 130, VDD), (3000, VDD)])
+
+    def rises(*times):
+        points = [(0, 0)]
+        for at in times:
+            points += [(at - 10, 0), (at + 10, VDD), (at + 400, VDD), (at + 420, 0)]
+        return ramp(time, points + [(3000, 0)])
+
+    columns = {"time": time, "v(d08in)": falls(300), "v(d18in)": falls(1300), "v(d06in)": falls(300),
+               "v(d16in)": falls(1300), "v(wl8)": rises(400, 1400), "v(r8)": rises(300 + lag, 1300 + lag),
+               "v(wl6)": rises(410, 1410)}
+    columns.pop(drop, None)
+    np.savetxt(folder / "wenergy.dat", np.column_stack(list(columns.values())), header=" ".join(columns),
+               comments="")
+
+
+def make_energy_run(folder: Path, post: str, lag: float = 150.0) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(".param vdd=1.2\n")
+    (folder / "post.log").write_text(post)
+    write_energy_waves(folder, lag)
+    return folder
+
+
+ENERGY_POST = "".join(f"{name} = 10.0\n" for name in swing.ENERGY_FIGURES)
+
+
+def test_each_access_is_timed_from_its_drivers_input(tmp_path):
+    found = swing.read_energy(make_energy_run(tmp_path / "tt_pulse_120p", ENERGY_POST, lag=150.0))
+    assert found.access["8T"] == pytest.approx((100.0, 150.0), abs=0.01)
+    assert found.access["6T"] == pytest.approx((110.0, 110.0), abs=0.01)
+
+
+def test_a_missing_access_column_fails(tmp_path):
+    folder = make_energy_run(tmp_path / "run", ENERGY_POST)
+    write_energy_waves(folder, 150.0, drop="v(r8)")
+    with pytest.raises(StudyError, match="v\\(r8\\)"):
+        swing.read_energy(folder)
+
+
+def test_an_energy_missing_with_its_reason_is_kept_and_without_one_fails(tmp_path):
+    post = "".join(f"{name} = 10.0\n" for name in swing.ENERGY_FIGURES if name != "e8t1_fj")
+    failed = swing.read_energy(make_energy_run(tmp_path / "failed", post + "wenergy: 8T write 1, at its window's end\n"))
+    assert failed.reasons == ["8T write 1, at its window's end"]
+    assert swing.saving_text(failed, failed) == "none, a write printed no energy"
+    with pytest.raises(StudyError, match="prints no e8t1_fj and gives no reason"):
+        swing.read_energy(make_energy_run(tmp_path / "silent", post))
