@@ -342,6 +342,15 @@ def summary(grid: dict[str, dict[str, Run]], title: str) -> list[str]:
     return lines
 
 
+def swing_lines(grid: dict[str, dict[str, Run]]) -> list[str]:
+    corners = list(next(iter(grid.values())))
+    lines = ["| pulse | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for pulse, runs in grid.items():
+        lines.append(f"| {pulse} | " + " | ".join(f"{volts(least_swing(runs[corner], '8T'))}/"
+                                                   f"{volts(least_swing(runs[corner], '6T'))}" for corner in corners) + " |")
+    return lines
+
+
 def every_run(grid: dict[str, dict[str, Run]], key: str) -> list[str]:
     lines = [f"| pulse | {key} | " + " | ".join(WRITE_FIGURES) +
              " | 8T swing 0/1 (V) | 8T at driver off 0/1 (V) | 6T swing 0/1 (V) | 6T at driver off 0/1 (V) | failures |",
@@ -455,6 +464,7 @@ def results(arguments: argparse.Namespace) -> tuple[list[str], dict[str, Choice]
                     f"{span([least_swing(run, cell) for run in grid[choice.pulse].values()])} | "
                     f"{sample_worst[0]:.1f} ps (sample {sample_worst[1]}) | {', '.join(choice.refused) or 'none'} |")
     text += ["", "## Pulse grid at the locked corners", ""] + summary(grid, "corners")
+    text += ["", "Least swing of the two writes, 8T/6T, in V:", ""] + swing_lines(grid)
     text += ["", "## Crossings", ""] + summary(crossed, "corners") + [""]
     for cell in CELLS:
         clearing = candidates(crossed, cell)

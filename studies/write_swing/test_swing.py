@@ -315,3 +315,11 @@ def test_an_energy_missing_with_its_reason_is_kept_and_without_one_fails(tmp_pat
     assert swing.saving_text(failed, failed) == "none, a write printed no energy"
     with pytest.raises(StudyError, match="prints no e8t1_fj and gives no reason"):
         swing.read_energy(make_energy_run(tmp_path / "silent", post))
+
+
+def test_the_swing_table_gives_each_cells_least_swing_by_corner():
+    first, second = run(), run()
+    first.swing = {"8T": (1.2, 1.1), "6T": (0.9, 1.25)}
+    lines = swing.swing_lines({"120p": {"tt": first, "ss_hot": second}})
+    assert lines[0] == "| pulse | tt | ss_hot |"
+    assert lines[2] == "| 120p | 1.100/0.900 | 1.200/1.200 |"
