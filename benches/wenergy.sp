@@ -41,7 +41,8 @@ Xdblb blb g1 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 * ---- sram8t word ----
 * row driver of the selected row, each line on a supply of its own. W's input returns wlag after
-* WB's, and W's load slows its edge, so that W returns after WB on a slow edge.
+* WB's, and W's load slows its edge, so that W returns after WB on a slow edge. R's driver is twice
+* WL's because R runs beside W, which falls as R rises (0.74 fF a cell between them).
 Vroww8 roww8 0 {vdd}
 Vrowwb8 rowwb8 0 {vdd}
 Vrowwl8 rowwl8 0 {vdd}
@@ -61,7 +62,7 @@ Vr8in r8in 0 pwl(0 0 {start+lead-tr/2} 0 {start+lead+tr/2} {vdd}
 Xw8 w8in w8 roww8 buffer wn1=0.3u wp1=0.6u wn2=1.0u wp2=1.0u
 Xwb8 wb8in wb8 rowwb8 buffer
 Xwl8 wl8in wl8 rowwl8 buffer
-Xr8 r8in r8 rowr8 buffer
+Xr8 r8in r8 rowr8 buffer wn1=0.3u wp1=0.6u wn2=1.0u wp2=2.0u
 
 * column 0: precharge, gate drivers and write drivers on supplies of their own
 Vpre8 pre8 0 {vdd}
