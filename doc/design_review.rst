@@ -68,7 +68,11 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - medium
      - Both directions are measured with the array's own driver and swing, and ``saving_pct`` is
        the smaller saving. The design notes, section 4, set what the bench must count.
-     - open. The wenergy bench is not built (brief:bench:write_energy).
+     - covered. The wenergy bench writes both directions with the block's own drivers at full swing
+       and prints ``saving_pct`` as the smaller saving. In the clean-clone CI run of commit 4d698c0
+       (design notes, section 4) the 8T costs 22.5 to 26.6 % more than the 6T writing 1 to 0 and
+       39.0 to 45.5 % more writing 0 to 1, so ``saving_pct`` is -39.04 to -45.49 %. A capacitor-only
+       case checks the integral against C x vdd x dV in every run (at most 0.388 %).
    * - DR-6
      - About 1,000 PSP transistors at about 27 ms a timepoint take 4 to 9 min a corner. The R-line
        fault reruns all seven corners serially on one core after every other check, which comes
@@ -154,14 +158,16 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - The write energy bench budgets the whole word write, row lines included, and runs the
        array's own sequence. ``saving_pct`` is the smaller direction. The write scheme is revised
        before the array is drawn (design notes, section 4), and the revision is DR-11 to DR-13.
-     - open: not built yet. Schematic run in studies/review_cases, run 2026-12-25
-       (``make studies``), tt 27 C, 10 fF bitlines, NMOS drivers and PMOS precharge of W/L
-       1.0/0.13 um, restore counted. Against the 6T's 38.1 fJ, the 8T write 1 costs 42.9 fJ
-       (12.7 % more). The 8T write 0 by the two-phase sequence costs 53.6 fJ (40.8 % more), of
-       which 19.1 fJ restores the BLB that phase 1 discharged. By the write-0 mode alone it costs
-       34.5 fJ (9.4 % less). The case holds, and the stretch row write_energy_saving (40 %) is out
-       of reach with the planned scheme. Pending rows brief:bench:write_energy and
-       brief:block:array8x8.
+     - covered for the one-pulse word write that replaced the two-phase one (DR-11): the wenergy
+       bench runs it on the extracted cells, and in the clean-clone CI run of commit 4d698c0 (design
+       notes, section 4) the 8T costs more than the 6T in both directions at every corner. The first
+       schematic run, in studies/review_cases (run 2026-12-25 of ``make studies``), tt 27 C, 10 fF
+       bitlines, NMOS drivers and PMOS precharge of W/L 1.0/0.13 um, restore counted, was of the
+       two-phase write. Against the 6T's 38.1 fJ, the 8T write 1 costs 42.9 fJ (12.7 % more). The 8T
+       write 0 by the two-phase sequence costs 53.6 fJ (40.8 % more), of which 19.1 fJ restores the
+       BLB that phase 1 discharged. By the write-0 mode alone it costs 34.5 fJ (9.4 % less). The
+       case holds, and the stretch row write_energy_saving (40 %) is out of reach with the planned
+       scheme. Pending row brief:block:array8x8.
    * - DR-11
      - Writing zeros first drains BL. Phase A opens WL on the whole row while BL stays high on the
        1-columns, so every cell going from 0 to 1 is read through N3 and N2 until phase B. In the
@@ -172,14 +178,17 @@ case yet, the last column says "open" and names the row of signoff/pending that 
        bitline low on each column, and the feedback is restored while the accesses are still
        open. Restoring it after the accesses close failed to write 1 at ss, -40 C in the review's
        run.
-     - The write bench runs the one-pulse word write with the restore while the accesses are
-       open. In the clean-clone CI run of commit 49f8267 both cells wrote both values at every
-       locked corner, and at ss, -40 C the 8T wrote 0 in 175.9 ps and 1 in 108.3 ps from W
-       falling (design notes, section 10). A restore after the accesses close, run in
-       studies/write_timing, lost the 1 at ff and sf but not at ss, -40 C, so the review's
-       failing corner was not reproduced on the extracted cells. Still open for energy and the
-       block: the wenergy bench in both directions and the pattern test
-       (brief:bench:write_energy, brief:bench:pattern_test, brief:block:array8x8).
+     - The write bench runs the one-pulse word write with the restore while the accesses are open.
+       In the clean-clone CI run of commit 49f8267 both cells wrote both values at every locked
+       corner, and at ss, -40 C the 8T wrote 0 in 175.9 ps and 1 in 108.3 ps from W falling (design
+       notes, section 10). A restore after the accesses close, run in studies/write_timing, lost the
+       1 at ff and sf but not at ss, -40 C, so the review's failing corner was not reproduced on the
+       extracted cells. The wenergy bench runs the same write with transistor-level drivers on a
+       word of eight columns, and in the clean-clone CI run of commit 4d698c0 (design notes,
+       section 4) the 8T costs 53.36 to 54.23 fJ writing 1 to 0 (22.5 to 26.6 % more than the 6T) and 57.83
+       to 62.75 fJ writing 0 to 1 (39.0 to 45.5 % more), against the review's 9 % less and 13 to
+       15 % more. Three attempts at the saving are in the design notes, section 4. Still open for the
+       block: the pattern test (brief:bench:pattern_test, brief:block:array8x8).
    * - DR-12
      - A write of 0 with the cut has no swing threshold. In the review's schematic runs at ss,
        -40 C, 0.66 V of swing writes in 3.8 ns, 0.78 V in 0.87 ns and a full swing in 0.15 ns. The
@@ -189,10 +198,12 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - The swing is the smallest at which the block's own write meets the write delay row with
        20 % margin at every corner and sample. The write bench measures at that swing and with
        that driver.
-     - partly covered. The write bench measures the block's own write with transistor drivers at
-       full swing, the fallback, and meets the row with 199.1 ps at ss, 125 C in the clean-clone
-       CI run of commit 49f8267, under the 240 ps that leaves 20 % margin. The swing study and
-       the write bench at the chosen swing are open (brief:bench:write_energy).
+     - covered. studies/write_swing swept the write driver's pulse from 30 to 470 ps at the seven
+       locked corners, the eight crossings and 30 samples at tt (commit f814eef, 2026-12-25). Every
+       pulse that meets 240 ps takes the bitline to ground, so the swing is full, the fallback. The
+       write bench and the wenergy bench both run at full swing, and the write bench meets the row
+       with 199.1 ps at ss, 125 C in the clean-clone CI run of commit 4d698c0 (design notes,
+       section 4).
    * - DR-13
      - The latches and the delay chain are not row lines (about 160 fJ a cycle for a 47-stage
        chain). Charged whole to one column they swamp the 6T's 38.1 fJ, and left out they make the
@@ -201,8 +212,11 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - Each figure is split into a column part and a row part, with the row lines divided by 8 for
        both cells. The latches and the chain are printed apart as word energy per bit and left out
        of the saving.
-     - open: not built yet. The wenergy bench's printed parts will cover it
-       (brief:bench:write_energy).
+     - partly covered. The wenergy bench prints each figure's column part and row part (the row
+       lines and their drivers over 8), the written cell's supply and the bitline part, and the
+       clean-clone CI run of commit 4d698c0 (design notes, section 4) gives the row part as 16.2 to
+       17.4 fJ for the 8T and 4.8 to 4.9 fJ for the 6T. The latches and the delay chain are not
+       drawn yet, so they are not in the bench and not printed (brief:block:array8x8).
    * - DR-14
      - A latch closed on the rising edge of CLK is transparent again at the falling edge. At a
        2 ns period and 50 % duty CLK falls inside the write at ss, -40 C, and the pattern bench's
@@ -279,10 +293,11 @@ benches". Severity follows the scale above.
        and 1.08 V. The timing was mended: W returns 100 ps after WB on a 100 ps edge. That
        crossing stays as the project's row write_delay_low_supply.
      - covered by ``test_target_that_dips_back_through_its_level_is_timed_at_its_last_crossing``
-       (the case above, timed at 314 ps), ``test_falling_target_kicked_back_after_its_edge_is_timed_at_its_return``,
+       (the case above, timed at 314 ps),
+       ``test_falling_target_kicked_back_after_its_edge_is_timed_at_its_return``,
        ``test_last_crossing_takes_only_the_window`` and the restore slack's tests in
-       tests/test_delay.py. The clean-clone CI run of commit 61c63fe meets write_delay with 199.1
-       ps at ss, 125 C and write_delay_low_supply with 232.5 ps. The trials of W's return are in
+       tests/test_delay.py. The clean-clone CI run of commit 61c63fe meets write_delay with 199.1 ps
+       at ss, 125 C and write_delay_low_supply with 232.5 ps. The trials of W's return are in
        studies/write_timing, section "W's return".
    * - CR-4
      - The 8T's N-curve was taken at QB alone, with R open. The 8T is not symmetric (P3 in series

@@ -56,7 +56,7 @@ Each row there names the item and its reason.
 | `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
 | `make pending` | prints the open items |
 | `make mc N=300` | the build, then N mismatch samples of the snm bench at tt (`signoff sim ... snm --samples N`) and a table of each figure's mean, sigma, worst sample and mean minus 6 sigma (`wolcellkit.measure.mc`) |
-| `make studies` | studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan; studies/sizing: the sizing sweep and the 8T's other wirings; studies/leakage: hold leakage of both cells over temperature and the 8T's devices alone at its bias). studies/crossings, studies/loads and studies/write_timing are run by the `signoff sim` commands in their READMEs |
+| `make studies` | studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan; studies/sizing: the sizing sweep and the 8T's other wirings; studies/leakage: hold leakage of both cells over temperature and the 8T's devices alone at its bias). studies/crossings, studies/loads and studies/write_timing are run by the `signoff sim` commands in their READMEs, studies/write_swing by `make -C studies/write_swing` and studies/sizing/energy by the make targets in its README |
 | `make bitcells` | the netlists and layouts of sram6t and sram8t alone (the weak pull-down fault's build) |
 | `make release` | refused while `signoff/pending` holds a row; then `signoff run --release` |
 
@@ -70,9 +70,9 @@ Each row there names the item and its reason.
 | `src/wolcellkit/primitives.py` | parameters of the primitives, their nets and the table of demonstration cells |
 | `src/wolcellkit/circuits/` | Hdl21 generators and the netlist writer |
 | `src/wolcellkit/layout/` | drawing helpers, the primitives, one module a cell, the GDS writer, pictures |
-| `src/wolcellkit/measure/` | figures from simulator output: the butterfly SNM (`snm.py`), the N-curve (`ncurve.py`), write delays (`delay.py`), read current (`read.py`), hold leakage (`leakage.py`), the run folder and supply of a post script (`environment.py`) and the Monte Carlo summary (`mc.py`) |
-| `benches/` | ngspice decks that signoff runs on the extracted cells (snm, ncurve, write, read, leakage); `post/` turns their data files into figures |
-| `studies/` | runs outside CI: the sizing sweep, the crossings, the review cases, the bitline load per row, the write timing, the leakage over temperature |
+| `src/wolcellkit/measure/` | figures from simulator output: the butterfly SNM (`snm.py`), the N-curve (`ncurve.py`), write delays (`delay.py`), read current (`read.py`), hold leakage (`leakage.py`), write energy (`energy.py`), the run folder and supply of a post script (`environment.py`) and the Monte Carlo summary (`mc.py`) |
+| `benches/` | ngspice decks that signoff runs on the extracted cells (snm, ncurve, write, read, leakage, wenergy); `post/` turns their data files into figures |
+| `studies/` | runs outside CI: the sizing sweep, the crossings, the review cases, the bitline load per row, the write timing, the write swing, the sizes for write energy, the leakage over temperature |
 | `signoff/` | the configuration, the locked specification and the open items |
 | `tests/` | pytest; `cases/` own inputs; `faults/` deliberate test bugs for the faults check |
 | `doc/` | design notes and the design review table |

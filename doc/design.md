@@ -120,9 +120,9 @@ P2 and P1 sit a widened contact pitch apart. That places N2, and so the whole NM
 further along than the NMOS chain alone would need. Across (3.120 um): N1 and N5 are 0.80 um wide,
 the gap between the chains holds two Metal1 runs and the NMOS-to-PMOS well spacing (NW.c + NW.d,
 0.62 um), and the WB contact and the VDD rail sit above the PMOS chain. The sizes are the plan's
-first ones. The sizing study (studies/sizing) kept them. Its row with q_trip 0.3, where P2 and P3
-are both 0.30 um, draws the lone 8T with its ties in 9.25 um2 against 9.64 um2 with the same SNM
-margin, and is the candidate to revisit once the write-energy bench exists.
+first ones. The sizing study (studies/sizing) kept them, and the energy study of section 4 kept
+them again. Its row with q_trip 0.3, where P2 and P3 are both 0.30 um, draws the lone 8T in
+9.25 um2, but that drawing breaks Gat.b and M1.b (section 4, "Sizes").
 
 ## 3. The 8x8 block: when inputs are sampled, and how phases are timed
 
@@ -139,25 +139,217 @@ bench (brief:bench:pattern_test). They answer review cases RC-1 and RC-2 of the 
 
 The behavioural Verilog view (brief:view:verilog) models the same edge and the same DOUT hold.
 
-## 4. Write energy: what the bench must count
+## 4. Write energy
 
-These rules bind the write energy bench (`wenergy`, pending row brief:bench:write_energy) and the
-block's write scheme (brief:block:array8x8). They answer review case RC-3 of the design review.
+The write energy bench (`benches/wenergy.sp`) writes one word of eight columns in the block's
+one-pulse word write (section 10) and integrates the energy of every source over each write. It
+runs the 8T and the 6T side by side in the same arrangement, on the extracted cells, and prints
+both directions for both cells. The stretch row write_energy_saving holds `saving_pct`, the
+smaller of the two directions' savings against the 6T (design review DR-5).
 
-- The bench budgets the whole two-phase word write of the block (plan section 7): precharge, phase 1
-  with R high on the whole selected row, phase 2 with W low, WB high and WL high, then the restore.
-  Energy from every source is counted, row-line drivers included.
-- A cell that goes from 1 to 0 sees R rise in phase 1 like every cell on its row. Its precharged BLB
-  then discharges through N4 and its pull-down stack. The bench runs that sequence, not the
-  section-3 write-0 mode with R held off.
-- `saving_pct` is the smaller of the two directions' savings against the 6T (design review DR-5).
+### Arrangement
 
-The schematic study of section 5 gives the first figures. With the planned scheme the 8T costs
-more than the 6T in both directions, so the stretch row write_energy_saving (40 %) is out of reach.
-Before the block is drawn the write scheme is to be revised. One candidate, not yet simulated: write
-the 0s first (phase 2 before phase 1), so that when R rises the cells that took a 0 hold QB high and
-their N4 draws nothing from BLB. Write 1 stays a ratioed write; its cost is set by P1 against N4 and
-by the BLB swing.
+Column 0 carries all eight rows: the written cell in row 0 and seven cells in hold storing
+1 0 1 0 1 0 1. Columns 1 to 7 carry the written row only and take the same value as column 0, so
+every row line is loaded by eight extracted cells. The first write flips every cell of the word
+from 1 to 0 with BL driven low, and the second flips it back with BLB driven low. The 6T word is
+built the same way, with WL in place of the four row lines. Every driver is at transistor level,
+and ideal sources appear only as the drivers' inputs and supplies. The hold rows' lines stand on
+their rails.
+
+| driver | devices (W in um, L 0.13 um) | input |
+|---|---|---|
+| row line WB, WL, R (8T) | two inverters, 0.15/0.30 then 0.5/1.0 (NMOS/PMOS) | ideal, 20 ps edges |
+| row line W (8T) | two inverters, 0.3/0.6 then 1.0/1.0 | ideal, 20 ps edges |
+| word line WL (6T) | two inverters, 0.3/0.6 then 1.0/2.0, for twice the 8T's WL load | ideal, 20 ps edges |
+| precharge, each bitline | PMOS 1.0, gate driven by an inverter 0.3/0.3 | ideal, active high |
+| write driver, each bitline | NMOS 1.0, gate driven by an inverter 0.3/0.6 | ideal, active low |
+
+The timing is the write bench's (section 10) at the inputs. W's input returns 100 ps after WB's,
+and the W line, the heaviest row line, returns on an edge of about 100 ps at tt. The precharge comes
+back 200 ps after the row inputs fall, against the write bench's 20 ps, because the row drivers
+keep WL and R open up to 174 ps past their inputs (ss, -40 C).
+
+### What is counted
+
+Each write's window opens 100 ps before the driven bitline's precharge turns off. It closes when
+both bitlines of column 0 are back within 1 % of vdd. Energy from each source is integrated over
+the window and split into parts.
+
+| part | sources |
+|---|---|
+| column part | column 0's written cell, its seven hold cells, the precharge devices and their gate drivers, the write drivers, and their ideal inputs |
+| row part | the four row drivers of the 8T (the 6T: one), their inputs, divided by the eight bits of the word |
+| cell supply | the written cell's own VDD alone |
+| bitline part | the precharge devices' supply of column 0 |
+
+A figure per bit is the column part plus the row part. The block's input latches and delay chain
+are not in the bench, since they are not drawn yet (brief:block:array8x8). A 6T block would need
+them alike, so they are left out of the saving.
+
+### Second methods
+
+Two checks run in every run of the bench, each a row of the project's configuration.
+
+| check | method | limit | row |
+|---|---|---|---|
+| energy integral | a 500 fF capacitor charged from 0 V through the precharge device alone, over the whole run; the supply's energy against C x vdd x dV with dV from the same run | 1 % | wenergy_capacitor_check |
+| bitline part | each bitline's capacitance from a 25 uA sink after both writes (its fall from 95 % to 5 % of vdd); the bitline part of each write against C_BL x vdd x dV, dV from vdd to the line's least voltage in the window | 10 % | wenergy_bitline_check |
+
+The bitline part reads 3.3 to 8.6 % above the hand value. Most of the excess is the precharge
+device's own channel and overlap charge. At turn-off it lifts the bitlines by up to 0.10 V (tt,
+27 C), and the write driver then dumps that charge. A 0.5/1.0 um gate driver on the precharge
+device lifted them by 0.12 V and gave 10.66 % at ff, 125 C (hand runs of the deck of commit
+71ace43 with that gate driver put back, 2026-12-25). The 0.3/0.3 um driver both passes the check and
+saves about 5 fJ a write in either cell. The capacitor ends at 1.18 V, so its check covers 99 % of
+a full charge.
+
+### Results
+
+Results on the extracted cells, from the clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`) of
+commit 4d698c0, 2026-12-25, signoff 1.6c. Energies are per bit and per flip, at full swing.
+
+| corner | 8T, 1 to 0 | 8T, 0 to 1 | 6T, 1 to 0 | 6T, 0 to 1 | saving, 1 to 0 | saving, 0 to 1 | saving_pct |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 53.53 fJ | 59.59 fJ | 42.86 fJ | 42.05 fJ | -24.91 % | -41.72 % | -41.72 % |
+| tt, -40 C | 53.53 fJ | 59.71 fJ | 42.89 fJ | 42.11 fJ | -24.81 % | -41.81 % | -41.81 % |
+| tt, 125 C | 53.81 fJ | 59.95 fJ | 43.19 fJ | 42.39 fJ | -24.57 % | -41.45 % | -41.45 % |
+| ss, -40 C | 53.36 fJ | 57.83 fJ | 42.16 fJ | 41.49 fJ | -26.58 % | -39.39 % | -39.39 % |
+| ss, 125 C | 53.50 fJ | 57.98 fJ | 42.38 fJ | 41.70 fJ | -26.25 % | -39.04 % | -39.04 % |
+| ff, -40 C | 53.71 fJ | 62.09 fJ | 43.60 fJ | 42.68 fJ | -23.17 % | -45.49 % | -45.49 % |
+| ff, 125 C | 54.23 fJ | 62.75 fJ | 44.27 fJ | 43.32 fJ | -22.49 % | -44.84 % | -44.84 % |
+
+The 8T costs more than the 6T in both directions at every corner. The stretch row
+write_energy_saving (at least 40 %) is missed by 85.49 points at its worst corner (ff, -40 C).
+Both second methods hold at every corner of the same run.
+
+| corner | capacitor check | bitline check | BL / BLB, 8T | BL / BLB, 6T |
+|---|---|---|---|---|
+| tt, 27 C | 0.374 % | 7.91 % | 8.02 / 7.20 fF | 7.23 / 6.92 fF |
+| tt, -40 C | 0.374 % | 7.87 % | 7.98 / 7.17 fF | 7.20 / 6.88 fF |
+| tt, 125 C | 0.375 % | 8.20 % | 8.09 / 7.26 fF | 7.30 / 7.00 fF |
+| ss, -40 C | 0.361 % | 7.37 % | 8.09 / 7.26 fF | 7.30 / 7.00 fF |
+| ss, 125 C | 0.366 % | 7.64 % | 8.21 / 7.36 fF | 7.42 / 7.13 fF |
+| ff, -40 C | 0.388 % | 8.44 % | 7.87 / 7.08 fF | 7.10 / 6.76 fF |
+| ff, 125 C | 0.388 % | 8.57 % | 7.97 / 7.16 fF | 7.19 / 6.87 fF |
+
+The sinks drain BL and BLB together, so their capacitance leaves out the coupling between the two
+bitlines (0.66 fF a cell in the 8T's extraction). That coupling moves no net charge from the
+precharge supply, which restores both lines, so the sink's figure is the one that the energy
+needs. The write bench's stand-in loads (studies/loads, 10.4 fF on the 8T's BL for seven rows) are
+measured against the other bitline held at vdd and include the coupling, which suits a delay bench.
+
+### Where the energy goes
+
+The parts at tt, 27 C and at the worst corner, ff, -40 C, from the same run (fJ):
+
+| part | 8T, 1 to 0 | 8T, 0 to 1 | 6T, 1 to 0 | 6T, 0 to 1 |
+|---|---|---|---|---|
+| column part, tt | 37.18 | 42.31 | 37.98 | 37.20 |
+| of which the written cell's supply | 3.58 | 8.67 | 5.59 | 5.52 |
+| of which the bitline part | 19.14 | 19.09 | 17.91 | 17.21 |
+| row part per bit, tt | 16.36 | 17.29 | 4.88 | 4.85 |
+| total, tt | 53.53 | 59.59 | 42.86 | 42.05 |
+| column part, ff, -40 C | 37.47 | 44.88 | 38.71 | 37.79 |
+| of which the written cell's supply | 3.79 | 11.31 | 6.31 | 6.10 |
+| of which the bitline part | 18.90 | 18.70 | 17.60 | 16.89 |
+| row part per bit, ff, -40 C | 16.24 | 17.21 | 4.89 | 4.89 |
+| total, ff, -40 C | 53.71 | 62.09 | 43.60 | 42.68 |
+
+Each row line of the word, driver and input included, at tt (fJ a word, 1 to 0 / 0 to 1): W 41.24
+/ 49.00, R 37.08 / 42.30, WL 31.66 / 28.31, WB 20.89 / 18.69, against the 6T's WL at 39.03 /
+38.80.
+
+- Writing 1 to 0, the column parts of the two cells are equal within 0.8 fJ. The cut lets Q fall
+  with no fight, so the 8T's own supply delivers 2 fJ less than the 6T's, but the bitline still
+  swings fully and the precharge restores it. The row part, 11.5 fJ more than the 6T's, makes up
+  the whole difference of 10.7 fJ.
+- Writing 0 to 1 is a ratioed write in both cells, and the 8T adds 5.1 fJ in the column. BL, the
+  undriven line, falls to 0.44 V in the 8T against 0.55 V in the 6T, because Q cannot rise through
+  P3 while WB holds it off, and the cell's supply recharges BL through N3 once WB returns (8.67 fJ
+  against 5.52 fJ at tt).
+- The row part is four lines against one. Each 8T line costs half to all of what the 6T's WL
+  costs, though the WL drives twice the gates, because the lines run side by side on Metal3 across the cell (1.23 to 1.26 fF
+  of wiring a cell each) and W falls beside R as R rises (0.74 fF a cell between them), which
+  doubles their coupling. W alone, with N5's 0.80 um gate, costs more than the 6T's WL.
+- The 6T's whole write costs 42 to 44 fJ. A 40 % saving needs the 8T at 25 to 27 fJ, which is
+  less than its column part at zero bitline swing (the precharge and driver gates, 14.5 fJ at tt)
+  plus its row part (16.4 fJ). The row is out of reach of the cell's sizes and the write's swing,
+  and would need fewer row lines.
+
+"Low Power High Performance SRAM cell" (section "Simulation results and discussions", Table 1)
+gives the write power of the proposed cell as 6.940 uW (0 to 1) and 6.847 uW (1 to 0) against
+30.699 and 30.695 uW for its 6T, 77.4 % and 77.7 % less. Those figures are for the cells alone in
+another process, as power with no stated cycle, and are given for context only. The closest basis
+here is the written cell's supply alone, where the 8T draws 36 % less than the 6T writing 1 to 0 and
+57 % more writing 0 to 1 at tt.
+
+### Write swing
+
+The swing is full at both cells, the fallback of the design review's rule (DR-12), and the write
+bench and the energy bench run with the driver on for the whole access (470 ps). At full swing the
+write bench gives 199.1 ps at ss, 125 C, 40.9 ps under the 240 ps aim and 100.9 ps under the row's
+300 ps, and 232.5 ps at ss, -40 C and 1.08 V (clean-clone CI run of 4d698c0). studies/write_swing
+swept the driver's pulse from 30 to 470 ps at the seven locked corners, the eight crossings and 30
+samples at tt (commit f814eef, 2026-12-25, signoff 1.6c). Every pulse that meets 240 ps at every
+locked corner takes the driven bitline to ground, because the 1.0 um driver empties a bitline in
+well under 120 ps. The shortest such pulse is 120 ps for the 8T (199.5 ps at ss, 125 C, 40.5 ps
+under 240 ps and 100.5 ps under the row's 300 ps; all 30 samples met, worst 153.0 ps) and 80 ps for
+the 6T (211.3 ps). A smaller swing comes only with a pulse at which the write misses. A shorter
+pulse is not adopted, because it changes the drive and not the swing, it misses at three crossings
+below 140 ps, and in the energy bench of commit 71ace43 the row drivers brought R to the cell 129
+to 194 ps after the driver's input, so a 120 ps pulse ended before R opened and the 8T's write 1 did not flip at
+ff, 125 C.
+
+### Sizes
+
+The sizes are kept (8t_06, section 1). studies/sizing/energy drew 13 candidates with the layout
+generator, checked them with signoff's DRC and LVS and ran every bench on the extracted cell, at
+commit f315f53, 2026-12-25, signoff 1.6c. Every row of the current sizes holds with at least 22 %
+margin at its worst corner: write delay at 1.08 V 232.5 ps (ss, -40 C), read SNM 197.9 mV and hold
+SNM 401.1 mV (ff, 125 C), write delay 199.1 ps (ss, 125 C), write trip 636.9 mV, read current
+54.42 uA and hold leakage 0.0667 nA. The lone 8T is 9.64 um2 and the 6T 7.60 um2.
+
+| candidate | change | area | saving_pct, worst corner | why not chosen |
+|---|---|---|---|---|
+| 8t_06 | none | 9.64 um2 | -45.5 % | chosen |
+| q25, q29 | q_trip 0.25, 0.29 | 9.64 um2 | -45.8, -46.0 % | no saving |
+| 8t_08 | q_trip 0.3 (P2 = P3) | 9.25 um2 | -44.9 % | Gat.b and M1.b errors in the drawing |
+| n5_n1wide | N5 0.60 um, N1 1.20 um | 11.26 um2 | -45.1 % | area |
+| n5_q20 | N5 0.60 um, N1 0.80 um | 10.04 um2 | -41.0 % | area over the cell_area row |
+| n5n1_70 | N1 = N5 = 0.70 um | 9.64 um2 | -44.1 % | read SNM margin 21 %, 1.4 points of saving |
+
+A higher trip of Q's inverter does not lower the energy, because WB holds P3 off for the first
+250 ps and the cell flips inside that time. A narrower N5 saves most when N1 and N5 differ in
+width, and the study traces that to the W and R tracks standing further apart in the taller cell
+rather than to N5's gate. A weaker P1 needs a longer gate than the kit's minimum width allows at
+0.15 um, and neither `Sram8tSizing` nor the layout draws a gate length per device. With P2 as wide
+as P3 the generator draws the 8T with Gat.b and M1.b errors, which tests/misses.md lists. The area
+of 9.25 um2 that the schematic sweep gave for that sizing (section 2) is the area of that failing
+drawing.
+
+### Attempts
+
+The stretch row stays unmet after these attempts. Each figure is `saving_pct` at its worst corner
+of the seven.
+
+| attempt | what changed | saving_pct | run |
+|---|---|---|---|
+| as built | the one-pulse word write at full swing, sizes 8t_06 | -45.49 % (ff, -40 C) | clean-clone CI run of 4d698c0 |
+| 1, swing | the write driver's pulse cut to 120 ps (8T) and 80 ps (6T) | -37.57 % at tt, with the 8T's write 1 failing at ff, 125 C; the swing stays full | studies/write_swing, f814eef (bench of 71ace43) |
+| 2, sizes | 13 candidates; the best that passes, N5 0.60 um (n5_q20) | -41.0 % (ff, -40 C), 10.04 um2 | studies/sizing/energy, f315f53 |
+| 3a, sequence | WB left low through the write, so only N5 is cut | -28.02 % (ss, -40 C) | `signoff sim signoff/wolcellkit.toml wenergy --at wbcut=0`, 60d6061 |
+| 3b, sequence | the undriven bitline's precharge held on through the write | -43.40 % (ff, -40 C) | `signoff sim signoff/wolcellkit.toml wenergy --at held=1`, 60d6061 |
+
+Attempt 3a keeps P3 on, so Q rises with QB's fall when writing 1, BL falls to 0.55 V as in the 6T,
+and the WB line no longer switches. The write bench meets write_delay with it (202.5 ps at
+ss, 125 C, and 235.7 ps at ss, -40 C and 1.08 V, `signoff sim signoff/wolcellkit.toml write --at
+wbcut=0` at 60d6061, 2026-12-25). It is the best figure reached, still 68 points short, and it is
+not adopted, because it changes the cell's modes (section 1) and leaves P3 without a function,
+which the design review must see first. Attempt 3b saves 0.8 to 1.7 fJ a write in both cells at tt (8T 52.78 / 57.86 fJ,
+6T 42.09 / 40.81 fJ) and moves `saving_pct` by 2.1 points at its worst corner. Its bitline check
+fails by design, because the held line draws the cell's current from the precharge without
+falling.
 
 ## 5. Schematic study of the review cases
 
@@ -353,8 +545,8 @@ Every length is 0.13 um. These are the plan's starting sizes. The sizing study (
 schematic, `make studies` at commit d2064f5) swept 32 8T and 8 6T candidates over the seven corners
 and kept them, because each holds both SNM rows with at least 20 % margin at its worst corner: the
 8T by 32 % and the 6T by 24 %, both set by read SNM at ff, 125 C. The study's README holds the table.
-Its row with q_trip 0.3 (P2 and P3 both 0.30 um) keeps the same margin in 9.25 um2 and is to be
-revisited with the write-energy objective of the architecture's section 5, once that bench exists.
+The write-energy objective of the architecture's section 5 was applied on the extracted cells in
+section 4 ("Sizes"), which keeps these sizes.
 
 The snm bench (`benches/snm.sp`) forces one storage net of the extracted cell through 1 mohm and
 sweeps it 0.1 V past both rails while the other net hangs on 1 tohm; alterparam swaps the two, so
@@ -592,11 +784,11 @@ write_delay_low_supply, the crossing where the kick was found, held to the same 
 `signoff run`. Writing 0 is the slower direction in both cells. There QB is pulled up by P1 (0.15
 um) and by N4 from the floating BLB, while writing 1 pulls QB down through N4 to the driven BLB.
 Measured from the access edge the 8T writes 0 about as fast as the 6T, so the cut saves no delay:
-its worth is in the write energy, which the wenergy bench will measure (signoff/pending,
-brief:bench:write_energy). The measurement code and ngspice's `meas` agree within 0.001 ps at every
+its worth was to be in the write energy, which section 4 measures with the same timing. The measurement code and ngspice's `meas` agree within 0.001 ps at every
 corner. The least restore slack is 170.9 ps at the locked corners and 137.5 ps at ss, -40 C and
 1.08 V. Every other crossing and 30 mismatch samples at tt are in studies/write_timing: the samples
-wrote with delays from 137.3 to 153.9 ps and a restore slack of at least 216.1 ps. The drivers and
+wrote with delays from 137.3 to 153.9 ps and a restore slack of at least 216.1 ps. The write swing
+is full (section 4, "Write swing"), so the driver stays on for the whole access. The drivers and
 precharge are the bench's own devices and belong to no layout yet, which signoff notes. The column
 cells of the block will replace them.
 

@@ -89,6 +89,8 @@ driver discharges the bitline quickly. As it turns off, the driven bitlines of b
 therefore full swing, and the pulses above are the shortest drive that meets the rule at the write
 bench's timing. A swing below vdd (down to 0.33 V) comes only with a pulse at which that cell misses
 the rule, so the swing itself never decides the choice.
+The write bench and the energy bench keep the default pulse, for the reasons given under "Write
+energy" below.
 
 Below 120 ps the 8T's write 1 misses. R holds QB on BLB through N4, and once the driver is off BLB
 floats. In the run at tt, 27 C and 90 ps QB fell to 0.06 V and then drifted up with BLB to 0.11 V by

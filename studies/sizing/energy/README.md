@@ -32,9 +32,9 @@ run of other sizes, a missing `values.csv`, a garbled figure, or runs made at di
 with different tool versions. A row with no value, a corner with no energy figures and a DRC or LVS
 failure are misses of that candidate.
 
-    make -C studies/sizing/energy worktree WORKTREE=/work/wt_sizing   # worktree at HEAD, venv links, views copied
-    make -C studies/sizing/energy run WORKTREE=/work/wt_sizing        # every candidate, or ONLY=name,name
-    make -C studies/sizing/energy table WORKTREE=/work/wt_sizing
+    make -C studies/sizing/energy worktree WORKTREE=$PWD/../wt_sizing   # worktree at HEAD, venv links, views copied
+    make -C studies/sizing/energy run WORKTREE=$PWD/../wt_sizing        # every candidate, or ONLY=name,name
+    make -C studies/sizing/energy table WORKTREE=$PWD/../wt_sizing
     make -C studies/sizing/energy test
 
 The other cells' views are copied from the main checkout because signoff's drc and lvs checks judge
@@ -86,8 +86,8 @@ layout uses for every gate and both diffusion chains. No per-device length was a
 ## Results
 
 Every figure below comes from `PYTHONPATH=src .venv/bin/python studies/sizing/energy/candidates.py
-run --worktree /work/wt_sizing`, the command of the run target, and then `table`, with the worktree
-detached at commit f315f53 plus each candidate's edit of `Sram8tSizing` as given in the table, run
+run --worktree WORKTREE`, the command of the run target, with the worktree beside the main
+checkout (`wt_sizing`), and then `table`, with the worktree detached at commit f315f53 plus each candidate's edit of `Sram8tSizing` as given in the table, run
 on 2026-12-25 with signoff 1.6c and ngspice-45. The worktree's views were copied from the main
 checkout as the worktree target does. The script was committed after the run with its lines
 rewrapped and with `sizing.py` also written back when a run stops on an error. With that script,
