@@ -39,7 +39,7 @@ Xdbl bl g0 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 Xdblb blb g1 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 .ends
 
-* ---- sram8t word ----
+* sram8t word
 * row driver of the selected row, each line on a supply of its own. W's input returns wlag after
 * WB's, and W's load slows its edge, so that W returns after WB on a slow edge. R's driver is twice
 * WL's because R runs beside W, which falls as R rises (0.74 fF a cell between them).
@@ -126,7 +126,7 @@ x8c5 bl8c5 blb8c5 wl8 r8 w8 wb8 rest8 0 sram8t
 x8c6 bl8c6 blb8c6 wl8 r8 w8 wb8 rest8 0 sram8t
 x8c7 bl8c7 blb8c7 wl8 r8 w8 wb8 rest8 0 sram8t
 
-* ---- sram6t word, the same arrangement ----
+* sram6t word, the same arrangement
 Vrow6 row6 0 {vdd}
 Vwl6in wl6in 0 pwl(0 0 {start+lead-tr/2} 0 {start+lead+tr/2} {vdd}
 + {start+lead+access-tr/2} {vdd} {start+lead+access+tr/2} 0

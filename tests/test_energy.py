@@ -8,9 +8,9 @@ import pytest
 
 import postrun
 from wolcellkit.measure.delay import read_waves
-from wolcellkit.measure.energy import (EnergyError, capacitor_check, check_closed, check_state, delivered, error_pct, integral,
-                                       largest_error, least, least_saving, logged, restore_end, saving_pct,
-                                       sink_capacitance, write_window)
+from wolcellkit.measure.energy import (EnergyError, capacitor_check, check_closed, check_state, delivered, error_pct,
+                                       integral, largest_error, least, least_saving, logged, restore_end,
+                                       saving_pct, sink_capacitance, write_window)
 
 VDD = 1.2
 PS = 1e-12
