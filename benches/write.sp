@@ -19,8 +19,8 @@ Vr r 0 pulse(0 {vdd} {start+lead-tr/2} {tr} {tr} {access-tr} {period})
 
 * 8T column: precharge (gate high is off) and write drivers, gates from ideal sources for the column logic
 Vpc8 pc8 0 pulse(0 {vdd} {start-pre-tr/2} {tr} {tr} {pre+lead+access+pcon-tr} {period})
-* drivers turn on with the cut, so the bitline falls during the lead; pulse shortens their drive
-* to limit the swing, and wbcut at 0 leaves P3 on through the write
+* drivers turn on with the cut, so the bitline falls during the lead; pulse shortens their drive,
+* and wbcut at 0 leaves P3 on through the write
 Vd08 d08 0 pulse(0 {vdd} {start+drive-tr/2} {tr} {tr} {pulse-tr} {3*period})
 Vd18 d18 0 pulse(0 {vdd} {second+drive-tr/2} {tr} {tr} {pulse-tr} {3*period})
 Xpbl8 bl8 pc8 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1

@@ -1,10 +1,9 @@
 import argparse
-import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+from wolcellkit.measure.environment import printed_figures
 from wolcellkit.provenance import stamp
 
 RESULTS = Path("studies/leakage/results.md")
@@ -12,7 +11,6 @@ GENERATED = ("studies/leakage/offsum.md", "studies/leakage/results.md")
 PLOT = Path("build/studies/leakage/leakage.png")
 PROCESSES = ("tt", "ss", "ff")
 FIGURES = ("ileak_q1_na", "ileak_q0_na", "ileak_na", "ileak6t_na")
-PRINTED = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
 
 class StudyError(RuntimeError):
@@ -31,25 +29,7 @@ def corners(config: Path) -> list[dict]:
 
 
 def figures(log: Path) -> dict[str, float]:
-    if not log.is_file():
-        raise StudyError(f"no {log}")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = PRINTED.fullmatch(line)
-        if match and match[1] in FIGURES:
-            if match[1] in found:
-                raise StudyError(f"{log} prints {match[1]} twice")
-            try:
-                value = float(match[2])
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise StudyError(f"{log} prints {match[1]} as {match[2]!r}, which is no number")
-            found[match[1]] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise StudyError(f"{log} prints no {', '.join(missing)}")
-    return found
+    return printed_figures(log, FIGURES, StudyError)
 
 
 def picoamperes(nanoamperes: float) -> str:

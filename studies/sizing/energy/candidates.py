@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from wolcellkit.measure.environment import printed_figures
+
 STUDY = Path("studies/sizing/energy")
 CANDIDATES = STUDY / "candidates.toml"
 RESULTS = STUDY / "results.md"
@@ -41,7 +43,6 @@ PARTS = (("col8t", "column"), ("row8t", "row lines per bit"), ("cell8t", "cell s
          ("rowline_w", "W"), ("rowline_wb", "WB"), ("rowline_wl", "WL"), ("rowline_r", "R"))
 PART_FIGURES = tuple(f"{part}{write}_fj" for part, _ in PARTS for write in (0, 1))
 EXPRESSION = re.compile(r"\d+(\.\d+)?( / \d+(\.\d+)?)?")
-PRINTED = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 NETLIST_DEVICE = re.compile(r"^x(\w+)\s*\n(?:\+.*\n)*?\+.*\bw='([\d.]+)u'", re.MULTILINE)
 
 
@@ -199,25 +200,7 @@ def judge(values: list[tuple[str, float]], limit: Limit, margin: float) -> Judge
 
 
 def printed(log: Path, names: tuple[str, ...]) -> dict[str, float]:
-    if not log.is_file():
-        raise StudyError(f"no {log}")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = PRINTED.fullmatch(line)
-        if match and match[1] in names:
-            if match[1] in found:
-                raise StudyError(f"{log} prints {match[1]} twice")
-            try:
-                value = float(match[2])
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise StudyError(f"{log} prints {match[1]} as {match[2]!r}, which is no number")
-            found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StudyError(f"{log} prints no {', '.join(missing)}")
-    return found
+    return printed_figures(log, names, StudyError)
 
 
 def energies(folder: Path, corners: list[str]) -> tuple[dict[str, dict[str, float]], list[str]]:
