@@ -1,0 +1,159 @@
+"""Device tables of the 8x8 block's periphery cells, read by circuits/ and layout/.
+
+Each device is (name, kind, drain, gate, source, w, l, fingers), w a finger's width in um. NMOS
+bulk is on VSS and PMOS n-well on VDD. Gates are built from the helpers below, so a table lists
+every transistor in the order in which the layout places it.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+L = 0.13
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    w: float
+    l: float = L
+    fingers: int = 1
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple[str, ...]
+    devices: tuple[Device, ...]
+
+    def nets(self) -> list[str]:
+        found: list[str] = []
+        for device in self.devices:
+            for net in (device.drain, device.gate, device.source):
+                if net not in found:
+                    found.append(net)
+        return found
+
+
+def inv(name: str, a: str, y: str, wn: float, wp: float, ln: float = L, lp: float = L,
+        fn: int = 1, fp: int = 1) -> list[Device]:
+    return [Device(f"{name}n", "nmos", y, a, "VSS", wn, ln, fn),
+            Device(f"{name}p", "pmos", y, a, "VDD", wp, lp, fp)]
+
+
+def nand(name: str, inputs: tuple[str, ...], y: str, wn: float, wp: float, fn: int = 1) -> list[Device]:
+    """NMOS in series from y down to VSS, first input on top; PMOS in parallel."""
+    found = []
+    upper = y
+    for k, a in enumerate(inputs):
+        lower = "VSS" if k == len(inputs) - 1 else f"{name}_{k}"
+        found.append(Device(f"{name}n{k}", "nmos", upper, a, lower, wn, L, fn))
+        upper = lower
+    found += [Device(f"{name}p{k}", "pmos", y, a, "VDD", wp) for k, a in enumerate(inputs)]
+    return found
+
+
+def clocked_inv(name: str, a: str, y: str, on: str, onb: str, wn: float, wp: float) -> list[Device]:
+    """Inverter from a to y that drives only while on is high (onb low): data devices at the rails."""
+    return [Device(f"{name}n1", "nmos", f"{name}_n", a, "VSS", wn),
+            Device(f"{name}n2", "nmos", y, on, f"{name}_n", wn),
+            Device(f"{name}p2", "pmos", y, onb, f"{name}_p", wp),
+            Device(f"{name}p1", "pmos", f"{name}_p", a, "VDD", wp)]
+
+
+# column cells
+PRECHARGE = Cell("sram_precharge", ("BL", "BLB", "PCB", "VDD"), (
+    Device("PBL", "pmos", "BL", "PCB", "VDD", 1.0),
+    Device("PEQ", "pmos", "BL", "PCB", "BLB", 0.5),
+    Device("PBLB", "pmos", "BLB", "PCB", "VDD", 1.0),
+))
+
+WDRIVER = Cell("sram_wdriver", ("BL", "BLB", "D", "DB", "WEN", "VSS"), (
+    Device("NBL1", "nmos", "nbl", "DB", "VSS", 1.0, L, 2),
+    Device("NBL0", "nmos", "BL", "WEN", "nbl", 1.0, L, 2),
+    Device("NBLB0", "nmos", "BLB", "WEN", "nblb", 1.0, L, 2),
+    Device("NBLB1", "nmos", "nblb", "D", "VSS", 1.0, L, 2),
+))
+
+READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), tuple(
+    inv("S", "BLB", "SN", 0.15, 0.6)
+    + inv("E", "SAE", "SAEB", 0.15, 0.3)
+    + clocked_inv("I", "SN", "X", "SAE", "SAEB", 0.3, 0.3)
+    + inv("F", "X", "DOUT", 0.3, 0.6)
+    + clocked_inv("B", "DOUT", "X", "SAEB", "SAE", 0.15, 0.15)
+))
+
+# row cell: W falls for the cut on the NAND's series NMOS, and returns on its small PMOS, so that
+# its edge is slow; WB, WL and R are NAND and inverter pairs
+ROWDRIVER = Cell("sram_rowdrv", ("SEL", "PWB", "PW", "PWL", "PR", "W", "WB", "WL", "R", "VDD", "VSS"), tuple(
+    nand("AB", ("SEL", "PWB"), "wbn", 0.3, 0.3) + inv("OB", "wbn", "WB", 0.5, 1.0)
+    + nand("AW", ("SEL", "PW"), "W", 1.0, 0.15)
+    + nand("AL", ("SEL", "PWL"), "wln", 0.3, 0.3) + inv("OL", "wln", "WL", 0.5, 1.0)
+    + nand("AR", ("SEL", "PR"), "rn", 0.3, 0.3) + inv("OR", "rn", "R", 1.0, 1.0, fp=2)
+))
+
+# positive-edge flip-flop: clocked-inverter master, open while CLK is low, and slave
+DFF = Cell("sram_dff", ("D", "CLK", "Q", "QB", "VDD", "VSS"), tuple(
+    inv("C1", "CLK", "ckb", 0.15, 0.3) + inv("C2", "ckb", "ck", 0.15, 0.3)
+    + clocked_inv("M1", "D", "ma", "ckb", "ck", 0.15, 0.3)
+    + inv("M2", "ma", "mb", 0.15, 0.3)
+    + clocked_inv("M3", "mb", "ma", "ck", "ckb", 0.15, 0.15)
+    + clocked_inv("S1", "mb", "sa", "ck", "ckb", 0.15, 0.3)
+    + inv("S2", "sa", "Q", 0.3, 0.6)
+    + clocked_inv("S3", "Q", "sa", "ckb", "ck", 0.15, 0.15)
+    + inv("S4", "Q", "QB", 0.3, 0.6)
+))
+
+
+def bulk_of(kind: str) -> str:
+    return "VDD" if kind == "pmos" else "VSS"
+
+
+# control: stage k of the chain inverts stage k - 1. The rising wave of RUN is slow (odd stages pull
+# down through a long NMOS, even ones pull up through a long PMOS) and the falling wave fast, so that
+# the chain drains in a fraction of its length. A window from tap a to tap b is the AND of the even
+# tap a and the odd tap b.
+STAGE_L = 0.4
+TAPS = {"A": 4, "B": 6, "C": 8, "D": 13, "E": 17, "F": 21, "G": 23, "S": 14, "H": 25}
+
+
+def chain_stage(k: int, a: str, y: str) -> list[Device]:
+    if k % 2:
+        return inv(f"T{k}", a, y, 0.15, 0.3, ln=STAGE_L)
+    return inv(f"T{k}", a, y, 0.3, 0.15, lp=STAGE_L)
+
+
+def control(taps: dict[str, int] = TAPS) -> Cell:
+    t = {k: f"t{k}" for k in range(1, max(taps.values()) + 1)}
+    t[0] = "run"
+    devices: list[Device] = []
+
+    # start on the rising edge of CLK, stop at tap H
+    devices += inv("K1", "CLK", "k1", 0.15, 0.3) + inv("K2", "k1", "k2", 0.15, 0.3) + inv("K3", "k2", "k3", 0.15, 0.3)
+    devices += nand("KS", ("CLK", "k3"), "startb", 0.3, 0.3)
+    devices += nand("RS", ("startb", "runb"), "run", 0.3, 0.3)
+    devices += nand("RR", ("run", t[taps["H"]]), "runb", 0.3, 0.3)
+
+    for k in range(1, max(taps.values()) + 1):
+        devices += chain_stage(k, t[k - 1], t[k])
+
+    # windows and their drivers
+    A, B, C, D, E, F, G, S = (t[taps[key]] for key in "ABCDEFGS")
+    devices += inv("WI", "WE", "web", 0.15, 0.3)
+    devices += nand("NP", (A, G), "pcn", 0.3, 0.3) + inv("OP", "pcn", "PCB", 1.0, 1.0, fp=2)
+    devices += nand("NE", ("WE", B, F), "wenn", 0.45, 0.3) + inv("OE", "wenn", "WEN", 1.0, 1.0, fn=2, fp=3)
+    devices += nand("NB", ("WE", B, D), "pwbn", 0.45, 0.3) + inv("OB", "pwbn", "PWB", 0.3, 0.6)
+    devices += nand("NW", ("WE", B, E), "pwn", 0.45, 0.3) + inv("OW", "pwn", "PW", 0.3, 0.6)
+    devices += nand("NL", ("WE", C, F), "pwln", 0.45, 0.3) + inv("OL", "pwln", "PWL", 0.3, 0.6)
+    devices += nand("NR", (C, F), "prn", 0.3, 0.3) + inv("OR", "prn", "PR", 0.3, 0.6)
+    devices += nand("NS", ("web", S, E), "saen", 0.45, 0.3) + inv("OS", "saen", "SAE", 0.3, 0.6)
+    return Cell("sram_control", ("CLK", "WE", "PCB", "WEN", "PWB", "PW", "PWL", "PR", "SAE", "VDD", "VSS"),
+                tuple(devices))
+
+
+CONTROL = control()
+CELLS = {cell.name: cell for cell in (PRECHARGE, WDRIVER, READOUT, ROWDRIVER, DFF, CONTROL)}
