@@ -9,14 +9,15 @@ import io
 import sys
 from pathlib import Path
 
-from wolcellkit.circuits import bitcell, periphery, prims, tiles
+from wolcellkit.circuits import bitcell, block, periphery, prims, tiles
 
-CELLS = {"sram6t": bitcell.sram6t, "sram8t": bitcell.sram8t, **prims.CELLS, **tiles.CELLS, **periphery.CELLS}
+CELLS = {"sram6t": bitcell.sram6t, "sram8t": bitcell.sram8t, **prims.CELLS, **tiles.CELLS, **periphery.CELLS, **block.CELLS}
 OUT = Path("build/netlist")
 SOURCES = {name: "wolcellkit.circuits.prims and wolcellkit.primitives" for name in prims.CELLS}
 SOURCES.update(sram6t="wolcellkit.circuits.bitcell, wolcellkit.devices and wolcellkit.sizing", sram8t="wolcellkit.circuits.bitcell, wolcellkit.devices and wolcellkit.sizing")
 SOURCES.update({name: "wolcellkit.circuits.tiles and wolcellkit.circuits.bitcell" for name in tiles.CELLS})
 SOURCES.update({name: "wolcellkit.circuits.periphery and wolcellkit.periphery" for name in periphery.CELLS})
+SOURCES.update({name: "wolcellkit.circuits.block, wolcellkit.circuits.periphery and wolcellkit.circuits.bitcell" for name in block.CELLS})
 
 
 def netlist(name: str) -> str:
