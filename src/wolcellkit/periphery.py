@@ -91,7 +91,7 @@ READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), tuple(
 # its edge is slow; WB, WL and R are NAND and inverter pairs
 ROWDRIVER = Cell("sram_rowdrv", ("SEL", "PWB", "PW", "PWL", "PR", "W", "WB", "WL", "R", "VDD", "VSS"), tuple(
     nand("AB", ("SEL", "PWB"), "wbn", 0.3, 0.3) + inv("OB", "wbn", "WB", 0.5, 1.0)
-    + nand("AW", ("SEL", "PW"), "W", 1.0, 0.15)
+    + nand("AW", ("SEL", "PW"), "W", 1.0, 0.3)
     + nand("AL", ("SEL", "PWL"), "wln", 0.3, 0.3) + inv("OL", "wln", "WL", 0.5, 1.0)
     + nand("AR", ("SEL", "PR"), "rn", 0.3, 0.3) + inv("OR", "rn", "R", 1.0, 1.0, fp=2)
 ))
@@ -117,14 +117,15 @@ def bulk_of(kind: str) -> str:
 # down through a long NMOS, even ones pull up through a long PMOS) and the falling wave fast, so that
 # the chain drains in a fraction of its length. A window from tap a to tap b is the AND of the even
 # tap a and the odd tap b.
-STAGE_L = 0.4
-TAPS = {"A": 4, "B": 6, "C": 8, "D": 13, "E": 17, "F": 21, "G": 23, "S": 14, "H": 25}
+STAGE_L = 0.2
+TAPS = {"A": 4, "B": 6, "C": 8, "D": 15, "E": 17, "F": 23, "G": 27, "S": 14, "H": 29}
 
 
-def chain_stage(k: int, a: str, y: str) -> list[Device]:
+def chain_stage(k: int, a: str, y: str, name: str = "") -> list[Device]:
+    name = name or f"T{k}"
     if k % 2:
-        return inv(f"T{k}", a, y, 0.15, 0.3, ln=STAGE_L)
-    return inv(f"T{k}", a, y, 0.3, 0.15, lp=STAGE_L)
+        return inv(name, a, y, 0.15, 0.3, ln=STAGE_L)
+    return inv(name, a, y, 0.3, 0.15, lp=STAGE_L)
 
 
 def control(taps: dict[str, int] = TAPS) -> Cell:
@@ -133,7 +134,7 @@ def control(taps: dict[str, int] = TAPS) -> Cell:
     devices: list[Device] = []
 
     # start on the rising edge of CLK, stop at tap H
-    devices += inv("K1", "CLK", "k1", 0.15, 0.3) + inv("K2", "k1", "k2", 0.15, 0.3) + inv("K3", "k2", "k3", 0.15, 0.3)
+    devices += chain_stage(1, "CLK", "k1", "K1") + chain_stage(2, "k1", "k2", "K2") + chain_stage(3, "k2", "k3", "K3")
     devices += nand("KS", ("CLK", "k3"), "startb", 0.3, 0.3)
     devices += nand("RS", ("startb", "runb"), "run", 0.3, 0.3)
     devices += nand("RR", ("run", t[taps["H"]]), "runb", 0.3, 0.3)
