@@ -57,6 +57,17 @@ def nand(name: str, inputs: tuple[str, ...], y: str, wn: float, wp: float, fn: i
     return found
 
 
+def nor(name: str, inputs: tuple[str, ...], y: str, wn: float, wp: float) -> list[Device]:
+    """PMOS in series from VDD down to y, first input at VDD; NMOS in parallel."""
+    found = [Device(f"{name}n{k}", "nmos", y, a, "VSS", wn) for k, a in enumerate(inputs)]
+    upper = "VDD"
+    for k, a in enumerate(inputs):
+        lower = y if k == len(inputs) - 1 else f"{name}_{k}"
+        found.append(Device(f"{name}p{k}", "pmos", lower, a, upper, wp))
+        upper = lower
+    return found
+
+
 def clocked_inv(name: str, a: str, y: str, on: str, onb: str, wn: float, wp: float) -> list[Device]:
     """Inverter from a to y that drives only while on is high (onb low): data devices at the rails."""
     return [Device(f"{name}n1", "nmos", f"{name}_n", a, "VSS", wn),
@@ -114,18 +125,36 @@ def bulk_of(kind: str) -> str:
 
 
 # control: stage k of the chain inverts stage k - 1. The rising wave of RUN is slow (odd stages pull
-# down through a long NMOS, even ones pull up through a long PMOS) and the falling wave fast, so that
-# the chain drains in a fraction of its length. A window from tap a to tap b is the AND of the even
+# down through a long NMOS, even ones pull up through a long PMOS). When RUN falls, every even tap is
+# cleared at once and every odd tap but the first a few gates later, so that no window can open while the chain
+# clears and the next cycle can start at once. A window from tap a to tap b is the AND of the even
 # tap a and the odd tap b.
-STAGE_L = 0.2
-TAPS = {"A": 4, "B": 6, "C": 8, "D": 15, "E": 17, "F": 23, "G": 27, "S": 14, "H": 29}
+STAGE_L = 0.13
+EDGE_L = 0.4
+TAPS = {"A": 6, "B": 6, "C": 8, "D": 15, "E": 17, "F": 23, "G": 27, "S": 14, "H": 29}
 
 
-def chain_stage(k: int, a: str, y: str, name: str = "") -> list[Device]:
-    name = name or f"T{k}"
+def skewed_inv(k: int, a: str, y: str, name: str, l: float) -> list[Device]:
     if k % 2:
-        return inv(name, a, y, 0.15, 0.3, ln=STAGE_L)
-    return inv(name, a, y, 0.3, 0.15, lp=STAGE_L)
+        return inv(name, a, y, 0.15, 0.3, ln=l)
+    return inv(name, a, y, 0.3, 0.15, lp=l)
+
+
+def chain_stage(k: int, a: str, y: str) -> list[Device]:
+    name = f"T{k}"
+    if k == 1:
+        return skewed_inv(k, a, y, name, STAGE_L)
+    if k % 2:
+        # NAND of the tap and the late RUN: slow down, fast up
+        return [Device(f"{name}n0", "nmos", y, a, f"{name}_0", 0.15, STAGE_L),
+                Device(f"{name}n1", "nmos", f"{name}_0", "runlate", "VSS", 0.3),
+                Device(f"{name}p0", "pmos", y, a, "VDD", 0.3),
+                Device(f"{name}p1", "pmos", y, "runlate", "VDD", 0.3)]
+    # NOR of the tap and RUN inverted: slow up, fast down
+    return [Device(f"{name}n0", "nmos", y, a, "VSS", 0.3),
+            Device(f"{name}n1", "nmos", y, "nrun", "VSS", 0.3),
+            Device(f"{name}p0", "pmos", y, a, f"{name}_0", 0.15, STAGE_L),
+            Device(f"{name}p1", "pmos", f"{name}_0", "nrun", "VDD", 0.6)]
 
 
 def control(taps: dict[str, int] = TAPS) -> Cell:
@@ -134,11 +163,15 @@ def control(taps: dict[str, int] = TAPS) -> Cell:
     devices: list[Device] = []
 
     # start on the rising edge of CLK, stop at tap H
-    devices += chain_stage(1, "CLK", "k1", "K1") + chain_stage(2, "k1", "k2", "K2") + chain_stage(3, "k2", "k3", "K3")
+    devices += skewed_inv(1, "CLK", "k1", "K1", EDGE_L) + skewed_inv(2, "k1", "k2", "K2", EDGE_L)
+    devices += skewed_inv(3, "k2", "k3", "K3", EDGE_L)
     devices += nand("KS", ("CLK", "k3"), "startb", 0.3, 0.3)
     devices += nand("RS", ("startb", "runb"), "run", 0.3, 0.3)
     devices += nand("RR", ("run", t[taps["H"]]), "runb", 0.3, 0.3)
 
+    # runlate rises with run and falls two gates after it
+    devices += inv("Q0", "run", "nrun", 0.6, 1.2) + inv("Q1", "nrun", "rund", 0.15, 0.3)
+    devices += nor("Q2", ("run", "rund"), "nrunlate", 0.3, 0.6) + inv("Q3", "nrunlate", "runlate", 0.6, 1.2)
     for k in range(1, max(taps.values()) + 1):
         devices += chain_stage(k, t[k - 1], t[k])
 
