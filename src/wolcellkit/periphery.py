@@ -157,7 +157,24 @@ def chain_stage(k: int, a: str, y: str) -> list[Device]:
             Device(f"{name}p1", "pmos", f"{name}_0", "nrun", "VDD", 0.6)]
 
 
+def check_taps(taps: dict[str, int]) -> None:
+    for key in "ABCDEFGSH":
+        if key not in taps:
+            raise ValueError(f"control: tap {key} is missing")
+    for key in "ABCS":
+        if taps[key] % 2:
+            raise ValueError(f"control: tap {key} opens a window, so it must be an even stage, not {taps[key]}")
+    for key in "DEFGH":
+        if taps[key] % 2 == 0:
+            raise ValueError(f"control: tap {key} closes a window, so it must be an odd stage, not {taps[key]}")
+    order = [taps[key] for key in "BCDEFGH"]
+    if not (2 <= taps["A"] <= taps["B"] and all(a < b for a, b in zip(order, order[1:]))
+            and taps["C"] < taps["S"] < taps["E"]):
+        raise ValueError(f"control: taps out of order: {taps}")
+
+
 def control(taps: dict[str, int] = TAPS) -> Cell:
+    check_taps(taps)
     t = {k: f"t{k}" for k in range(1, max(taps.values()) + 1)}
     t[0] = "run"
     devices: list[Device] = []
