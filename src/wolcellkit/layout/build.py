@@ -8,11 +8,12 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from wolcellkit.layout.cells import prims, sram6t, sram8t, tiles
+from wolcellkit.layout.cells import periphery, prims, sram6t, sram8t, tiles
 
 CELLS = {sram6t.NAME: sram6t.draw, sram8t.NAME: sram8t.draw}
 CELLS.update({name: (lambda demo=demo: prims.draw(demo)) for name, demo in prims.CELLS.items()})
 CELLS.update(tiles.CELLS)
+CELLS.update(periphery.CELLS)
 OUT = Path("build/gds")
 
 
