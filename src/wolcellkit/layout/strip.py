@@ -769,10 +769,9 @@ class Strip:
         cv.cut("Via2", x, y)
         low, high = snap(min(y, target) - end, up=False), snap(max(y, target) + end)
         if high - low < least_length():
-            middle = (low + high) / 2
-            low = snap(middle - least_length() / 2, up=False)
-            low = min(max(low, snap(r("Mn_b") / 2)), snap(self.height - r("Mn_b") / 2 - least_length(), up=False))
-            high = snap(low + least_length())
+            # lengthen into the cell, never inside either via's end cap
+            low = min(low, max(snap(r("Mn_b") / 2), snap(high - least_length(), up=False)))
+            high = max(high, snap(low + least_length()))
         cv.box("Metal3.drawing", x - half, low, x + half, high)
         if onto_metal2:
             cv.cut("Via2", x, target)
