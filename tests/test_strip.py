@@ -113,7 +113,7 @@ def test_row_lines_reach_the_right_edge_on_metal3_where_the_8t_has_them():
 def test_row_driver_keeps_its_metal1_off_the_8t_rail_at_its_right_edge():
     cv = drawn("sram_rowdrv")
     (_, _, right, top), = abutment_boxes(cv)
-    clear = periphery.frame(CELLS["sram_rowdrv"]).metal1_ends[1]
+    clear = periphery.frame(CELLS["sram_rowdrv"]).ends[1]["m1"]
     assert clear >= kit.rule("M1_b")
     strip_at_edge = (right - clear + kit.grid_um(), -1.0, right + 1.0, top + 1.0)
     assert (cv.region("Metal1.drawing") & db.Region(db.Box(*(nm(v) for v in strip_at_edge)))).is_empty()
@@ -184,3 +184,19 @@ def test_tracks_fill_the_height_and_one_grid_step_less_is_refused():
     strip.draw(cell, strip.Frame(height=free.height))
     with pytest.raises(ValueError, match="tracks fit"):
         strip.draw(cell, strip.Frame(height=round(free.height - kit.grid_um(), 6)))
+
+
+# clearances at an end that faces a neighbour
+
+
+def test_facing_takes_the_larger_bound_whichever_layer_gives_it():
+    well, implant = kit.rule("NW_d"), kit.rule("pSD_d")
+    by_well = strip.facing({"NWell": 0.2, "pSD": 0.0})
+    by_implant = strip.facing({"NWell": -0.5, "pSD": 0.3})
+    assert by_well["nplus"] == pytest.approx(0.2 + well)
+    assert by_implant["nplus"] == pytest.approx(0.3 + implant)
+
+
+def test_facing_a_layer_that_is_absent_asks_nothing():
+    assert "m1" not in strip.facing({"NWell": 0.0})
+    assert strip.facing({}) == {}

@@ -62,6 +62,11 @@ def poly_pad(l: float) -> float:
     return max(l, snap(r("Cnt_a") + 2 * r("Cnt_d")))
 
 
+def track_margin() -> float:
+    """The edge to the centre of the outermost track, whose connectors' vias end half of Mn.b inside."""
+    return snap(r("Mn_b") / 2 + via_end())
+
+
 def turn_pitch() -> float:
     """Centre to centre of two turns down to the exits, whose vias take their end caps across."""
     return snap(via_end() + r("Mn_b") + r("Mn_a") / 2)
@@ -358,11 +363,37 @@ def tap_element(kind: str) -> Element:
     return Element(kind, None, None, spans, [])
 
 
-def margins() -> dict[str, float]:
-    """How far each class of shape keeps from the cell's ends, half its own spacing."""
+def margins(extra: dict[str, float] | None = None) -> dict[str, float]:
+    """How far each class of shape keeps from the cell's ends: half its own spacing, or what extra
+    asks for."""
     found = {a: s / 2 for a, b, s in rules() if a == b}
     found.update({"nplus": r("NW_d") / 2, "ptap": r("Act_b") / 2, "ntap": r("Act_b") / 2, "ngate": 0.0})
+    for name, value in (extra or {}).items():
+        found[name] = max(found[name], value)
     return {name: snap(value) for name, value in found.items()}
+
+
+def facing(reach: dict[str, float]) -> dict[str, float]:
+    """The clearance of each class of shape from an end where a neighbour's layers reach this far
+    past the edge (negative: they stop inside their own box). A layer missing from reach is absent."""
+    pairs = (
+        ("activ", "Activ", r("Act_b")),
+        ("nplus", "NWell", r("NW_d")),
+        ("nplus", "pSD", r("pSD_d")),
+        ("ptap", "NWell", r("NW_f")),
+        ("nwell", "Activ", r("NW_d")),
+        ("nwell", "NWell", r("NW_b")),
+        ("psd", "Activ", r("pSD_d")),
+        ("psd", "pSD", r("pSD_b")),
+        ("poly", "GatPoly", r("Gat_b")),
+        ("poly", "Activ", r("Gat_d")),
+        ("m1", "Metal1", r("M1_b")),
+    )
+    found: dict[str, float] = {}
+    for name, layer, space in pairs:
+        if layer in reach:
+            found[name] = snap(max(found.get(name, 0.0), reach[layer] + space))
+    return found
 
 
 @dataclass(frozen=True)
@@ -375,9 +406,8 @@ class Spacing:
     first_column: float  # the left end to the first column
 
     @classmethod
-    def read(cls, start: float = 0.0) -> "Spacing":
-        ends = dict(margins(), m1=max(margins()["m1"], start))
-        return cls(tuple(rules()), ends, pitch(), snap(pitch() / 2 + r("Mn_b") / 2))
+    def read(cls, left: dict[str, float] | None = None) -> "Spacing":
+        return cls(tuple(rules()), margins(left), pitch(), snap(pitch() / 2 + r("Mn_b") / 2))
 
 
 def place(elements: list[Element], new: Element, spacing: Spacing) -> None:
@@ -410,10 +440,10 @@ def same_group(a: Element, b: Element, layer: str) -> bool:
     return a.implant >= 0 and a.implant == b.implant
 
 
-def line(found: list[Stack], reach: dict[str, float], start: float = 0.0) -> list[Element]:
+def line(found: list[Stack], reach: dict[str, float], left: dict[str, float] | None = None) -> list[Element]:
     """The stacks in order, with a substrate tie before the first NMOS and wherever the next would
     stand beyond reach of the last, and an n-well tie at the start of each well and on the same terms."""
-    spacing = Spacing.read(start)
+    spacing = Spacing.read(left)
     elements: list[Element] = []
     last = {"ptap": None, "ntap": None}
     island = implant = -1
@@ -457,7 +487,8 @@ def base_rows(elements: list[Element], kind: str) -> tuple[float, float, dict[in
     half, width, space = rail_half(), row_width(), r("M1_b")
     lift = r("Cnt_c") - r("M1_c1")  # a contact column stops this far inside the active
     outer = snap(half + space + width / 2)
-    low_supply = snap(half + space - lift)
+    # the fingers' end caps keep half of Gat.b from the rail's edge, which a mirrored neighbour shares
+    low_supply = snap(max(half + space - lift, r("Gat_b") / 2 + r("Gat_c")))
     low_outer = snap(outer + width / 2 + space - lift)
     low, top, needs_outer = {}, 0.0, False
     for index, element in enumerate(elements):
@@ -491,9 +522,9 @@ class Frame:
     lines: dict[str, tuple[float, float]] = field(default_factory=dict)
     exits: dict[str, tuple[float, float]] = field(default_factory=dict)
     lying: bool = False
-    # Metal1 other than the rails keeps this far from the left and right ends, and the rails stop
-    # this short of them, where a neighbour's Metal1 reaches the edge
-    metal1_ends: tuple[float, float] = (0.0, 0.0)
+    # least distance of each class of shape from the left and right ends, where a neighbour's
+    # shapes reach past the edge (see facing()), and how far short of them the rails stop
+    ends: tuple[dict, dict] = ({}, {})
     rails_short: tuple[float, float] = (0.0, 0.0)
 
 
@@ -509,7 +540,7 @@ class Strip:
         # a tie covers the cell's height on top of its reach along the line
         across = frame.height if frame.height is not None else min(r("LU_a"), r("LU_b")) / 2
         reach = {"ptap": snap(r("LU_b") - across, up=False), "ntap": snap(r("LU_a") - across, up=False)}
-        self.elements = line(stacks(cell, self.uses), reach, frame.metal1_ends[0])
+        self.elements = line(stacks(cell, self.uses), reach, frame.ends[0])
         self.pads: dict = {}
 
     # vertical layout
@@ -621,7 +652,7 @@ class Strip:
                 raise ValueError(f"{self.cell.name}: port {port} reaches no track")
 
         fixed = self.frame.height is not None
-        count = int((self.frame.height + 1e-9) // pitch()) if fixed else 0
+        count = int((self.frame.height - 2 * track_margin() + 1e-9) // pitch()) + 1 if fixed else 0
         ends: list[float] = [-1e9] * count
         slot: dict[str, int] = {}
         for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
@@ -648,8 +679,8 @@ class Strip:
         return sum(y for _, y in points) / len(points) if points else None
 
     def track_y(self, k: int, count: int) -> float:
-        side = snap((self.height - count * pitch()) / 2, up=False)
-        return snap(side + pitch() / 2 + k * pitch())
+        first = snap((self.height - (count - 1) * pitch()) / 2, up=False)
+        return snap(first + k * pitch())
 
     # the whole cell
 
@@ -664,7 +695,7 @@ class Strip:
         slot, spans, count = self.tracks(terminals, right)
         if frame.height is None:
             # the rows stand on their own rails, so only the PMOS rows move with the height
-            self.height = snap(max(self.device_height(), count * pitch()))
+            self.height = snap(max(self.device_height(), 2 * track_margin() + (count - 1) * pitch()))
             terminals = self.terminals()
         height = self.height
 
@@ -724,7 +755,7 @@ class Strip:
     def right_edge(self, cv: Canvas, jog_x: list[float]) -> float:
         """The right end: every shape half its spacing inside, the exits' turns included."""
         edge = 0.0
-        ends = dict(margins(), m1=max(margins()["m1"], self.frame.metal1_ends[1]))
+        ends = margins(self.frame.ends[1])
         for element in self.elements:
             for name, low in ends.items():
                 span = element.extent(name)
@@ -839,11 +870,12 @@ class Strip:
                 group.xs[-1] + piece / 2, snap(rows.gate + thick / 2))
 
     def tap_y(self, kind: str) -> float:
-        """The bottom of a tie's box, its Metal1 against its rail."""
+        """The bottom of a tie's box, its diffusion half of Act.b inside the edge."""
         size = well_tap(Canvas("size"), kind)
+        inside = snap(max(rail_half(), r("Act_b") / 2))
         if kind == "ptap":
-            return snap(rail_half() - size.metal[1])
-        return snap(self.height - rail_half() - size.metal[3])
+            return snap(inside - size.metal[1])
+        return snap(self.height - inside - size.metal[3])
 
     def draw_tap(self, cv: Canvas, element: Element) -> None:
         kind = element.kind
@@ -851,6 +883,8 @@ class Strip:
         x0, y0, x1, y1 = tap.metal
         if kind == "ptap":
             cv.box("Metal1.drawing", x0, 0.0, x1, y0)
+            # pSD down to the edge, to merge with a mirrored neighbour's rather than face it under pSD.b
+            cv.box("pSD.drawing", tap.bbox[0], 0.0, tap.bbox[2], tap.bbox[1])
         else:
             cv.box("Metal1.drawing", x0, y1, x1, self.height)
 
@@ -873,10 +907,14 @@ class Strip:
                 y = self.tap_y("ntap")
                 wells.setdefault(element.island, []).append(
                     (element.x + size.bbox[0], y + size.bbox[1], element.x + size.bbox[2], y + size.bbox[3]))
+        # each well reaches the VDD edge, to merge with a mirrored neighbour's
         for layer, groups in (("NWell.drawing", wells), ("pSD.drawing", implants)):
             for boxes in groups.values():
+                top = max(b[3] for b in boxes)
+                if layer == "NWell.drawing":
+                    top = max(top, self.height)
                 cv.box(layer, snap(min(b[0] for b in boxes), up=False), snap(min(b[1] for b in boxes), up=False),
-                       snap(max(b[2] for b in boxes)), snap(max(b[3] for b in boxes)))
+                       snap(max(b[2] for b in boxes)), snap(top))
 
 
 def via3(cv: Canvas, x: float, y: float) -> None:

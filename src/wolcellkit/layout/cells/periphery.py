@@ -15,28 +15,40 @@ import klayout.db as db
 
 from wolcellkit import kit
 from wolcellkit.layout.cells import sram8t
-from wolcellkit.layout.draw import Canvas, r, snap
-from wolcellkit.layout.strip import Frame, draw
+from wolcellkit.layout.draw import Canvas
+from wolcellkit.layout.strip import Frame, draw, facing
 from wolcellkit.periphery import CELLS as TABLES, Cell
 
 BITLINES = ("BL", "BLB")
 ROW_LINES = ("WL", "WB", "W", "R")
 
 
+FACED = ("Activ", "GatPoly", "NWell", "pSD", "Metal1")
+
+
 @dataclass(frozen=True)
 class Bitcell:
     box: tuple[float, float, float, float]  # abutment box
     pins: dict  # port: its pin box on Metal2 or Metal3
-    metal1: tuple[float, float, float, float]  # how far its Metal1 reaches past each side of the box
+    reach: dict  # side: how far each layer of FACED reaches past that side of the box
 
 
 @functools.lru_cache(maxsize=None)
 def bitcell() -> Bitcell:
-    """The 8T's abutment box, its pins on Metal2 and Metal3 and its Metal1 past the box, in um."""
+    """The 8T's abutment box, its pins on Metal2 and Metal3 and how far its layers reach past the
+    box, in um."""
     cv = sram8t.draw()
     unit = kit.DBU_UM
     boundary = cv.region("prBoundary.boundary").bbox()
-    metal1 = cv.region("Metal1.drawing").bbox()
+    reach: dict[str, dict[str, float]] = {side: {} for side in ("left", "bottom", "right", "top")}
+    for layer in FACED:
+        shapes = cv.region(f"{layer}.drawing")
+        if shapes.is_empty():
+            continue
+        box = shapes.bbox()
+        for side, value in (("left", boundary.left - box.left), ("bottom", boundary.bottom - box.bottom),
+                            ("right", box.right - boundary.right), ("top", box.top - boundary.top)):
+            reach[side][layer] = round(value * unit, 6)
     pins = {}
     for metal in ("Metal2", "Metal3"):
         shapes = cv.region(f"{metal}.pin")
@@ -48,30 +60,28 @@ def bitcell() -> Bitcell:
             box = hit.bbox()
             pins[text.text.string] = (box.left * unit, box.bottom * unit, box.right * unit, box.top * unit)
     box = (boundary.left * unit, boundary.bottom * unit, boundary.right * unit, boundary.top * unit)
-    past = (boundary.left - metal1.left, boundary.bottom - metal1.bottom,
-            metal1.right - boundary.right, metal1.top - boundary.top)
-    return Bitcell(box, pins, tuple(max(0.0, round(value * unit, 6)) for value in past))
+    return Bitcell(box, pins, reach)
 
 
 def frame(cell: Cell) -> Frame:
     cell8t = bitcell()
     (x0, y0, x1, y1), pins = cell8t.box, cell8t.pins
-    _, below, _, above = cell8t.metal1
-    left, _, _, _ = cell8t.metal1
     if any(net in cell.ports for net in BITLINES):
-        # lying down, the 8T's x runs across the line from its far side; the line's ends face the
-        # 8T's top and bottom, where its rails end on the box
+        # lying down, the 8T's x runs across the line from its far side, and either end of the line
+        # may face the 8T's top or bottom, where its bitline contacts and its well reach past the box
         width = round(x1 - x0, 6)
         lines = {net: (round(x1 - pins[net][2], 6), round(x1 - pins[net][0], 6))
                  for net in BITLINES if net in cell.ports}
-        clear = snap(r("M1_b") + max(below, above))
-        return Frame(height=width, lines=lines, lying=True, metal1_ends=(clear, clear))
+        reach = {layer: max(cell8t.reach["bottom"][layer], cell8t.reach["top"][layer])
+                 for layer in cell8t.reach["bottom"]}
+        ends = facing(reach)
+        return Frame(height=width, lines=lines, lying=True, ends=(ends, ends))
     if any(net in cell.ports for net in ROW_LINES):
-        # the 8T's rails stand across the right end, so no Metal1 of this cell reaches it
+        # the right end faces the 8T's left side, whose VDD rail reaches past it: the rails stop short
         exits = {net: (round(pins[net][1] - y0, 6), round(pins[net][3] - y0, 6))
                  for net in ROW_LINES if net in cell.ports}
-        clear = snap(r("M1_b") + left)
-        return Frame(height=round(y1 - y0, 6), exits=exits, metal1_ends=(0.0, clear), rails_short=(0.0, clear))
+        ends = facing(cell8t.reach["left"])
+        return Frame(height=round(y1 - y0, 6), exits=exits, ends=({}, ends), rails_short=(0.0, ends["m1"]))
     return Frame()
 
 
