@@ -180,7 +180,7 @@ def test_tracks_fill_the_height_and_one_grid_step_less_is_refused():
     cell = bus(8)
     free = strip.Strip(cell, strip.Frame())
     free.draw()
-    assert free.height == pytest.approx(8 * strip.pitch() + 2 * strip.pitch(), abs=3 * strip.pitch())
+    assert free.height >= 2 * strip.track_margin() + 7 * strip.pitch() - 1e-9
     strip.draw(cell, strip.Frame(height=free.height))
     with pytest.raises(ValueError, match="tracks fit"):
         strip.draw(cell, strip.Frame(height=round(free.height - kit.grid_um(), 6)))

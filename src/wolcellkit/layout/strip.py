@@ -230,7 +230,7 @@ def layout_x(stack: Stack) -> Plan:
             gate_x.append(snap(gate_x[-1] + step))
     place_x.append(snap(gate_x[-1] + to_gate))
 
-    # gates of one net side by side meet on one poly bar
+    # gate groups, one poly bar each
     groups: list[Group] = []
     for gx, net in zip(gate_x, stack.gates):
         if groups and groups[-1].net == net:
@@ -240,7 +240,7 @@ def layout_x(stack: Stack) -> Plan:
     for group in groups:
         group.column = snap((group.xs[0] + group.xs[-1]) / 2)
 
-    # the supply, or else the first place's net, is outside; the rest inside
+    # the supply outside, the rest inside
     nets = [net for net in stack.places if net is not None]
     outer = stack.supply if stack.supply in nets else nets[0]
     segments: list[Segment] = []
@@ -257,7 +257,7 @@ def layout_x(stack: Stack) -> Plan:
             continue
         segments += [Segment(net, side, low, high) for low, high, net in runs]
 
-    # a column for every row segment, clear of the gates' and of each other
+    # a column for each row segment
     step, grid = pitch(), kit.grid_um()
     taken = [g.column for g in groups]
     for side in ("outer", "inner"):
@@ -279,7 +279,7 @@ def layout_x(stack: Stack) -> Plan:
                 segment.column = min(ends, key=lambda x: abs(x - middle))
             taken.append(segment.column)
 
-    # row metal from the places to the column, long enough for its area
+    # row metal out to the columns
     least = snap(r("M1_d") / row_width())
     for side in ("outer", "inner"):
         row = sorted((s for s in segments if s.side == side), key=lambda s: s.low)
@@ -537,7 +537,7 @@ class Strip:
                 raise ValueError(f"{cell.name}: {net} has a fixed wire and is no port")
         self.kinds = [kind for kind in KINDS if any(d.kind == kind for d in cell.devices)]
         self.rails = [net for net in ("VSS", "VDD") if net in cell.ports]
-        # a tie covers the cell's height on top of its reach along the line
+        # a tie's reach along the line loses the cell's height
         across = frame.height if frame.height is not None else min(r("LU_a"), r("LU_b")) / 2
         reach = {"ptap": snap(r("LU_b") - across, up=False), "ntap": snap(r("LU_a") - across, up=False)}
         self.elements = line(stacks(cell, self.uses), reach, frame.ends[0])
@@ -690,8 +690,8 @@ class Strip:
         self.rows()
         terminals = self.terminals()
         last_column = max(x for points in terminals.values() for x, _ in points)
-        jog_x = [snap(last_column + (k + 1) * turn_pitch()) for k in range(len(frame.exits))]
-        right = jog_x[-1] + via_end() if jog_x else 0.0
+        turn_x = [snap(last_column + (k + 1) * turn_pitch()) for k in range(len(frame.exits))]
+        right = turn_x[-1] + via_end() if turn_x else 0.0
         slot, spans, count = self.tracks(terminals, right)
         if frame.height is None:
             # the rows stand on their own rails, so only the PMOS rows move with the height
@@ -720,10 +720,10 @@ class Strip:
         for net, (x0, x1) in spans.items():
             cv.box("Metal4.drawing", x0, track_y[net] - half, x1, track_y[net] + half)
 
-        # exits to the right end, in an order whose turns cross no other exit
-        order = self.exit_order(track_y, jog_x)
-        edge = self.right_edge(cv, jog_x)
-        for (net, (y0, y1)), x in zip(order, jog_x):
+        # exits to the right end
+        order = self.exit_order(track_y)
+        edge = self.right_edge(cv, turn_x)
+        for (net, (y0, y1)), x in zip(order, turn_x):
             # the Via3 takes its end caps across the turn, to keep the turn short
             y, cap = track_y[net], via_end()
             via3(cv, x, y)
@@ -752,7 +752,7 @@ class Strip:
             stand_up(cv, height)
         return cv
 
-    def right_edge(self, cv: Canvas, jog_x: list[float]) -> float:
+    def right_edge(self, cv: Canvas, turn_x: list[float]) -> float:
         """The right end: every shape half its spacing inside, the exits' turns included."""
         edge = 0.0
         ends = margins(self.frame.ends[1])
@@ -763,15 +763,16 @@ class Strip:
                     edge = max(edge, span[1] + low)
             for column in element.columns:
                 edge = max(edge, element.x + column + pitch() / 2)
-        if jog_x:
-            edge = max(edge, jog_x[-1] + turn_pitch(), jog_x[-1] - r("Mn_a") / 2 + least_length())
+        if turn_x:
+            edge = max(edge, turn_x[-1] + turn_pitch(), turn_x[-1] - r("Mn_a") / 2 + least_length())
         for layer in ("Metal2.drawing", "Metal3.drawing", "Metal4.drawing"):
             shapes = cv.region(layer)
             if not shapes.is_empty():
                 edge = max(edge, shapes.bbox().right * kit.DBU_UM + r("Mn_b") / 2)
         return snap(edge)
 
-    def exit_order(self, track_y: dict[str, float], jog_x: list[float]) -> list[tuple[str, tuple[float, float]]]:
+    def exit_order(self, track_y: dict[str, float]) -> list[tuple[str, tuple[float, float]]]:
+        """The exits left to right, so that no exit passes a later turn closer than Mn.b."""
         exits = list(self.frame.exits.items())
         half, space = snap(r("Mn_a") / 2), r("Mn_b")
         for order in itertools.permutations(exits):
@@ -825,14 +826,14 @@ class Strip:
         def put(layer, x0, y0, x1, y1):
             self.box(cv, kind, layer, snap(x + x0), y0, snap(x + x1), y1)
 
-        # diffusion, widened at the contacts when narrower than a contact
+        # diffusion, widened at the contacts
         a0, a1 = element.spans["activ"]
         put("Activ.drawing", a0, low, a1, snap(low + w))
         for px, net in zip(plan.place_x, stack.places):
             if net is not None:
                 put("Activ.drawing", px - hole / 2, low, px + hole / 2, snap(low + tall))
 
-        # contacts and their columns to the rail or the rows
+        # contacts and their columns
         count = max(1, int((tall - 2 * r("Cnt_c") + r("Cnt_b")) // (cnt + r("Cnt_b")) + 1e-9))
         span = count * cnt + (count - 1) * r("Cnt_b")
         first = snap(low + tall / 2 - span / 2 + cnt / 2)
@@ -850,12 +851,12 @@ class Strip:
             else:
                 put("Metal1.drawing", px - cnt / 2, bottom, px + cnt / 2, rows.inner)
 
-        # rows, with a Via1 at each column
+        # rows
         for segment in plan.segments:
             y = rows.outer if segment.side == "outer" else rows.inner
             put("Metal1.drawing", segment.x0, snap(y - width / 2), segment.x1, snap(y + width / 2))
 
-        # fingers from past the diffusion to the gate row; contacts on a poly bar for each net
+        # fingers and gate contacts
         pad = poly_pad(l)
         piece, height = gate_piece()
         for gx in plan.gate_x:
