@@ -1,0 +1,24 @@
+# studies/pattern: the 8x8 block's 32-cycle pattern at tt, 27 C and ss, -40 C, CLK high 50 % and 25 %.
+#   make -C studies/pattern              tests, then the four runs; rewrites results.md
+#   make -C studies/pattern PERIOD=2.5n  the same at another clock period
+# Run folders go to build/studies/pattern/ from the project's root, two runs at a time.
+
+ROOT   := ../..
+PYTHON := PYTHONPATH=src .venv/bin/python
+PERIOD := 3n
+
+.PHONY: all check-kit test run clean
+
+all: test run
+
+check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+
+test:
+	cd $(ROOT) && $(PYTHON) -m pytest -q tests/test_pattern.py studies/pattern
+
+run: check-kit
+	cd $(ROOT) && $(PYTHON) studies/pattern/study.py --period $(PERIOD)
+
+clean:
+	rm -rf $(ROOT)/build/studies/pattern
