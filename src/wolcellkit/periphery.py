@@ -39,6 +39,15 @@ class Cell:
         return found
 
 
+def line(*gates: list[Device]) -> tuple[Device, ...]:
+    """The gates in layout order, every second one turned round, so that neighbouring gates put
+    their PMOS side by side in one well and their NMOS side by side."""
+    found: list[Device] = []
+    for k, gate in enumerate(gates):
+        found += gate[::-1] if k % 2 else gate
+    return tuple(found)
+
+
 def inv(name: str, a: str, y: str, wn: float, wp: float, ln: float = L, lp: float = L,
         fn: int = 1, fp: int = 1) -> list[Device]:
     return [Device(f"{name}n", "nmos", y, a, "VSS", wn, ln, fn),
@@ -90,33 +99,33 @@ WDRIVER = Cell("sram_wdriver", ("BL", "BLB", "D", "DB", "WEN", "VSS"), (
     Device("NBLB1", "nmos", "nblb", "D", "VSS", 1.0, L, 2),
 ))
 
-READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), tuple(
-    inv("S", "BLB", "SN", 0.15, 0.6)
-    + inv("E", "SAE", "SAEB", 0.15, 0.3)
-    + clocked_inv("I", "SN", "X", "SAE", "SAEB", 0.3, 0.3)
-    + inv("F", "X", "DOUT", 0.3, 0.6)
-    + clocked_inv("B", "DOUT", "X", "SAEB", "SAE", 0.15, 0.15)
+READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), line(
+    inv("S", "BLB", "SN", 0.15, 0.6),
+    inv("E", "SAE", "SAEB", 0.15, 0.3),
+    clocked_inv("I", "SN", "X", "SAE", "SAEB", 0.3, 0.3),
+    inv("F", "X", "DOUT", 0.3, 0.6),
+    clocked_inv("B", "DOUT", "X", "SAEB", "SAE", 0.15, 0.15),
 ))
 
 # row cell: W falls for the cut on the NAND's series NMOS, and returns on its small PMOS, so that
 # its edge is slow; WB, WL and R are NAND and inverter pairs
-ROWDRIVER = Cell("sram_rowdrv", ("SEL", "PWB", "PW", "PWL", "PR", "W", "WB", "WL", "R", "VDD", "VSS"), tuple(
-    nand("AB", ("SEL", "PWB"), "wbn", 0.3, 0.3) + inv("OB", "wbn", "WB", 0.5, 1.0)
-    + nand("AW", ("SEL", "PW"), "W", 1.0, 0.3)
-    + nand("AL", ("SEL", "PWL"), "wln", 0.3, 0.3) + inv("OL", "wln", "WL", 0.5, 1.0)
-    + nand("AR", ("SEL", "PR"), "rn", 0.3, 0.3) + inv("OR", "rn", "R", 1.0, 1.0, fp=2)
+ROWDRIVER = Cell("sram_rowdrv", ("SEL", "PWB", "PW", "PWL", "PR", "W", "WB", "WL", "R", "VDD", "VSS"), line(
+    nand("AB", ("SEL", "PWB"), "wbn", 0.3, 0.3), inv("OB", "wbn", "WB", 0.5, 1.0),
+    nand("AW", ("SEL", "PW"), "W", 1.0, 0.3),
+    nand("AL", ("SEL", "PWL"), "wln", 0.3, 0.3), inv("OL", "wln", "WL", 0.5, 1.0),
+    nand("AR", ("SEL", "PR"), "rn", 0.3, 0.3), inv("OR", "rn", "R", 1.0, 1.0, fp=2),
 ))
 
 # positive-edge flip-flop: clocked-inverter master, open while CLK is low, and slave
-DFF = Cell("sram_dff", ("D", "CLK", "Q", "QB", "VDD", "VSS"), tuple(
-    inv("C1", "CLK", "ckb", 0.15, 0.3) + inv("C2", "ckb", "ck", 0.15, 0.3)
-    + clocked_inv("M1", "D", "ma", "ckb", "ck", 0.15, 0.3)
-    + inv("M2", "ma", "mb", 0.15, 0.3)
-    + clocked_inv("M3", "mb", "ma", "ck", "ckb", 0.15, 0.15)
-    + clocked_inv("S1", "mb", "sa", "ck", "ckb", 0.15, 0.3)
-    + inv("S2", "sa", "Q", 0.3, 0.6)
-    + clocked_inv("S3", "Q", "sa", "ckb", "ck", 0.15, 0.15)
-    + inv("S4", "Q", "QB", 0.3, 0.6)
+DFF = Cell("sram_dff", ("D", "CLK", "Q", "QB", "VDD", "VSS"), line(
+    inv("C1", "CLK", "ckb", 0.15, 0.3), inv("C2", "ckb", "ck", 0.15, 0.3),
+    clocked_inv("M1", "D", "ma", "ckb", "ck", 0.15, 0.3),
+    inv("M2", "ma", "mb", 0.15, 0.3),
+    clocked_inv("M3", "mb", "ma", "ck", "ckb", 0.15, 0.15),
+    clocked_inv("S1", "mb", "sa", "ck", "ckb", 0.15, 0.3),
+    inv("S2", "sa", "Q", 0.3, 0.6),
+    clocked_inv("S3", "Q", "sa", "ckb", "ck", 0.15, 0.15),
+    inv("S4", "Q", "QB", 0.3, 0.6),
 ))
 
 
@@ -177,33 +186,33 @@ def control(taps: dict[str, int] = TAPS) -> Cell:
     check_taps(taps)
     t = {k: f"t{k}" for k in range(1, max(taps.values()) + 1)}
     t[0] = "run"
-    devices: list[Device] = []
+    gates: list[list[Device]] = []
 
     # start on the rising edge of CLK, stop at tap H
-    devices += skewed_inv(1, "CLK", "k1", "K1", EDGE_L) + skewed_inv(2, "k1", "k2", "K2", EDGE_L)
-    devices += skewed_inv(3, "k2", "k3", "K3", EDGE_L)
-    devices += nand("KS", ("CLK", "k3"), "startb", 0.3, 0.3)
-    devices += nand("RS", ("startb", "runb"), "run", 0.3, 0.3)
-    devices += nand("RR", ("run", t[taps["H"]]), "runb", 0.3, 0.3)
+    gates += [skewed_inv(1, "CLK", "k1", "K1", EDGE_L), skewed_inv(2, "k1", "k2", "K2", EDGE_L)]
+    gates += [skewed_inv(3, "k2", "k3", "K3", EDGE_L)]
+    gates += [nand("KS", ("CLK", "k3"), "startb", 0.3, 0.3)]
+    gates += [nand("RS", ("startb", "runb"), "run", 0.3, 0.3)]
+    gates += [nand("RR", ("run", t[taps["H"]]), "runb", 0.3, 0.3)]
 
     # runlate rises with run and falls two gates after it
-    devices += inv("Q0", "run", "nrun", 0.6, 1.2) + inv("Q1", "nrun", "rund", 0.15, 0.3)
-    devices += nor("Q2", ("run", "rund"), "nrunlate", 0.3, 0.6) + inv("Q3", "nrunlate", "runlate", 0.6, 1.2)
+    gates += [inv("Q0", "run", "nrun", 0.6, 1.2), inv("Q1", "nrun", "rund", 0.15, 0.3)]
+    gates += [nor("Q2", ("run", "rund"), "nrunlate", 0.3, 0.6), inv("Q3", "nrunlate", "runlate", 0.6, 1.2)]
     for k in range(1, max(taps.values()) + 1):
-        devices += chain_stage(k, t[k - 1], t[k])
+        gates += [chain_stage(k, t[k - 1], t[k])]
 
     # windows and their drivers
     A, B, C, D, E, F, G, S = (t[taps[key]] for key in "ABCDEFGS")
-    devices += inv("WI", "WE", "web", 0.15, 0.3)
-    devices += nand("NP", (A, G), "pcn", 0.3, 0.3) + inv("OP", "pcn", "PCB", 1.0, 1.0, fp=2)
-    devices += nand("NE", ("WE", B, F), "wenn", 0.45, 0.3) + inv("OE", "wenn", "WEN", 1.0, 1.0, fn=2, fp=3)
-    devices += nand("NB", ("WE", B, D), "pwbn", 0.45, 0.3) + inv("OB", "pwbn", "PWB", 0.3, 0.6)
-    devices += nand("NW", ("WE", B, E), "pwn", 0.45, 0.3) + inv("OW", "pwn", "PW", 0.3, 0.6)
-    devices += nand("NL", ("WE", C, F), "pwln", 0.45, 0.3) + inv("OL", "pwln", "PWL", 0.3, 0.6)
-    devices += nand("NR", (C, F), "prn", 0.3, 0.3) + inv("OR", "prn", "PR", 0.3, 0.6)
-    devices += nand("NS", ("web", S, E), "saen", 0.45, 0.3) + inv("OS", "saen", "SAE", 0.3, 0.6)
+    gates += [inv("WI", "WE", "web", 0.15, 0.3)]
+    gates += [nand("NP", (A, G), "pcn", 0.3, 0.3), inv("OP", "pcn", "PCB", 1.0, 1.0, fp=2)]
+    gates += [nand("NE", ("WE", B, F), "wenn", 0.45, 0.3), inv("OE", "wenn", "WEN", 1.0, 1.0, fn=2, fp=3)]
+    gates += [nand("NB", ("WE", B, D), "pwbn", 0.45, 0.3), inv("OB", "pwbn", "PWB", 0.3, 0.6)]
+    gates += [nand("NW", ("WE", B, E), "pwn", 0.45, 0.3), inv("OW", "pwn", "PW", 0.3, 0.6)]
+    gates += [nand("NL", ("WE", C, F), "pwln", 0.45, 0.3), inv("OL", "pwln", "PWL", 0.3, 0.6)]
+    gates += [nand("NR", (C, F), "prn", 0.3, 0.3), inv("OR", "prn", "PR", 0.3, 0.6)]
+    gates += [nand("NS", ("web", S, E), "saen", 0.45, 0.3), inv("OS", "saen", "SAE", 0.3, 0.6)]
     return Cell("sram_control", ("CLK", "WE", "PCB", "WEN", "PWB", "PW", "PWL", "PR", "SAE", "VDD", "VSS"),
-                tuple(devices))
+                line(*gates))
 
 
 CONTROL = control()
