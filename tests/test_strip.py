@@ -1,6 +1,7 @@
 """The strip that draws a cell from its device table, on the six periphery cells and on tables that
 it must refuse. DRC, LVS and extraction of the cells are signoff's."""
 
+import dataclasses
 import functools
 
 import klayout.db as db
@@ -107,6 +108,20 @@ def test_row_lines_reach_the_right_edge_on_metal3_where_the_8t_has_them():
     (_, _, right, _), = abutment_boxes(cv)
     for net in ("W", "WB", "WL", "R"):
         _, y0, _, y1 = pins[net]
+        assert covered(cv, "Metal3.drawing", (right - strip.least_length(), y0, right, y1)), net
+
+
+@pytest.mark.parametrize("shift", [-0.015, 0.015])
+def test_row_driver_draws_when_the_upper_row_lines_move(shift):
+    # W, R and the top edge 15 nm lower is the 8T drawn one grid step under Gat.d, the layout
+    # fault's copy, where WL's track once landed above WB's and their exits crossed
+    base = periphery.frame(CELLS["sram_rowdrv"])
+    exits = {net: (round(a + shift, 6), round(b + shift, 6)) if net in ("W", "R") else (a, b)
+             for net, (a, b) in base.exits.items()}
+    frame = dataclasses.replace(base, exits=exits, height=round(base.height + shift, 6))
+    cv = strip.draw(CELLS["sram_rowdrv"], frame)
+    (_, _, right, _), = abutment_boxes(cv)
+    for net, (y0, y1) in exits.items():
         assert covered(cv, "Metal3.drawing", (right - strip.least_length(), y0, right, y1)), net
 
 

@@ -653,24 +653,38 @@ class Strip:
 
         fixed = self.frame.height is not None
         count = int((self.frame.height - 2 * track_margin() + 1e-9) // pitch()) + 1 if fixed else 0
-        ends: list[float] = [-1e9] * count
-        slot: dict[str, int] = {}
-        for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-            free = [k for k in range(len(ends)) if ends[k] + space <= x0 + 1e-9]
-            if not free:
+        taken: list[list[tuple[float, float]]] = [[] for _ in range(count)]
+
+        def free(x0: float, x1: float, above: int = -1) -> list[int]:
+            return [k for k in range(above + 1, len(taken))
+                    if all(x1 + space <= a + 1e-9 or b + space <= x0 + 1e-9 for a, b in taken[k])]
+
+        def pick(net: str, x0: float, x1: float, above: int = -1) -> int:
+            found = free(x0, x1, above)
+            if not found:
                 if fixed:
-                    raise ValueError(f"{self.cell.name}: {len(ends)} tracks fit in {self.frame.height} um "
+                    raise ValueError(f"{self.cell.name}: {len(taken)} tracks fit in {self.frame.height} um "
                                      f"and {net} finds none free")
-                ends.append(-1e9)
-                free = [len(ends) - 1]
+                taken.append([])
+                found = [len(taken) - 1]
             want = self.wanted(net, terminals.get(net, []))
             if fixed and want is not None:
-                pick = min(free, key=lambda k: (abs(self.track_y(k, len(ends)) - want), k))
-            else:
-                pick = free[0]
-            slot[net] = pick
-            ends[pick] = x1
-        return slot, spans, len(ends)
+                return min(found, key=lambda k: (abs(self.track_y(k, len(taken)) - want), k))
+            return found[0]
+
+        # exits first, bottom to top, each on a track above the last one's, so that no two of them
+        # cross on their way to the right end
+        slot: dict[str, int] = {}
+        below = -1
+        for net in sorted((n for n in spans if n in self.frame.exits), key=lambda n: sum(self.frame.exits[n])):
+            below = slot[net] = pick(net, *spans[net], above=below)
+            taken[below].append(spans[net])
+        for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+            if net in slot:
+                continue
+            slot[net] = pick(net, x0, x1)
+            taken[slot[net]].append((x0, x1))
+        return slot, spans, len(taken)
 
     def wanted(self, net: str, points) -> float | None:
         if net in self.frame.exits:
