@@ -118,6 +118,25 @@ def test_setup_just_past_the_row_is_printed_as_the_offset(tmp_path, least_ps):
     assert printed(done)["setup_ps"] == least_ps
 
 
+@pytest.mark.parametrize("delay_ps", [199.9, 200.1])
+def test_clock_to_output_just_past_the_row(tmp_path, delay_ps):
+    done = postrun.run("dff", written(tmp_path, reference={"rise": 150.0, "fall": delay_ps}))
+    assert done.returncode == 0, done.stderr
+    assert printed(done)["clk_to_q_ps"] == delay_ps
+
+
+def test_hold_at_the_row_is_printed(tmp_path):
+    done = postrun.run("dff", written(tmp_path, hold={"rise": 100, "fall": -5}))
+    assert done.returncode == 0, done.stderr
+    assert printed(done)["hold_ps"] == 100.0
+
+
+def test_hold_past_the_row_is_past_the_sweep_and_prints_nothing(tmp_path):
+    # the hold sweep ends at the row's 100 ps, so a longer hold fails at every offset
+    refused(written(tmp_path, hold={"rise": 105, "fall": -5}),
+            "never takes the new value at any offset from -100 to 100 ps")
+
+
 # the worse of two, in both orders
 
 @pytest.mark.parametrize("first, second", [(40e-12, -5e-12), (-5e-12, 40e-12)])

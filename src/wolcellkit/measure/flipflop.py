@@ -90,7 +90,8 @@ def read_runs(path: str | Path) -> list[Run]:
             raise FlipFlopError(f"{path}:{number}: time does not increase from row to row")
         kind, offset = table[:, COLUMNS.index("kind")], table[:, COLUMNS.index("offset")]
         if np.any(kind != kind[0]) or np.any(offset != offset[0]) or kind[0] not in KINDS:
-            raise FlipFlopError(f"{path}:{number}: kind and offset must be one of {sorted(KINDS)} and one value through a run")
+            raise FlipFlopError(f"{path}:{number}: kind and offset must be one of {sorted(KINDS)} and one value "
+                                f"through a run")
         waves = {name: table[:, index] for index, name in enumerate(COLUMNS[:-2])}
         runs.append(Run(KINDS[int(kind[0])], float(offset[0]), waves))
     return runs
@@ -113,14 +114,16 @@ def check_plan(runs: list[Run], setups=SETUP_OFFSETS, holds=HOLD_OFFSETS) -> Non
         ends = run.waves["time"][[0, -1]]
         if not np.allclose(ends, span, rtol=0, atol=1e-13):
             raise FlipFlopError(f"the {run.kind} run at {run.offset * 1e12:g} ps spans {ends[0] * 1e12:.1f} to "
-                                f"{ends[1] * 1e12:.1f} ps, the reference {span[0] * 1e12:.1f} to {span[1] * 1e12:.1f} ps")
+                                f"{ends[1] * 1e12:.1f} ps, the reference {span[0] * 1e12:.1f} to "
+                                f"{span[1] * 1e12:.1f} ps")
 
 
 def clock_edge(run: Run, vdd: float) -> float:
     """CLK's one rising crossing of vdd/2 in the run."""
     found = crossings(run.waves["time"], run.waves["v(clk)"], vdd / 2, "rise")
     if len(found) != 1:
-        raise FlipFlopError(f"CLK rises {len(found)} times in the {run.kind} run at {run.offset * 1e12:g} ps, once expected")
+        raise FlipFlopError(f"CLK rises {len(found)} times in the {run.kind} run at {run.offset * 1e12:g} ps, "
+                            f"once expected")
     return float(found[0])
 
 

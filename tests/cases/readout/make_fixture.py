@@ -18,9 +18,10 @@ NAMES = ("v(r0)", "v(sae)", "v(pcb)", "v(blb1)", "v(xro1.sn)", "v(dout1)", "v(bl
          "i(vsink)", "i(vref)")
 
 # R rises through 0.6 V at 300 ps; BLB of column 1 falls from 1.2 V at 310 ps to 0.2 V at 410 ps,
-# where the sense inverter's output passes 0.6 V: a decision of 110 ps on a swing of 1.0 V. The sink draws 20 uA from 1000 ps and BLB falls 2.5 mV/ps from 1.2 V at 1010 ps, through
-# 1.1 V at 1050 ps and 0.2 V at 1410 ps: 7.2 fC over 0.9 V, 8 fF. The reference cell draws 80 uA, so
-# the hand estimate is 8 fF x 1.0 V / 80 uA = 100 ps and the ratio 1.1.
+# where the sense inverter's output passes 0.6 V: a decision of 110 ps on a swing of 1.0 V. The sink
+# draws 20 uA from 1000 ps and BLB falls 2.5 mV/ps from 1.2 V at 1010 ps, through 1.1 V at 1050 ps
+# and 0.2 V at 1410 ps: 7.2 fC over 0.9 V, 8 fF. The reference cell draws 80 uA, so the hand
+# estimate is 8 fF x 1.0 V / 80 uA = 100 ps and the ratio 1.1.
 DECISION = 410.0
 SINK = 20.0
 SINK_SLOPE = 0.0025
