@@ -264,6 +264,16 @@ def test_line_just_past_hold(tmp_path, name, at_ps, height, errors):
         assert name in done.stderr
 
 
+@pytest.mark.xfail(strict=True, reason="the write cycle reads the selected row's WL and R only at their 50 % crossings, "
+                                        "so a glitch under half of vdd ahead of the access is not counted")
+def test_access_glitch_under_half_of_vdd_ahead_of_the_write_is_counted(tmp_path):
+    table = control_table()
+    bump(table, "v(wl0)", 1045.0, 0.4 * VDD)
+    done = run_control(tmp_path, table=table)
+    assert done.returncode == 0, done.stderr
+    assert printed(done)["hold_errors"] == 1
+
+
 @pytest.mark.parametrize("name, level", [("v(pcb)", 0.121), ("v(wb4)", 0.121), ("v(w6)", VDD - 0.121)])
 def test_line_out_of_hold_at_the_end_of_a_cycle(name, level):
     table = control_table()
