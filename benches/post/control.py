@@ -1,7 +1,7 @@
 import sys
 
-from wolcellkit.measure.control import (ControlError, control_figures, cycle_time, largest_gap, measured,
-                                        restored, waves, write_then_read)
+from wolcellkit.measure.control import (ControlError, control_figures, largest_gap, measured, restored, waves,
+                                        write_then_read)
 from wolcellkit.measure.environment import run_folder, supply
 
 # largest gap between the post script's figure and ngspice's meas of it

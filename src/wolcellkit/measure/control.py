@@ -48,7 +48,7 @@ class Cycle:
         return "write" if self.write else "read"
 
 
-def ps(value: float) -> str:
+def instant(value: float) -> str:
     return f"{value * 1e12:.1f} ps"
 
 
@@ -81,7 +81,7 @@ def require(table: dict[str, np.ndarray], names: Iterable[str]) -> None:
 def level_at(table: dict[str, np.ndarray], name: str, when: float) -> float:
     time = table["time"]
     if not time[0] <= when <= time[-1]:
-        raise ControlError(f"{name} at {ps(when)} lies outside the waveforms ({ps(time[0])} to {ps(time[-1])})")
+        raise ControlError(f"{name} at {instant(when)} lies outside the waveforms ({instant(time[0])} to {instant(time[-1])})")
     return float(np.interp(when, time, table[name]))
 
 
@@ -101,9 +101,9 @@ def edge(table: dict[str, np.ndarray], name: str, level: float, direction: str, 
     """The one crossing of level in direction between start and end; none or more than one fails."""
     found = edges(table, name, level, direction, start, end)
     if len(found) != 1:
-        listed = ", ".join(ps(when) for when in found)
-        raise ControlError(f"{name} should {direction} through {level:.3g} V once between {ps(start)} and "
-                           f"{ps(end)}, and does so {len(found)} times{': ' + listed if found else ''}")
+        listed = ", ".join(instant(when) for when in found)
+        raise ControlError(f"{name} should {direction} through {level:.3g} V once between {instant(start)} and "
+                           f"{instant(end)}, and does so {len(found)} times{': ' + listed if found else ''}")
     return found[0]
 
 
@@ -114,7 +114,7 @@ def rise_time(table: dict[str, np.ndarray], name: str, vdd: float, start: float,
     low = edges(table, name, EDGE[0] * vdd, "rise", start, middle)
     high = edges(table, name, EDGE[1] * vdd, "rise", middle, end)
     if not low or not high:
-        raise ControlError(f"{name} does not rise from {EDGE[0]:.0%} to {EDGE[1]:.0%} of vdd around {ps(middle)}")
+        raise ControlError(f"{name} does not rise from {EDGE[0]:.0%} to {EDGE[1]:.0%} of vdd around {instant(middle)}")
     return high[0] - low[-1]
 
 
@@ -129,7 +129,7 @@ def cycles(table: dict[str, np.ndarray], vdd: float) -> list[Cycle]:
     for start, end in zip(starts, starts[1:] + [float(time[-1])]):
         enable = level_at(table, line("we"), start)
         if HOLD * vdd < enable < (1 - HOLD) * vdd:
-            raise ControlError(f"WE is {enable:.3f} V at the rising edge of CLK at {ps(start)}, neither high nor low")
+            raise ControlError(f"WE is {enable:.3f} V at the rising edge of CLK at {instant(start)}, neither high nor low")
         found.append(Cycle(start, end, enable >= (1 - HOLD) * vdd))
     return found
 
@@ -190,7 +190,7 @@ def restored(table: dict[str, np.ndarray], names: Sequence[str], vdd: float, sta
     latest = None
     for name in names:
         if level_at(table, name, end) < level:
-            raise ControlError(f"{name} is at {level_at(table, name, end):.3f} V at {ps(end)}, "
+            raise ControlError(f"{name} is at {level_at(table, name, end):.3f} V at {instant(end)}, "
                                f"still below {RESTORED:.0%} of vdd")
         if np.min(inside(table, name, start, end)) >= level:
             continue
@@ -227,14 +227,14 @@ def hold_errors(table: dict[str, np.ndarray], found: Sequence[Cycle], vdd: float
         for name, level in lines:
             worst = out_of_hold(table, name, level * vdd, vdd, cycle.end)
             if worst is not None:
-                errors.append(f"{name} lies {worst:.3f} V from hold at the end of the {cycle.name} cycle ({ps(cycle.end)})")
+                errors.append(f"{name} lies {worst:.3f} V from hold at the end of the {cycle.name} cycle ({instant(cycle.end)})")
 
         idle = [(line("sae"), 0.0)] if cycle.write else [
             (line(name, SELECTED), ROW_LINES[name]) for name in ("w", "wb", "wl")] + [(line("wen"), 0.0)]
         for name, level in idle:
             worst = out_of_hold(table, name, level * vdd, vdd, cycle.start, cycle.end)
             if worst is not None:
-                errors.append(f"{name} leaves hold by {worst:.3f} V in the {cycle.name} cycle from {ps(cycle.start)}")
+                errors.append(f"{name} leaves hold by {worst:.3f} V in the {cycle.name} cycle from {instant(cycle.start)}")
 
     time = table["time"]
     for row in range(ROWS):
@@ -291,7 +291,7 @@ def largest_gap(ours: dict[str, float], theirs: dict[str, float], names: Sequenc
     gaps = {name: abs(ours[name] - theirs[f"meas_{name}"]) for name in names}
     for name, gap in gaps.items():
         if gap > agree:
-            raise ControlError(f"{name} is {ps(ours[name])} by the post script and {ps(theirs[f'meas_{name}'])} "
+            raise ControlError(f"{name} is {instant(ours[name])} by the post script and {instant(theirs[f'meas_{name}'])} "
                                f"by the simulator's meas_{name}, {gap * 1e12:.3f} ps apart "
                                f"(at most {agree * 1e12:g} ps), so the run is void")
     return max(gaps.values())
@@ -338,18 +338,18 @@ def restore_windows(table: dict[str, np.ndarray], vdd: float) -> list[Restore]:
         low = {name: level_at(table, name, off) for name in BITLINES}
         if low[driven] > HOLD * vdd or min(low, key=low.get) != driven:
             levels = ", ".join(f"{name} {value:.3f} V" for name, value in low.items())
-            raise ControlError(f"as WEN falls at {ps(off)} the driver should hold {driven} low, and the lines "
+            raise ControlError(f"as WEN falls at {instant(off)} the driver should hold {driven} low, and the lines "
                                f"stand at {levels}")
         falls = edges(table, "v(pcb)", vdd / 2, "fall", off, finish)
         if not falls:
-            raise ControlError(f"PCB does not fall after WEN falls at {ps(off)}")
+            raise ControlError(f"PCB does not fall after WEN falls at {instant(off)}")
         trigger = falls[0]
         rises = edges(table, "v(pcb)", vdd / 2, "rise", trigger, finish)
         end = rises[0] if rises else finish
         later = trigger
         for name in BITLINES:
             if level_at(table, name, end) < RESTORED * vdd:
-                raise ControlError(f"{name} is at {level_at(table, name, end):.3f} V at {ps(end)}, still below "
+                raise ControlError(f"{name} is at {level_at(table, name, end):.3f} V at {instant(end)}, still below "
                                    f"{RESTORED:.0%} of vdd as the precharge turns off again")
             passes = edges(table, name, RESTORED * vdd, "rise", off, end)
             if passes:
@@ -358,7 +358,7 @@ def restore_windows(table: dict[str, np.ndarray], vdd: float) -> list[Restore]:
         starts = edges(table, driven, LOWER * vdd, "rise", off, restored[-1]) if restored else []
         if not restored or not starts:
             raise ControlError(f"{driven} does not rise from {LOWER:.0%} to {RESTORED:.0%} of vdd after PCB falls "
-                               f"at {ps(trigger)}")
+                               f"at {instant(trigger)}")
         equal = abs(level_at(table, "v(bl)", later) - level_at(table, "v(blb)", later))
         found.append(Restore(driven, trigger, end, starts[-1], restored[-1], equal))
     return found
@@ -367,7 +367,7 @@ def restore_windows(table: dict[str, np.ndarray], vdd: float) -> list[Restore]:
 def integral(table: dict[str, np.ndarray], name: str, start: float, end: float) -> float:
     time = table["time"]
     if not time[0] <= start < end <= time[-1]:
-        raise ControlError(f"the window from {ps(start)} to {ps(end)} does not lie inside the waveforms")
+        raise ControlError(f"the window from {instant(start)} to {instant(end)} does not lie inside the waveforms")
     points = np.concatenate(([start], time[(time > start) & (time < end)], [end]))
     values = np.interp(points, time, table[name])
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
@@ -399,7 +399,7 @@ def sink_capacitances(table: dict[str, np.ndarray], vdd: float) -> tuple[float, 
         lower = edges(table, name, LOWER * vdd, "fall", upper[0], last) if upper else []
         if not upper or not lower:
             raise ControlError(f"{name} does not fall from {RESTORED:.0%} to {LOWER:.0%} of vdd while its sink runs "
-                               f"from {ps(first)} to {ps(last)}")
+                               f"from {instant(first)} to {instant(last)}")
         start, end = upper[0], lower[0]
         rows.append((integral(table, sink, start, end) - delivered(table, start, end), *drops(table, start, end)))
 
