@@ -1,5 +1,5 @@
 * precharge: sram_precharge restoring a column of eight rows after a write 0 and a write 1
-.param tr=20p start=200p period=1.5n drive=400p gap=50p quiet=150p
+.param tr=20p start=200p period=2n drive=500p gap=150p quiet=250p
 .param sink=25u sinkfor=1n
 .param second={start+period}
 .param third={start+2*period}
@@ -9,25 +9,35 @@
 
 Vdd vdd 0 {vdd}
 
-* PCB and WEN from inverters of the control's output stages (OP and OE).
-* PCB's input returns quiet after WEN's, so that the driver is off and its kick on the bitlines has
-* settled before PCB moves.
-Vpcin pcin 0 pwl(0 {vdd} {start-tr/2} {vdd} {start+tr/2} 0
-+ {start+gap+drive+quiet-tr/2} 0 {start+gap+drive+quiet+tr/2} {vdd}
-+ {second-tr/2} {vdd} {second+tr/2} 0 {second+gap+drive+quiet-tr/2} 0 {second+gap+drive+quiet+tr/2} {vdd}
-+ {third-tr/2} {vdd} {third+tr/2} 0 {third+gap+sinkfor+quiet-tr/2} 0 {third+gap+sinkfor+quiet+tr/2} {vdd}
-+ {fourth-tr/2} {vdd} {fourth+tr/2} 0 {fourth+gap+sinkfor+quiet-tr/2} 0 {fourth+gap+sinkfor+quiet+tr/2} {vdd})
-Vwenin wenin 0 pwl(0 {vdd} {start+gap-tr/2} {vdd} {start+gap+tr/2} 0
-+ {start+gap+drive-tr/2} 0 {start+gap+drive+tr/2} {vdd}
-+ {second+gap-tr/2} {vdd} {second+gap+tr/2} 0 {second+gap+drive-tr/2} 0 {second+gap+drive+tr/2} {vdd})
-Xpcn pcb pcin 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-Xpcp0 pcb pcin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xpcp1 pcb pcin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xwenn0 wen wenin 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-Xwenn1 wen wenin 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-Xwenp0 wen wenin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xwenp1 wen wenin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xwenp2 wen wenin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* PCB and WEN from copies of the control's output paths (NP and OP, NE and OE), each NAND with its
+* other inputs high and the input that ends the window switching. PCB's input falls quiet after
+* WEN's, so that the driver is off and its kick on the bitlines has settled before PCB moves.
+Vpcin pcin 0 pwl(0 0 {start-tr/2} 0 {start+tr/2} {vdd}
++ {start+gap+drive+quiet-tr/2} {vdd} {start+gap+drive+quiet+tr/2} 0
++ {second-tr/2} 0 {second+tr/2} {vdd} {second+gap+drive+quiet-tr/2} {vdd} {second+gap+drive+quiet+tr/2} 0
++ {third-tr/2} 0 {third+tr/2} {vdd} {third+gap+sinkfor+quiet-tr/2} {vdd} {third+gap+sinkfor+quiet+tr/2} 0
++ {fourth-tr/2} 0 {fourth+tr/2} {vdd} {fourth+gap+sinkfor+quiet-tr/2} {vdd} {fourth+gap+sinkfor+quiet+tr/2} 0)
+Vwenin wenin 0 pwl(0 0 {start+gap-tr/2} 0 {start+gap+tr/2} {vdd}
++ {start+gap+drive-tr/2} {vdd} {start+gap+drive+tr/2} 0
++ {second+gap-tr/2} 0 {second+gap+tr/2} {vdd} {second+gap+drive-tr/2} {vdd} {second+gap+drive+tr/2} 0)
+Xnpn0 pcn vdd np0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xnpn1 np0 pcin 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xnpp0 pcn vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xnpp1 pcn pcin vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xopn pcb pcn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+Xopp0 pcb pcn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xopp1 pcb pcn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xnen0 wenn vdd ne0 0 sg13_lv_nmos w=0.45u l=0.13u ng=1
+Xnen1 ne0 vdd ne1 0 sg13_lv_nmos w=0.45u l=0.13u ng=1
+Xnen2 ne1 wenin 0 0 sg13_lv_nmos w=0.45u l=0.13u ng=1
+Xnep0 wenn vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xnep1 wenn vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xnep2 wenn wenin vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xoen0 wen wenn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+Xoen1 wen wenn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+Xoep0 wen wenn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xoep1 wen wenn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xoep2 wen wenn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * data: BL low in the first write and BLB low in the second
 Vdb db 0 pwl(0 {vdd} {second-tr/2} {vdd} {second+tr/2} 0)
