@@ -1,6 +1,6 @@
 * precharge: sram_precharge restoring a column of eight rows after a write 0 and a write 1
 .param tr=20p start=200p period=2n drive=500p gap=150p quiet=250p
-.param sink=25u sinkfor=1n
+.param sink=30u sinkfor=900p settle=300p
 .param second={start+period}
 .param third={start+2*period}
 .param fourth={start+3*period}
@@ -15,8 +15,8 @@ Vdd vdd 0 {vdd}
 Vpcin pcin 0 pwl(0 0 {start-tr/2} 0 {start+tr/2} {vdd}
 + {start+gap+drive+quiet-tr/2} {vdd} {start+gap+drive+quiet+tr/2} 0
 + {second-tr/2} 0 {second+tr/2} {vdd} {second+gap+drive+quiet-tr/2} {vdd} {second+gap+drive+quiet+tr/2} 0
-+ {third-tr/2} 0 {third+tr/2} {vdd} {third+gap+sinkfor+quiet-tr/2} {vdd} {third+gap+sinkfor+quiet+tr/2} 0
-+ {fourth-tr/2} 0 {fourth+tr/2} {vdd} {fourth+gap+sinkfor+quiet-tr/2} {vdd} {fourth+gap+sinkfor+quiet+tr/2} 0)
++ {third-tr/2} 0 {third+tr/2} {vdd} {third+settle+sinkfor+quiet-tr/2} {vdd} {third+settle+sinkfor+quiet+tr/2} 0
++ {fourth-tr/2} 0 {fourth+tr/2} {vdd} {fourth+settle+sinkfor+quiet-tr/2} {vdd} {fourth+settle+sinkfor+quiet+tr/2} 0)
 Vwenin wenin 0 pwl(0 0 {start+gap-tr/2} 0 {start+gap+tr/2} {vdd}
 + {start+gap+drive-tr/2} {vdd} {start+gap+drive+tr/2} 0
 + {second+gap-tr/2} 0 {second+gap+tr/2} {vdd} {second+gap+drive-tr/2} {vdd} {second+gap+drive+tr/2} 0)
@@ -95,12 +95,12 @@ Cblb6 blb6 0 8.9f
 Cbl7 bl7 0 11.9f
 Cblb7 blb7 0 8.9f
 
-* bitline capacitance: with the precharge and the driver off, a sink drains BL and then BLB while
-* the other line floats, so that the pair of runs separates the lines' coupling. Each sink fades out
-* over the last few mV above 0 V, because a line pulled below ground would open the access devices
-* of the cells that store 1.
-Vsinkbl sinkbl 0 pulse(0 1 {third+gap} 1p 1p {sinkfor} {4*period})
-Vsinkblb sinkblb 0 pulse(0 1 {fourth+gap} 1p 1p {sinkfor} {4*period})
+* bitline capacitance: settle after the precharge's input turns it off, a sink drains BL and then
+* BLB while the other line floats, so that the pair of runs separates the lines' coupling. Each
+* sink fades out over the last few mV above 0 V, because a line pulled below ground would open the
+* access devices of the cells that store 1.
+Vsinkbl sinkbl 0 pulse(0 1 {third+settle} 1p 1p {sinkfor} {4*period})
+Vsinkblb sinkblb 0 pulse(0 1 {fourth+settle} 1p 1p {sinkfor} {4*period})
 Vsensebl bl drainbl 0
 Vsenseblb blb drainblb 0
 Bsinkbl drainbl 0 i={sink}*v(sinkbl)*(1-exp(-max(v(drainbl),0)/5m))

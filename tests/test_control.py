@@ -522,6 +522,14 @@ def test_line_never_restored_fails(tmp_path):
     refused(run_precharge(tmp_path, table), "v\\(blb\\) is at 1.000 V")
 
 
+def test_line_restored_short_of_99_pct_fails(tmp_path):
+    # BL rises to 1.1 V only, past the restore's 90 % and short of the charge check's 99 %
+    table = precharge_table()
+    inside = (table["time"] > 860 * PS) & (table["time"] < 2200 * PS)
+    table["v(bl)"][inside] = np.minimum(table["v(bl)"][inside], 1.1)
+    refused(run_precharge(tmp_path, table), "to 99% of vdd")
+
+
 def test_precharge_that_never_turns_on_fails(tmp_path):
     table = precharge_table()
     set_between(table, "v(pcb)", 1800.0, 6200.0, VDD)

@@ -306,6 +306,7 @@ class Restore:
     end: float  # s, PCB about to rise again
     low: float  # s, the driven line's last rise through LOWER of vdd
     restored: float  # s, the driven line's last rise through RESTORED of vdd
+    high: float  # s, the driven line's last rise through SETTLED of vdd
     equal: float  # V, |BL - BLB| as the later line rises through RESTORED of vdd
 
     @property
@@ -319,9 +320,11 @@ PINS = ("i(vpinbl)", "i(vpinblb)")
 SINKS = ("i(vsensebl)", "i(vsenseblb)")
 # the bitline that each write drives low: a write 0 pulls BL and a write 1 pulls BLB
 DRIVEN = ("v(bl)", "v(blb)")
-# the charge check spans the driven line's rise from LOWER to RESTORED of vdd, and each sink the
-# same span of its line's fall
+# The charge check spans the driven line's rise from LOWER to SETTLED of vdd, and each sink the same
+# span of its line's fall. The span runs past RESTORED because the read output's input follows the
+# fast restore late, and the charge that it draws after the 90 % point would be left out.
 LOWER = 0.1
+SETTLED = 0.99
 
 
 def restore_windows(table: dict[str, np.ndarray], vdd: float) -> list[Restore]:
@@ -356,11 +359,12 @@ def restore_windows(table: dict[str, np.ndarray], vdd: float) -> list[Restore]:
                 later = max(later, passes[-1])
         restored = edges(table, driven, RESTORED * vdd, "rise", trigger, end)
         starts = edges(table, driven, LOWER * vdd, "rise", off, restored[-1]) if restored else []
-        if not restored or not starts:
-            raise ControlError(f"{driven} does not rise from {LOWER:.0%} to {RESTORED:.0%} of vdd after PCB falls "
-                               f"at {instant(trigger)}")
+        settled = edges(table, driven, SETTLED * vdd, "rise", restored[-1], end) if restored else []
+        if not restored or not starts or not settled:
+            raise ControlError(f"{driven} does not rise from {LOWER:.0%} through {RESTORED:.0%} to {SETTLED:.0%} of "
+                               f"vdd after PCB falls at {instant(trigger)}")
         equal = abs(level_at(table, "v(bl)", later) - level_at(table, "v(blb)", later))
-        found.append(Restore(driven, trigger, end, starts[-1], restored[-1], equal))
+        found.append(Restore(driven, trigger, end, starts[-1], restored[-1], settled[-1], equal))
     return found
 
 
@@ -384,7 +388,7 @@ def drops(table: dict[str, np.ndarray], start: float, end: float) -> tuple[float
 
 def sink_capacitances(table: dict[str, np.ndarray], vdd: float) -> tuple[float, float]:
     """Capacitance in F of BL and of BLB outside the precharge, from two sinks that drain BL and
-    then BLB while the other line floats. Over the drained line's fall from RESTORED to LOWER of
+    then BLB while the other line floats. Over the drained line's fall from SETTLED to LOWER of
     vdd, the sink's charge less what the precharge's pins deliver meanwhile is C_BL x dV_BL +
     C_BLB x dV_BLB, and the two sinks solve the pair."""
     time = table["time"]
@@ -395,10 +399,10 @@ def sink_capacitances(table: dict[str, np.ndarray], vdd: float) -> tuple[float, 
             raise ControlError(f"{sink} carries no sink current")
         on = np.flatnonzero(current > 0.5 * np.max(current))
         first, last = float(time[on[0]]), float(time[on[-1]])
-        upper = edges(table, name, RESTORED * vdd, "fall", first, last)
+        upper = edges(table, name, SETTLED * vdd, "fall", first, last)
         lower = edges(table, name, LOWER * vdd, "fall", upper[0], last) if upper else []
         if not upper or not lower:
-            raise ControlError(f"{name} does not fall from {RESTORED:.0%} to {LOWER:.0%} of vdd while its sink runs "
+            raise ControlError(f"{name} does not fall from {SETTLED:.0%} to {LOWER:.0%} of vdd while its sink runs "
                                f"from {instant(first)} to {instant(last)}")
         start, end = upper[0], lower[0]
         rows.append((integral(table, sink, start, end) - delivered(table, start, end), *drops(table, start, end)))
@@ -416,10 +420,10 @@ def sink_capacitances(table: dict[str, np.ndarray], vdd: float) -> tuple[float, 
 
 def restore_charge(table: dict[str, np.ndarray], restore: Restore,
                    capacitance: tuple[float, float]) -> tuple[float, float]:
-    """The charge that the precharge delivers while the driven line rises from LOWER to RESTORED
-    of vdd, and the hand value C_BL x dV_BL + C_BLB x dV_BLB over the same span."""
-    charge = delivered(table, restore.low, restore.restored)
-    hand = -sum(c * drop for c, drop in zip(capacitance, drops(table, restore.low, restore.restored)))
+    """The charge that the precharge delivers while the driven line rises from LOWER to SETTLED of
+    vdd, and the hand value C_BL x dV_BL + C_BLB x dV_BLB over the same span."""
+    charge = delivered(table, restore.low, restore.high)
+    hand = -sum(c * drop for c, drop in zip(capacitance, drops(table, restore.low, restore.high)))
     return charge, hand
 
 

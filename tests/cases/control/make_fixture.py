@@ -64,9 +64,10 @@ DRIFT = (0.03, -0.05)
 SINK_START = (3300.0, 4800.0)
 PRECHARGE_STOP = 6200.0
 PRECHARGE_MEASURED = {"restore0": 100.4, "restore1": 122.5}
-# the restore's level and the charge check's lower level, as shares of vdd
+# the restore's level and the charge check's span, as shares of vdd
 RESTORED_SHARE = 0.9
 LOWER_SHARE = 0.1
+SETTLED_SHARE = 0.99
 
 
 def ramp(time: float, start: float, end: float, span: float = EDGE) -> list[tuple[float, float]]:
@@ -153,7 +154,7 @@ def precharge_figures(rise: tuple[float, float] = RISE, error: tuple[float, floa
         # at the driven line's 90 % the undriven one has come back by 90 % of its drift
         equals.append(abs(VDD * RESTORED_SHARE - (VDD - drift[write] * (1 - RESTORED_SHARE))) * 1e3)
         driven, rest = (CBL, CBLB) if write == 0 else (CBLB, CBL)
-        hand = (driven * VDD + rest * drift[write]) * (RESTORED_SHARE - LOWER_SHARE)
+        hand = (driven * VDD + rest * drift[write]) * (SETTLED_SHARE - LOWER_SHARE)
         figures[f"hand{write}"] = hand
         figures[f"charge{write}"] = hand * (1 + error[write] / 100)
     figures["restore"] = max(figures["restore0"], figures["restore1"])
