@@ -31,6 +31,8 @@ MOST_JOBS = 2
 ERROR = re.compile(r"^error|non-existent node|unable to find|not found|unknown subckt|checkvalid|singular matrix|"
                    r"timestep too small|aborted", re.IGNORECASE | re.MULTILINE)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)$", re.MULTILINE)
+TRANSIENT = re.compile(r"^Transient analysis time = (\S+)$", re.MULTILINE)
 TIME = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnu]?)s?$", re.IGNORECASE)
 
 # diagnostics beside the counted waveforms, in probes.dat
@@ -92,6 +94,7 @@ class Outcome:
     count: pattern.Count | None = None
     timepoints: int = 0
     wall: float = 0.0
+    operating_point: float = 0.0
     failure: str = ""
 
 
@@ -240,6 +243,7 @@ def deck(case: Case, cycles: list[pattern.Cycle], start: list[tuple[int, ...]]) 
               "print timepoints",
               "wrdata pattern.dat " + " ".join(counted + [pattern.q(r, c) for r in range(rows) for c in range(cols)]),
               "wrdata probes.dat " + " ".join(f"p_{name.replace('xarray.', '').replace('.', '_')}" for name in probes),
+              "rusage all",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -269,6 +273,12 @@ def run(case: Case, cycles: list[pattern.Cycle], start: list[tuple[int, ...]], n
     if status != 0 or found:
         outcome.failure = f"ngspice reported {found.group(0) if found else f'exit status {status}'} (see {folder / 'run.log'})"
         return outcome
+    # the operating point's share of the run, from ngspice's own account
+    total, transient = ANALYSIS.search(text), TRANSIENT.search(text)
+    if not (total and transient):
+        outcome.failure = f"ngspice printed no analysis times (see {folder / 'run.log'})"
+        return outcome
+    outcome.operating_point = float(total.group(1)) - float(transient.group(1))
     try:
         outcome.count = pattern.count(folder / "pattern.dat", cycles, case.setup.timing, case.corner.vdd, start)
         outcome.timepoints = pattern.timepoints(folder / "pattern.dat")
@@ -283,32 +293,41 @@ def duty_text(duty: float) -> str:
     return f"{duty * 100:g} %"
 
 
-def miss_text(miss: pattern.Miss) -> str:
-    return f"cycle {miss.cycle}, row {miss.row}, column {miss.column}: {miss.expected} expected, {miss.level:.3f} V"
+def miss_lines(misses: tuple[pattern.Miss, ...]) -> list[str]:
+    """One line for each cycle and row: the columns wrong, with the level expected and found."""
+    groups: dict[tuple[int, int], list[pattern.Miss]] = {}
+    for miss in misses:
+        groups.setdefault((miss.cycle, miss.row), []).append(miss)
+    return [f"- cycle {cycle}, row {row}: " + ", ".join(f"column {m.column} at {m.level:.3f} V ({m.expected} expected)"
+                                                        for m in group)
+            for (cycle, row), group in groups.items()]
 
 
-def results(outcomes: list[Outcome], cells: dict[str, Path], texts: dict[str, str], command: str, setup: Setup) -> str:
+def results(outcomes: list[Outcome], cells: dict[str, Path], texts: dict[str, str], command: str, made: str,
+            setup: Setup) -> str:
     lines = ["# Pattern study results", "",
-             f"Written by `studies/pattern/study.py` from `{command}`, on {stamp('studies/pattern', (str(RESULTS),), ('ngspice', 'signoff'))}, "
-             f"{datetime.date.today().isoformat()}. Every run is one ngspice process on one core, two at a time.", "",
+             f"Written by `studies/pattern/study.py` from `{command}`, started on {made}. Every run is one ngspice "
+             "process on one core, two at a time.", "",
              f"Inputs change {setup.hold * 1e12:g} ps after each rising edge of CLK, every edge is {setup.edge * 1e12:g} ps, "
              f"the step cap is {setup.step * 1e12:g} ps, and results are sampled {setup.timing.before * 1e12:g} ps before "
              "the next rising edge.", "",
-             "| corner | duty | period | errors | predicted | stored | timepoints | wall time |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| corner | duty | period | errors | predicted | stored | timepoints | wall time | operating point |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for outcome in outcomes:
         case = outcome.case
         name = f"{case.corner.process}, {case.corner.temp:g} C"
         if outcome.failure:
             lines.append(f"| {name} | {duty_text(case.duty)} | {case.setup.period * 1e9:g} ns | failed | | | | "
-                         f"{outcome.wall:.0f} s |")
+                         f"{outcome.wall:.0f} s | |")
             continue
         count = outcome.count
         lines.append(f"| {name} | {duty_text(case.duty)} | {case.setup.period * 1e9:g} ns | {count.errors} | "
-                     f"{len(count.predicted)} | {len(count.stored)} | {outcome.timepoints} | {outcome.wall:.0f} s |")
+                     f"{len(count.predicted)} | {len(count.stored)} | {outcome.timepoints} | {outcome.wall:.0f} s | "
+                     f"{outcome.operating_point:.0f} s |")
     lines += ["", "`errors` counts the DOUT bits read wrong out of 128. `predicted` counts the read bits whose cell "
               "did not hold the written value at the end of its last write, and `stored` every cell of the array "
-              "that did not hold its expected value at the end of a write, out of 1024.", ""]
+              "that did not hold its expected value at the end of a write, out of 1024. The wall time is the whole "
+              "ngspice run, and the operating point is the part of ngspice's analysis time spent before the transient.", ""]
 
     failures = [outcome for outcome in outcomes if outcome.failure]
     for outcome in failures:
@@ -325,10 +344,7 @@ def results(outcomes: list[Outcome], cells: dict[str, Path], texts: dict[str, st
         lines.append("")
         for title, misses in (("Read wrong", outcome.count.reads), ("Stored wrong", outcome.count.stored)):
             if misses:
-                lines += [f"{title}:", ""] + [f"- {miss_text(miss)}" for miss in misses[:40]]
-                if len(misses) > 40:
-                    lines.append(f"- and {len(misses) - 40} more")
-                lines.append("")
+                lines += [f"{title}:", ""] + miss_lines(misses) + [""]
 
     # the lead regenerates the cells while tuning, so each is named by its content as well
     lines += ["## Cell netlists", "", "Each run folder's `block.spice` holds these as simulated.", "",
@@ -370,6 +386,8 @@ def main(argv: list[str]) -> int:
     for cell, path in cells.items():
         print(f"{cell}: {path} ({digest(texts[cell])})")
 
+    # the tree as the runs start, since the periphery may be committed while they run
+    made = f"{stamp('studies/pattern', (str(RESULTS),), ('ngspice', 'signoff'))}, {datetime.date.today().isoformat()}"
     cycles = pattern.schedule()
     start = pattern.initial(cycles)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -382,9 +400,10 @@ def main(argv: list[str]) -> int:
             print(f"{head}: failed after {outcome.wall:.1f} s: {outcome.failure}")
         else:
             print(f"{head}: errors = {outcome.count.errors}, predicted = {len(outcome.count.predicted)}, "
-                  f"stored = {len(outcome.count.stored)}, timepoints = {outcome.timepoints}, wall = {outcome.wall:.1f} s")
+                  f"stored = {len(outcome.count.stored)}, timepoints = {outcome.timepoints}, wall = {outcome.wall:.1f} s, "
+                  f"operating point = {outcome.operating_point:.1f} s")
     command = "PYTHONPATH=src .venv/bin/python studies/pattern/study.py " + " ".join(argv)
-    args.results.write_text(results(outcomes, cells, texts, command.strip(), setup))
+    args.results.write_text(results(outcomes, cells, texts, command.strip(), made, setup))
     print(f"wrote {args.results}")
     return 1 if any(outcome.failure or outcome.count.errors or outcome.count.stored for outcome in outcomes) else 0
 
