@@ -15,19 +15,19 @@ def names():
     return ["time"] + [pattern.dout(c) for c in range(8)] + [pattern.q(r, c) for r in range(8) for c in range(8)]
 
 
-def clean_run():
+def clean_run(cycles=CYCLES, start=START):
     """Waves of a block that works: each cell takes its word at the middle of its write cycle, and
     DOUT takes the read row at the middle of the read cycle and holds it."""
-    time = np.arange(0, TIMING.edge(len(CYCLES)) + STEP / 2, STEP)
-    expected = states(CYCLES, START)
+    time = np.arange(0, TIMING.edge(len(cycles)) + STEP / 2, STEP)
+    expected = states(cycles, start)
     index = np.floor((time - TIMING.start) / TIMING.period).astype(int)
     middle = time - TIMING.start - index * TIMING.period > TIMING.period / 2
     done = np.where(middle, index, index - 1)
 
     # the state and the last read word after each cycle, with the start as cycle -1
-    after = [START] + expected
+    after = [start] + expected
     read = [(0,) * 8]
-    for cycle in CYCLES:
+    for cycle in cycles:
         read.append(expected[cycle.index][cycle.row] if not cycle.write else read[-1])
     table = {"time": time}
     for r in range(8):
@@ -99,8 +99,8 @@ def test_failed_write_is_read_wrong_and_predicted(tmp_path):
     found = count(write(tmp_path / "run.dat", table), CYCLES, TIMING, VDD)
     assert found.errors == 1 and len(found.predicted) == 1
     assert found.agree()
-    # wrong at the end of the writes of cycles 2 to 7, 16 and 17; cycle 18 writes it 0
-    assert [m.cycle for m in found.stored] == [2, 3, 4, 5, 6, 7, 16, 17]
+    # wrong at the end of cycles 2 to 17; cycle 18 writes it 0
+    assert [m.cycle for m in found.stored] == list(range(2, 18))
     assert {(m.row, m.column) for m in found.stored} == {(2, 5)}
 
 
@@ -110,6 +110,30 @@ def test_disturbed_cell_outside_the_written_row_is_stored_wrong(tmp_path):
     found = count(write(tmp_path / "run.dat", table), CYCLES, TIMING, VDD)
     assert [(m.cycle, m.row, m.column) for m in found.stored] == [(4, 0, 0)]
     assert found.errors == 0
+
+
+def test_cell_flipped_by_the_last_read_is_stored_wrong(tmp_path):
+    # cycle 31 reads row 7 right, but column 2 flips before the cycle ends; no write follows
+    table = clean_run()
+    set_between(table, pattern.q(7, 2), TIMING.edge(31) + 1.5e-9, TIMING.edge(32), VDD)
+    found = count(write(tmp_path / "run.dat", table), CYCLES, TIMING, VDD)
+    assert found.errors == 0 and not found.predicted
+    assert [(m.cycle, m.row, m.column) for m in found.stored] == [(31, 7, 2)]
+
+
+def test_cell_flipped_by_a_read_is_predicted_wrong_on_the_next_read(tmp_path):
+    # write row 0, then read it twice; the first read returns the word and flips column 0, and the
+    # second returns the flipped bit
+    cycles = [pattern.Cycle(0, True, 0, pattern.checkerboard(0)), pattern.Cycle(1, False, 0, None),
+              pattern.Cycle(2, False, 0, None)]
+    table = clean_run(cycles)
+    set_between(table, pattern.q(0, 0), TIMING.edge(1) + 1.5e-9, TIMING.edge(3), VDD)
+    set_between(table, pattern.dout(0), TIMING.edge(2) + 1.5e-9, TIMING.edge(3), VDD)
+    found = count(write(tmp_path / "run.dat", table), cycles, TIMING, VDD, START)
+    assert [(m.cycle, m.column) for m in found.reads] == [(2, 0)]
+    assert [(m.cycle, m.column) for m in found.predicted] == [(2, 0)]
+    assert [m.cycle for m in found.stored] == [1, 2]
+    assert found.agree()
 
 
 @pytest.mark.parametrize("level, expected, wrong", [

@@ -325,8 +325,8 @@ def results(outcomes: list[Outcome], cells: dict[str, Path], texts: dict[str, st
                      f"{len(count.predicted)} | {len(count.stored)} | {outcome.timepoints} | {outcome.wall:.0f} s | "
                      f"{outcome.operating_point:.0f} s |")
     lines += ["", "`errors` counts the DOUT bits read wrong out of 128. `predicted` counts the read bits whose cell "
-              "did not hold the written value at the end of its last write, and `stored` every cell of the array "
-              "that did not hold its expected value at the end of a write, out of 1024. The wall time is the whole "
+              "did not hold the written value as the read started, and `stored` the cells that did not hold their "
+              "expected value at the end of a cycle, out of 2048. The wall time is the whole "
               "ngspice run, and the operating point is the part of ngspice's analysis time spent before the transient.", ""]
 
     failures = [outcome for outcome in outcomes if outcome.failure]

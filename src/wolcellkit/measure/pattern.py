@@ -1,8 +1,8 @@
 """The pattern test of the 8x8 block: its cycles, and the bits read wrong in one run's waveforms.
 
-A read's DOUT is sampled just before the rising edge of CLK that follows the read cycle, and a
-cell's Q just before the edge that follows a write. A level at or above HIGH of vdd is a 1, at or
-below LOW a 0; a level between them is neither and counts as wrong.
+A read's DOUT is sampled just before the rising edge of CLK that follows the read cycle, and every
+cell's Q just before the edge that ends each cycle. A level at or above HIGH of vdd is a 1, at or
+below LOW a 0. A level between them is neither and counts as wrong.
 """
 
 from __future__ import annotations
@@ -58,8 +58,8 @@ class Miss:
 @dataclass(frozen=True)
 class Count:
     reads: tuple[Miss, ...]  # DOUT bits read wrong
-    stored: tuple[Miss, ...]  # cells not holding what the array should hold at the end of a write
-    predicted: tuple[Miss, ...]  # read bits whose cell held the wrong value at the end of the last write
+    stored: tuple[Miss, ...]  # cells not holding what the array should hold at the end of a cycle
+    predicted: tuple[Miss, ...]  # read bits whose cell held the wrong value as the read started
 
     @property
     def errors(self) -> int:
@@ -152,7 +152,7 @@ def level(table: dict[str, np.ndarray], name: str, when: float) -> float:
 def count(path: str | Path, cycles: Sequence[Cycle], timing: Timing, vdd: float,
           start: Sequence[tuple[int, ...]] | None = None) -> Count:
     """DOUT of every read against what was written, and, as a second method, every cell's Q at
-    the end of every write against the array's expected state."""
+    the end of every cycle against the array's expected state."""
     if not cycles:
         raise PatternError("no cycles to count")
     rows = len(start) if start is not None else ROWS
@@ -174,28 +174,27 @@ def count(path: str | Path, cycles: Sequence[Cycle], timing: Timing, vdd: float,
             if bit(found, vdd) != word[column]:
                 reads.append(Miss(cycle.index, cycle.row, column, word[column], found))
 
-    # every cell at the end of each write
+    # every cell at the end of every cycle, so that a read that flips a cell is seen as well
     stored = []
     held = {(row, column): (start[row][column], float("nan")) for row in range(rows) for column in range(cols)}
-    last = []
+    before = []
     for cycle in cycles:
-        if cycle.write:
-            for row in range(rows):
-                for column in range(cols):
-                    found = level(table, q(row, column), timing.sample(cycle.index))
-                    held[row, column] = (bit(found, vdd), found)
-                    if held[row, column][0] != expected[cycle.index][row][column]:
-                        stored.append(Miss(cycle.index, row, column, expected[cycle.index][row][column], found))
-        last.append(dict(held))
+        before.append(dict(held))
+        for row in range(rows):
+            for column in range(cols):
+                found = level(table, q(row, column), timing.sample(cycle.index))
+                held[row, column] = (bit(found, vdd), found)
+                if held[row, column][0] != expected[cycle.index][row][column]:
+                    stored.append(Miss(cycle.index, row, column, expected[cycle.index][row][column], found))
 
-    # what each read would return if DOUT followed the cells' state at the last write's end
+    # what each read would return if DOUT followed the cells' state as the read starts
     predicted = []
     for cycle in cycles:
         if cycle.write:
             continue
         word = expected[cycle.index][cycle.row]
         for column in range(cols):
-            value, found = last[cycle.index][cycle.row, column]
+            value, found = before[cycle.index][cycle.row, column]
             if value != word[column]:
                 predicted.append(Miss(cycle.index, cycle.row, column, word[column], found))
     return Count(tuple(reads), tuple(stored), tuple(predicted))

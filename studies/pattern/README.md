@@ -58,12 +58,15 @@ compared with the word last written into that row. A level at or above 80 % of v
 below 20 % a 0, and a level between them counts as wrong. `errors` counts the bits read wrong, out
 of 128. The measurement is `wolcellkit.measure.pattern`.
 
-As a second method, the Q of every cell is sampled at the same instant after every write cycle.
-`stored` counts the cells that do not hold what the array should hold at that point (out of 1024),
-which includes a cell disturbed in a row that was not written. `predicted` counts the read bits
-whose cell did not hold the written value after the last write before the read. The two counts
-agree bit for bit when the read path is sound, so a bit read wrong with `predicted` at 0 is a
-failure of the read path, not of the cell.
+As a second method, the Q of every cell is sampled at the same instant at the end of every cycle.
+`stored` counts the cells that do not hold what the array should hold at that point (out of 2048),
+which includes a cell disturbed in a row that was not written and a cell flipped by a read.
+`predicted` counts the read bits whose cell did not hold the written value as the read started.
+The two counts of the reads agree bit for bit when the read path is sound, so a bit read wrong
+with `predicted` at 0 is a failure of the read path, not of the cell.
+
+Beside the counts, `results.md` gives each run's timepoints, its wall time and the part of
+ngspice's analysis time spent on the operating point, which the many latches set by `.ic` make slow.
 
 Each run folder also holds `probes.dat`, with CLK, the control's phases, the bitlines, the row
 lines, the stored selects and the control's `run` net, for looking into a wrong bit.
