@@ -100,7 +100,7 @@ WDRIVER = Cell("sram_wdriver", ("BL", "BLB", "D", "DB", "WEN", "VSS"), (
 ))
 
 READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), line(
-    inv("S", "BLB", "SN", 0.15, 0.6),
+    inv("S", "BLB", "SN", 0.15, 1.0),
     inv("E", "SAE", "SAEB", 0.15, 0.3),
     clocked_inv("I", "SN", "X", "SAE", "SAEB", 0.3, 0.3),
     inv("F", "X", "DOUT", 0.3, 0.6),
@@ -116,14 +116,16 @@ ROWDRIVER = Cell("sram_rowdrv", ("SEL", "PWB", "PW", "PWL", "PR", "W", "WB", "WL
     nand("AR", ("SEL", "PR"), "rn", 0.3, 0.3), inv("OR", "rn", "R", 1.0, 1.0, fp=2),
 ))
 
-# positive-edge flip-flop: clocked-inverter master, open while CLK is low, and slave
+# positive-edge flip-flop: clocked-inverter master, open while CLK is low, and slave. The slave opens
+# on CLK and ckb, one inverter ahead of the master's closing, to shorten the clock-to-output; the
+# hold time grows by that inverter.
 DFF = Cell("sram_dff", ("D", "CLK", "Q", "QB", "VDD", "VSS"), line(
-    inv("C1", "CLK", "ckb", 0.15, 0.3), inv("C2", "ckb", "ck", 0.15, 0.3),
-    clocked_inv("M1", "D", "ma", "ckb", "ck", 0.15, 0.3),
-    inv("M2", "ma", "mb", 0.15, 0.3),
+    inv("C1", "CLK", "ckb", 0.3, 0.6), inv("C2", "ckb", "ck", 0.3, 0.6),
+    clocked_inv("M1", "D", "ma", "ckb", "ck", 0.3, 0.6),
+    inv("M2", "ma", "mb", 0.3, 0.6),
     clocked_inv("M3", "mb", "ma", "ck", "ckb", 0.15, 0.15),
-    clocked_inv("S1", "mb", "sa", "ck", "ckb", 0.15, 0.3),
-    inv("S2", "sa", "Q", 0.3, 0.6),
+    clocked_inv("S1", "mb", "sa", "CLK", "ckb", 0.3, 1.0),
+    inv("S2", "sa", "Q", 0.6, 1.2),
     clocked_inv("S3", "Q", "sa", "ckb", "ck", 0.15, 0.15),
     inv("S4", "Q", "QB", 0.3, 0.6),
 ))
