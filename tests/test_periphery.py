@@ -81,7 +81,7 @@ def test_taps_open_on_even_stages_and_close_on_odd_ones():
 
 def test_phases_come_in_the_write_order():
     t = TAPS
-    assert t["A"] <= t["B"] < t["C"] < t["D"] < t["E"] < t["F"] < t["G"] < t["H"]
+    assert t["A"] <= t["B"] <= t["C"] < t["D"] < t["E"] < t["F"] < t["G"] < t["H"]
     assert t["C"] < t["S"] < t["E"]
 
 

@@ -111,7 +111,7 @@ READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), line(
 # its edge is slow; WB, WL and R are NAND and inverter pairs
 ROWDRIVER = Cell("sram_rowdrv", ("SEL", "PWB", "PW", "PWL", "PR", "W", "WB", "WL", "R", "VDD", "VSS"), line(
     nand("AB", ("SEL", "PWB"), "wbn", 0.3, 0.3), inv("OB", "wbn", "WB", 0.5, 1.0),
-    nand("AW", ("SEL", "PW"), "W", 1.0, 0.3),
+    nand("AW", ("SEL", "PW"), "W", 1.15, 0.3),
     nand("AL", ("SEL", "PWL"), "wln", 0.3, 0.3), inv("OL", "wln", "WL", 0.5, 1.0),
     nand("AR", ("SEL", "PR"), "rn", 0.3, 0.3), inv("OR", "rn", "R", 1.0, 1.0, fp=2),
 ))
@@ -142,7 +142,7 @@ def bulk_of(kind: str) -> str:
 # tap a and the odd tap b.
 STAGE_L = 0.13
 EDGE_L = 0.4
-TAPS = {"A": 6, "B": 6, "C": 8, "D": 15, "E": 17, "F": 23, "G": 27, "S": 14, "H": 29}
+TAPS = {"A": 6, "B": 6, "C": 6, "D": 15, "E": 17, "F": 23, "G": 27, "S": 14, "H": 29}
 
 
 def skewed_inv(k: int, a: str, y: str, name: str, l: float) -> list[Device]:
@@ -178,8 +178,8 @@ def check_taps(taps: dict[str, int]) -> None:
     for key in "DEFGH":
         if taps[key] % 2 == 0:
             raise ValueError(f"control: tap {key} closes a window, so it must be an odd stage, not {taps[key]}")
-    order = [taps[key] for key in "BCDEFGH"]
-    if not (2 <= taps["A"] <= taps["B"] and all(a < b for a, b in zip(order, order[1:]))
+    order = [taps[key] for key in "CDEFGH"]
+    if not (2 <= taps["A"] <= taps["B"] <= taps["C"] and all(a < b for a, b in zip(order, order[1:]))
             and taps["C"] < taps["S"] < taps["E"]):
         raise ValueError(f"control: taps out of order: {taps}")
 
@@ -209,9 +209,12 @@ def control(taps: dict[str, int] = TAPS) -> Cell:
     gates += [nand("NP", (A, G), "pcn", 0.3, 0.3), inv("OP", "pcn", "PCB", 1.0, 1.0, fp=2)]
     gates += [nand("NE", ("WE", B, F), "wenn", 0.45, 0.3), inv("OE", "wenn", "WEN", 1.0, 1.0, fn=2, fp=3)]
     gates += [nand("NB", ("WE", B, D), "pwbn", 0.45, 0.3), inv("OB", "pwbn", "PWB", 0.3, 0.6)]
-    gates += [nand("NW", ("WE", B, E), "pwn", 0.45, 0.3), inv("OW", "pwn", "PW", 0.3, 0.6)]
-    gates += [nand("NL", ("WE", C, F), "pwln", 0.45, 0.3), inv("OL", "pwln", "PWL", 0.3, 0.6)]
-    gates += [nand("NR", (C, F), "prn", 0.3, 0.3), inv("OR", "prn", "PR", 0.3, 0.6)]
+    gates += [nand("NW", ("WE", B, E), "pwn", 0.45, 0.3), inv("OW", "pwn", "PW", 0.6, 1.2)]
+    # the accesses open two inverters after tap C, which is the cut's tap B, because W's own path
+    # through the row driver is the slower one
+    gates += [inv("CD1", C, "cd1", 0.15, 0.3, ln=0.2, lp=0.2), inv("CD2", "cd1", "cd", 0.3, 0.6)]
+    gates += [nand("NL", ("WE", "cd", F), "pwln", 0.45, 0.3), inv("OL", "pwln", "PWL", 0.3, 0.6)]
+    gates += [nand("NR", ("cd", F), "prn", 0.3, 0.3), inv("OR", "prn", "PR", 0.3, 0.6)]
     gates += [nand("NS", ("web", S, E), "saen", 0.45, 0.3), inv("OS", "saen", "SAE", 0.3, 0.6)]
     return Cell("sram_control", ("CLK", "WE", "PCB", "WEN", "PWB", "PW", "PWL", "PR", "SAE", "VDD", "VSS"),
                 line(*gates))
