@@ -75,13 +75,13 @@ def test_taps_open_on_even_stages_and_close_on_odd_ones():
     # a window is the AND of a true tap and an inverted one
     for key in "ABCS":
         assert TAPS[key] % 2 == 0, key
-    for key in "DEFGH":
+    for key in "DEFJGH":
         assert TAPS[key] % 2 == 1, key
 
 
 def test_phases_come_in_the_write_order():
     t = TAPS
-    assert t["A"] <= t["B"] <= t["C"] < t["D"] < t["E"] < t["F"] < t["G"] < t["H"]
+    assert t["A"] <= t["B"] <= t["C"] < t["D"] < t["E"] < t["F"] <= t["J"] < t["G"] <= t["H"]
     assert t["C"] < t["S"] < t["E"]
 
 
@@ -104,7 +104,7 @@ def test_taps_out_of_order_are_refused():
 
 
 def test_a_chain_too_short_for_the_stop_is_refused():
-    taps = dict(TAPS, H=TAPS["G"])
+    taps = dict(TAPS, H=TAPS["G"] - 2)
     with pytest.raises(ValueError):
         control(taps)
 

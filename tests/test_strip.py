@@ -195,10 +195,21 @@ def test_tracks_fill_the_height_and_one_grid_step_less_is_refused():
     cell = bus(8)
     free = strip.Strip(cell, strip.Frame())
     free.draw()
-    assert free.height >= 2 * strip.track_margin() + 7 * strip.pitch() - 1e-9
-    strip.draw(cell, strip.Frame(height=free.height))
+    # free height spreads the tracks a track apart; a given height packs them at the least pitch
+    assert free.height >= 2 * strip.track_margin() + 7 * 2 * strip.pitch() - 1e-9
+    tight = None
+    for k in range(100):
+        height = round(2 * strip.track_margin() + 7 * strip.pitch() + k * kit.grid_um(), 6)
+        try:
+            strip.draw(cell, strip.Frame(height=height))
+        except ValueError as error:
+            assert "tracks fit" in str(error)
+            continue
+        tight = height
+        break
+    assert tight is not None and tight < free.height
     with pytest.raises(ValueError, match="tracks fit"):
-        strip.draw(cell, strip.Frame(height=round(free.height - kit.grid_um(), 6)))
+        strip.draw(cell, strip.Frame(height=round(tight - kit.grid_um(), 6)))
 
 
 # clearances at an end that faces a neighbour

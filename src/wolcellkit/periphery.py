@@ -87,9 +87,9 @@ def clocked_inv(name: str, a: str, y: str, on: str, onb: str, wn: float, wp: flo
 
 # column cells
 PRECHARGE = Cell("sram_precharge", ("BL", "BLB", "PCB", "VDD"), (
-    Device("PBL", "pmos", "BL", "PCB", "VDD", 1.0),
+    Device("PBL", "pmos", "BL", "PCB", "VDD", 1.5),
     Device("PEQ", "pmos", "BL", "PCB", "BLB", 0.5),
-    Device("PBLB", "pmos", "BLB", "PCB", "VDD", 1.0),
+    Device("PBLB", "pmos", "BLB", "PCB", "VDD", 1.5),
 ))
 
 WDRIVER = Cell("sram_wdriver", ("BL", "BLB", "D", "DB", "WEN", "VSS"), (
@@ -111,19 +111,20 @@ READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), line(
 # its edge is slow; WB, WL and R are NAND and inverter pairs
 ROWDRIVER = Cell("sram_rowdrv", ("SEL", "PWB", "PW", "PWL", "PR", "W", "WB", "WL", "R", "VDD", "VSS"), line(
     nand("AB", ("SEL", "PWB"), "wbn", 0.3, 0.3), inv("OB", "wbn", "WB", 0.5, 1.0),
-    nand("AW", ("SEL", "PW"), "W", 1.15, 0.3),
+    nand("AW", ("SEL", "PW"), "W", 1.0, 0.6),
     nand("AL", ("SEL", "PWL"), "wln", 0.3, 0.3), inv("OL", "wln", "WL", 0.5, 1.0),
     nand("AR", ("SEL", "PR"), "rn", 0.3, 0.3), inv("OR", "rn", "R", 1.0, 1.0, fp=2),
 ))
 
 # positive-edge flip-flop: clocked-inverter master, open while CLK is low, and slave. The slave opens
 # on CLK and ckb, one inverter ahead of the master's closing, to shorten the clock-to-output; the
-# hold time grows by that inverter.
+# hold time grows by that inverter. The clock inverters stand between master and slave to keep
+# their lines short.
 DFF = Cell("sram_dff", ("D", "CLK", "Q", "QB", "VDD", "VSS"), line(
-    inv("C1", "CLK", "ckb", 0.3, 0.6), inv("C2", "ckb", "ck", 0.3, 0.6),
     clocked_inv("M1", "D", "ma", "ckb", "ck", 0.3, 0.6),
     inv("M2", "ma", "mb", 0.3, 0.6),
     clocked_inv("M3", "mb", "ma", "ck", "ckb", 0.15, 0.15),
+    inv("C1", "CLK", "ckb", 0.6, 1.2), inv("C2", "ckb", "ck", 0.6, 1.2),
     clocked_inv("S1", "mb", "sa", "CLK", "ckb", 0.3, 1.0),
     inv("S2", "sa", "Q", 0.6, 1.2),
     clocked_inv("S3", "Q", "sa", "ckb", "ck", 0.15, 0.15),
@@ -141,8 +142,8 @@ def bulk_of(kind: str) -> str:
 # clears and the next cycle can start at once. A window from tap a to tap b is the AND of the even
 # tap a and the odd tap b.
 STAGE_L = 0.13
-EDGE_L = 0.4
-TAPS = {"A": 6, "B": 6, "C": 6, "D": 15, "E": 17, "F": 23, "G": 27, "S": 14, "H": 29}
+EDGE_L = 0.13
+TAPS = {"A": 2, "B": 2, "C": 2, "D": 5, "E": 7, "F": 9, "J": 11, "G": 13, "S": 4, "H": 13}
 
 
 def skewed_inv(k: int, a: str, y: str, name: str, l: float) -> list[Device]:
@@ -169,17 +170,18 @@ def chain_stage(k: int, a: str, y: str) -> list[Device]:
 
 
 def check_taps(taps: dict[str, int]) -> None:
-    for key in "ABCDEFGSH":
+    for key in "ABCDEFJGSH":
         if key not in taps:
             raise ValueError(f"control: tap {key} is missing")
     for key in "ABCS":
         if taps[key] % 2:
             raise ValueError(f"control: tap {key} opens a window, so it must be an even stage, not {taps[key]}")
-    for key in "DEFGH":
+    for key in "DEFJGH":
         if taps[key] % 2 == 0:
             raise ValueError(f"control: tap {key} closes a window, so it must be an odd stage, not {taps[key]}")
-    order = [taps[key] for key in "CDEFGH"]
+    order = [taps[key] for key in "CDEFG"]
     if not (2 <= taps["A"] <= taps["B"] <= taps["C"] and all(a < b for a, b in zip(order, order[1:]))
+            and taps["F"] <= taps["J"] < taps["G"] <= taps["H"]
             and taps["C"] < taps["S"] < taps["E"]):
         raise ValueError(f"control: taps out of order: {taps}")
 
@@ -194,20 +196,28 @@ def control(taps: dict[str, int] = TAPS) -> Cell:
     gates += [skewed_inv(1, "CLK", "k1", "K1", EDGE_L), skewed_inv(2, "k1", "k2", "K2", EDGE_L)]
     gates += [skewed_inv(3, "k2", "k3", "K3", EDGE_L)]
     gates += [nand("KS", ("CLK", "k3"), "startb", 0.3, 0.3)]
-    gates += [nand("RS", ("startb", "runb"), "run", 0.3, 0.3)]
-    gates += [nand("RR", ("run", t[taps["H"]]), "runb", 0.3, 0.3)]
+    gates += [nand("RS", ("startb", "runb"), "run", 0.45, 0.9)]
+    gates += [nand("RR", ("run", f"v{taps['H']}"), "runb", 0.3, 0.3)]
 
     # runlate rises with run and falls two gates after it
-    gates += [inv("Q0", "run", "nrun", 0.6, 1.2), inv("Q1", "nrun", "rund", 0.15, 0.3)]
-    gates += [nor("Q2", ("run", "rund"), "nrunlate", 0.3, 0.6), inv("Q3", "nrunlate", "runlate", 0.6, 1.2)]
+    gates += [inv("P0", "run", "p0", 0.3, 0.6), inv("P1", "p0", "p1", 0.6, 1.2)]
+    gates += [inv("Q0", "p1", "nrun", 1.0, 1.0, fp=2), inv("Q1", "nrun", "rund", 0.15, 0.3)]
+    gates += [nor("Q2", ("run", "rund"), "nrunlate", 0.3, 0.6), inv("Q3", "nrunlate", "runlate", 1.0, 1.0, fp=2)]
+
+    # every tap that leaves the chain does so through two inverters beside it, so that the long
+    # line to the windows never loads a stage
+    used = {taps[key] for key in "ABCDEFJGSH"}
     for k in range(1, max(taps.values()) + 1):
         gates += [chain_stage(k, t[k - 1], t[k])]
+        if k in used:
+            gates += [inv(f"U{k}", t[k], f"u{k}", 0.3, 0.6), inv(f"V{k}", f"u{k}", f"v{k}", 1.0, 1.0, fp=2)]
+    t = {k: f"v{k}" for k in used}
 
     # windows and their drivers
-    A, B, C, D, E, F, G, S = (t[taps[key]] for key in "ABCDEFGS")
+    A, B, C, D, E, F, J, G, S = (t[taps[key]] for key in "ABCDEFJGS")
     gates += [inv("WI", "WE", "web", 0.15, 0.3)]
     gates += [nand("NP", (A, G), "pcn", 0.3, 0.3), inv("OP", "pcn", "PCB", 1.0, 1.0, fp=2)]
-    gates += [nand("NE", ("WE", B, F), "wenn", 0.45, 0.3), inv("OE", "wenn", "WEN", 1.0, 1.0, fn=2, fp=3)]
+    gates += [nand("NE", ("WE", B, J), "wenn", 0.45, 0.3), inv("OE", "wenn", "WEN", 1.0, 1.0, fn=2, fp=3)]
     gates += [nand("NB", ("WE", B, D), "pwbn", 0.45, 0.3), inv("OB", "pwbn", "PWB", 0.3, 0.6)]
     gates += [nand("NW", ("WE", B, E), "pwn", 0.45, 0.3), inv("OW", "pwn", "PW", 0.6, 1.2)]
     # the accesses open two inverters after tap C, which is the cut's tap B, because W's own path

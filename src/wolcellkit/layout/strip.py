@@ -693,8 +693,14 @@ class Strip:
         return sum(y for _, y in points) / len(points) if points else None
 
     def track_y(self, k: int, count: int) -> float:
-        first = snap((self.height - (count - 1) * pitch()) / 2, up=False)
-        return snap(first + k * pitch())
+        step = self.track_pitch()
+        first = snap((self.height - (count - 1) * step) / 2, up=False)
+        return snap(first + k * step)
+
+    def track_pitch(self) -> float:
+        # a cell of free height spreads its tracks a track apart, because long tracks at the least
+        # space couple tens of fF between neighbours (a tap of the control's chain onto RUN's lines)
+        return pitch() if self.frame.height is not None else snap(2 * pitch())
 
     # the whole cell
 
@@ -709,7 +715,7 @@ class Strip:
         slot, spans, count = self.tracks(terminals, right)
         if frame.height is None:
             # the rows stand on their own rails, so only the PMOS rows move with the height
-            self.height = snap(max(self.device_height(), 2 * track_margin() + (count - 1) * pitch()))
+            self.height = snap(max(self.device_height(), 2 * track_margin() + (count - 1) * self.track_pitch()))
             terminals = self.terminals()
         height = self.height
 
