@@ -6,6 +6,8 @@
 ROOT   := ../..
 PYTHON := PYTHONPATH=src .venv/bin/python
 PERIOD := 3n
+# at ss, -40 C the operating point of the block does not converge without a shunt on every node
+RSHUNT := 1e12
 
 .PHONY: all check-kit test run clean
 
@@ -18,7 +20,7 @@ test:
 	cd $(ROOT) && $(PYTHON) -m pytest -q tests/test_pattern.py studies/pattern
 
 run: check-kit
-	cd $(ROOT) && $(PYTHON) studies/pattern/study.py --period $(PERIOD)
+	cd $(ROOT) && $(PYTHON) studies/pattern/study.py --period $(PERIOD) --rshunt $(RSHUNT)
 
 clean:
 	rm -rf $(ROOT)/build/studies/pattern

@@ -75,6 +75,7 @@ class Setup:
     edge: float
     step: float
     timing: pattern.Timing
+    rshunt: float | None = None
 
 
 @dataclass(frozen=True)
@@ -195,7 +196,7 @@ def deck(case: Case, cycles: list[pattern.Cycle], start: list[tuple[int, ...]]) 
     lines = [f"* pattern: {BLOCK}, {len(cycles)} cycles, {corner.process}, {corner.temp:g} C, {corner.vdd:g} V, "
              f"period {setup.period * 1e9:g} ns, CLK high {case.duty * 100:g} %",
              f".lib {kit.paths().models / MODEL_LIB} mos_{corner.process}",
-             ".option seed=1",
+             ".option seed=1" + (f" rshunt={setup.rshunt:g}" if setup.rshunt else ""),
              f".temp {corner.temp:g}",
              ".include block.spice",
              "",
@@ -271,7 +272,8 @@ def run(case: Case, cycles: list[pattern.Cycle], start: list[tuple[int, ...]], n
     text = (folder / "run.log").read_text(errors="replace")
     found = ERROR.search(text)
     if status != 0 or found:
-        outcome.failure = f"ngspice reported {found.group(0) if found else f'exit status {status}'} (see {folder / 'run.log'})"
+        said = text[text.rfind("\n", 0, found.start()) + 1:].splitlines()[0].strip() if found else f"exit status {status}"
+        outcome.failure = f"ngspice reported \"{said}\" (see {folder / 'run.log'})"
         return outcome
     # the operating point's share of the run, from ngspice's own account
     total, transient = ANALYSIS.search(text), TRANSIENT.search(text)
@@ -310,9 +312,12 @@ def results(outcomes: list[Outcome], cells: dict[str, Path], texts: dict[str, st
              "process on one core, two at a time.", "",
              f"Inputs change {setup.hold * 1e12:g} ps after each rising edge of CLK, every edge is {setup.edge * 1e12:g} ps, "
              f"the step cap is {setup.step * 1e12:g} ps, and results are sampled {setup.timing.before * 1e12:g} ps before "
-             "the next rising edge.", "",
-             "| corner | duty | period | errors | predicted | stored | timepoints | wall time | operating point |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "the next rising edge.", ""]
+    if setup.rshunt:
+        lines += [f"Every node has {setup.rshunt:g} ohm to ground (`.option rshunt`), so that the operating point "
+                  "converges.", ""]
+    lines += ["| corner | duty | period | errors | predicted | stored | timepoints | wall time | operating point |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for outcome in outcomes:
         case = outcome.case
         name = f"{case.corner.process}, {case.corner.temp:g} C"
@@ -363,6 +368,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--step", type=seconds, default=20e-12, help="the transient's step cap")
     parser.add_argument("--start", type=seconds, default=500e-12, help="the first rising edge")
     parser.add_argument("--before", type=seconds, default=20e-12, help="sample this long before the next rising edge")
+    parser.add_argument("--rshunt", type=float, help="a resistor in ohms from every node to ground")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     parser.add_argument("--results", type=Path, default=RESULTS)
     args = parser.parse_args(argv)
@@ -375,7 +381,8 @@ def main(argv: list[str]) -> int:
         parser.error("the inputs must change inside the cycle, an edge away from the clock's")
 
     try:
-        setup = Setup(args.period, args.hold, args.edge, args.step, pattern.Timing(args.start, args.period, args.before))
+        setup = Setup(args.period, args.hold, args.edge, args.step, pattern.Timing(args.start, args.period, args.before),
+                      args.rshunt)
         cases = [Case(corner, duty, setup) for corner in corners(args.corners.split(",")) for duty in duties]
         cells = cell_netlists()
         texts = {cell: path.read_text() for cell, path in cells.items()}

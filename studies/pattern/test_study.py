@@ -78,6 +78,16 @@ def test_clock_is_high_for_its_duty(duty):
         assert np.interp(edge + duty * 3e-9 + 11e-12, times, values) == 0.0
 
 
+@pytest.mark.parametrize("rshunt", [None, 1e12])
+def test_shunt_only_when_asked(monkeypatch_module, rshunt):
+    cycles = pattern.schedule()
+    base = case()
+    setup = study.Setup(base.setup.period, base.setup.hold, base.setup.edge, base.setup.step, base.setup.timing, rshunt)
+    text = study.deck(study.Case(base.corner, 0.5, setup), cycles, pattern.initial(cycles))
+    options = [line for line in text.splitlines() if line.startswith(".option")]
+    assert options == [".option seed=1 rshunt=1e+12" if rshunt else ".option seed=1"]
+
+
 @pytest.mark.parametrize("text, value", [("3n", 3e-9), ("150p", 150e-12), ("2.5ns", 2.5e-9), ("1e-9", 1e-9)])
 def test_times(text, value):
     assert study.seconds(text) == pytest.approx(value)

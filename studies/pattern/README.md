@@ -49,7 +49,15 @@ free in the operating point can settle halfway between its states.
 | `--step` | the transient's step cap | 20p |
 | `--start` | the first rising edge | 500p |
 | `--before` | results are sampled this long before the next rising edge | 20p |
+| `--rshunt` | resistor from every node to ground (`.option rshunt`) | none, 1e12 from the Makefile |
 | `--jobs` | runs at a time, at most 2 | 2 |
+
+At ss, -40 C ngspice can fail to find the block's operating point. In `make -C studies/pattern` at
+commit 337b866 (2026-12-25, ngspice-45), with the control whose netlist's SHA-256 starts 693bc3809c1f,
+gmin stepping, source stepping and the transient operating point all failed at both duties. With a
+shunt of 1e12 ohm on every node the 50 % deck, cut to 7 ns, converged by gmin stepping. The Makefile therefore
+passes `--rshunt 1e12`, which draws 1.2 pA from a node at vdd, far below the currents that hold the
+cells and the latches.
 
 ## Measurement
 
@@ -66,7 +74,7 @@ The two counts of the reads agree bit for bit when the read path is sound, so a 
 with `predicted` at 0 is a failure of the read path, not of the cell.
 
 Beside the counts, `results.md` gives each run's timepoints, its wall time and the part of
-ngspice's analysis time spent on the operating point, which the many latches set by `.ic` make slow.
+ngspice's analysis time spent on the operating point.
 
 Each run folder also holds `probes.dat`, with CLK, the control's phases, the bitlines, the row
 lines, the stored selects and the control's `run` net, for looking into a wrong bit.
