@@ -1,6 +1,7 @@
 # studies/pattern: the 8x8 block's 32-cycle pattern at tt, 27 C and ss, -40 C, CLK high 50 % and 25 %.
 #   make -C studies/pattern              tests, then the four runs; rewrites results.md
 #   make -C studies/pattern PERIOD=2.5n  the same at another clock period
+#   make -C studies/pattern OPTIONS=--schematics  every cell from its schematic
 # Run folders go to build/studies/pattern/ from the project's root, two runs at a time.
 
 ROOT   := ../..
@@ -8,6 +9,8 @@ PYTHON := PYTHONPATH=src .venv/bin/python
 PERIOD := 3n
 # at ss, -40 C the operating point of the block does not converge without a shunt on every node
 RSHUNT := 1e12
+# more options of study.py, such as --schematics
+OPTIONS :=
 
 .PHONY: all check-kit test run clean
 
@@ -20,7 +23,7 @@ test:
 	cd $(ROOT) && $(PYTHON) -m pytest -q tests/test_pattern.py studies/pattern
 
 run: check-kit
-	cd $(ROOT) && $(PYTHON) studies/pattern/study.py --period $(PERIOD) --rshunt $(RSHUNT)
+	cd $(ROOT) && $(PYTHON) studies/pattern/study.py --period $(PERIOD) --rshunt $(RSHUNT) $(OPTIONS)
 
 clean:
 	rm -rf $(ROOT)/build/studies/pattern

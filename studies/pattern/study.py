@@ -113,7 +113,7 @@ def top_subckt(path: Path, name: str) -> str:
     raise StudyError(f"{path}: .SUBCKT {name} has no .ENDS")
 
 
-def cell_netlists() -> dict[str, Path]:
+def cell_netlists(schematics: bool = False) -> dict[str, Path]:
     """Each cell of the block, extracted where signoff has extracted it, else its schematic."""
     try:
         models = sorted({instance.model for instance in read_subckt(NETLIST / f"{BLOCK}.spice", BLOCK).instances})
@@ -121,7 +121,7 @@ def cell_netlists() -> dict[str, Path]:
         raise StudyError(str(error)) from None
     found = {}
     for model in models:
-        for folder in (EXTRACTED, NETLIST):
+        for folder in (NETLIST,) if schematics else (EXTRACTED, NETLIST):
             if (folder / f"{model}.spice").is_file():
                 found[model] = folder / f"{model}.spice"
                 break
@@ -368,6 +368,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--step", type=seconds, default=20e-12, help="the transient's step cap")
     parser.add_argument("--start", type=seconds, default=500e-12, help="the first rising edge")
     parser.add_argument("--before", type=seconds, default=20e-12, help="sample this long before the next rising edge")
+    parser.add_argument("--schematics", action="store_true", help="every cell from build/netlist, even where extracted")
     parser.add_argument("--rshunt", type=float, help="a resistor in ohms from every node to ground")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     parser.add_argument("--results", type=Path, default=RESULTS)
@@ -384,7 +385,7 @@ def main(argv: list[str]) -> int:
         setup = Setup(args.period, args.hold, args.edge, args.step, pattern.Timing(args.start, args.period, args.before),
                       args.rshunt)
         cases = [Case(corner, duty, setup) for corner in corners(args.corners.split(",")) for duty in duties]
-        cells = cell_netlists()
+        cells = cell_netlists(args.schematics)
         texts = {cell: path.read_text() for cell, path in cells.items()}
         netlist = block_netlist(cells, texts)
     except (StudyError, kit.KitError) as error:

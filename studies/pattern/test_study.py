@@ -115,3 +115,25 @@ def test_top_subckt_without_ends_fails(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(study.StudyError, match="no corner xx_cold"):
         study.corners(["xx_cold"])
+
+
+def test_cells_from_extracted_netlists_where_they_exist(tmp_path, monkeypatch):
+    netlist, extracted = tmp_path / "netlist", tmp_path / "extracted"
+    netlist.mkdir()
+    extracted.mkdir()
+    (netlist / f"{study.BLOCK}.spice").write_text(f".SUBCKT {study.BLOCK}\n+ A B\nx1 A B one\nx2 A B two\n.ENDS\n")
+    for cell in ("one", "two"):
+        (netlist / f"{cell}.spice").write_text(f".SUBCKT {cell} A B\n.ENDS\n")
+    (extracted / "two.spice").write_text(".subckt two A B\n.ends\n")
+    monkeypatch.setattr(study, "NETLIST", netlist)
+    monkeypatch.setattr(study, "EXTRACTED", extracted)
+    assert study.cell_netlists() == {"one": netlist / "one.spice", "two": extracted / "two.spice"}
+    assert study.cell_netlists(schematics=True) == {"one": netlist / "one.spice", "two": netlist / "two.spice"}
+
+
+def test_cell_without_a_netlist_fails(tmp_path, monkeypatch):
+    (tmp_path / f"{study.BLOCK}.spice").write_text(f".SUBCKT {study.BLOCK}\n+ A B\nx1 A B one\n.ENDS\n")
+    monkeypatch.setattr(study, "NETLIST", tmp_path)
+    monkeypatch.setattr(study, "EXTRACTED", tmp_path / "absent")
+    with pytest.raises(study.StudyError, match="no netlist of one"):
+        study.cell_netlists()

@@ -12,15 +12,17 @@ Run it from the project's root:
 
 This runs the tests of the measurement and of the stimulus, then four runs (tt at 27 C and ss at
 -40 C, each with CLK high for 50 % and for 25 % of the period), two at a time, and rewrites
-`results.md`. `make -C studies/pattern PERIOD=2.5n` sets another clock period. The run folders go to
+`results.md`. `make -C studies/pattern PERIOD=2.5n` sets another clock period, and
+`OPTIONS=--schematics` takes every cell from its schematic. The run folders go to
 `build/studies/pattern/CORNER_dutyN/`.
 
 ## Netlists
 
 The top subcircuit is taken from `build/netlist/sram8t_array8x8.spice`. Each cell it instantiates
-is taken from `build/extracted/CELL.spice` where signoff has extracted it, and from its schematic in
-`build/netlist/CELL.spice` otherwise. `results.md` names the netlist used for each cell and the
-start of its SHA-256, because the cells are regenerated while the periphery is tuned.
+is taken from `build/extracted/CELL.spice` where signoff has extracted it (`signoff extract`), and
+from its schematic in `build/netlist/CELL.spice` otherwise. With `--schematics` every cell is taken
+from its schematic. `results.md` names the netlist used for each cell and the start of its SHA-256,
+because the cells are regenerated while the periphery is tuned.
 
 ## Stimulus
 
@@ -49,6 +51,7 @@ free in the operating point can settle halfway between its states.
 | `--step` | the transient's step cap | 20p |
 | `--start` | the first rising edge | 500p |
 | `--before` | results are sampled this long before the next rising edge | 20p |
+| `--schematics` | every cell from its schematic | off |
 | `--rshunt` | resistor from every node to ground (`.option rshunt`) | none, 1e12 from the Makefile |
 | `--jobs` | runs at a time, at most 2 | 2 |
 
