@@ -1,9 +1,3 @@
-# studies/pattern: the 8x8 block's 32-cycle pattern at tt, 27 C and ss, -40 C, CLK high 50 % and 25 %.
-#   make -C studies/pattern              tests, then the four runs; rewrites results.md
-#   make -C studies/pattern PERIOD=2.5n  the same at another clock period
-#   make -C studies/pattern OPTIONS=--schematics  every cell from its schematic
-# Run folders go to build/studies/pattern/ from the project's root, two runs at a time.
-
 ROOT   := ../..
 PYTHON := PYTHONPATH=src .venv/bin/python
 PERIOD := 3n
