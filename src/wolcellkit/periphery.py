@@ -125,8 +125,8 @@ DFF = Cell("sram_dff", ("D", "CLK", "Q", "QB", "VDD", "VSS"), line(
     inv("M2", "ma", "mb", 0.3, 0.6),
     clocked_inv("M3", "mb", "ma", "ck", "ckb", 0.15, 0.15),
     inv("C1", "CLK", "ckb", 0.6, 1.2), inv("C2", "ckb", "ck", 0.6, 1.2),
-    clocked_inv("S1", "mb", "sa", "CLK", "ckb", 0.3, 1.0),
-    inv("S2", "sa", "Q", 0.6, 1.2),
+    clocked_inv("S1", "mb", "sa", "CLK", "ckb", 0.45, 1.0),
+    inv("S2", "sa", "Q", 1.0, 1.0, fp=2),
     clocked_inv("S3", "Q", "sa", "ckb", "ck", 0.15, 0.15),
     inv("S4", "Q", "QB", 0.3, 0.6),
 ))
