@@ -127,6 +127,14 @@ def test_kick_of_the_sense_output_that_sags_back_is_not_the_decision():
     assert found.time == pytest.approx(110 * PS, abs=1e-3 * PS)
 
 
+def test_kick_that_ngspice_takes_as_the_decision_voids_the_run(tmp_path):
+    # meas takes the first rise, at the kick's 1150 ps, so the two disagree by 60 ps
+    reshaped(tmp_path, **{"xro1.sn": [(0.0, 0.0), (1140.0, 0.0), (1150.0, 0.8), (1160.0, 0.0), (1200.0, 0.0),
+                                      (1220.0, VDD), (1840.0, VDD), (1860.0, 0.0), (fixture.STOP, 0.0)]})
+    (tmp_path / "run.log").write_text(fixture.log(decision=1147.5))
+    refused(tmp_path, "by the simulator's meas_decision")
+
+
 def test_sense_output_high_before_r_rises_is_refused(tmp_path):
     refused(reshaped(tmp_path, **{"xro1.sn": [(0.0, VDD), (1840.0, VDD), (1860.0, 0.0), (fixture.STOP, 0.0)]}),
             "BLB was not precharged")
