@@ -120,7 +120,7 @@ def test_decision_after_the_latch_gives_a_negative_margin_and_an_error(tmp_path)
 
 
 def test_latch_slower_than_the_margin_is_caught_by_the_errors(tmp_path):
-    # SN is decided 290 ps ahead of the latch, but DOUT of column 1 only passes 50 % 10 ps after it
+    # SN is decided 290 ps ahead of the latch, but DOUT of column 1 only passes 50 % 5 ps after it
     late = [(0.0, 0.0), (1490.0, 0.0), (1520.0, VDD), (fixture.STOP, VDD)]
     figures = figures_of(reshaped(tmp_path, dout1=late))
     assert figures["margin_ps"] == pytest.approx(290.0, abs=0.05)
