@@ -1,8 +1,8 @@
 * dff: clock-to-output, setup and hold of sram_dff on its loads in the block
-.param tr=20p period=600p first=100p second={first+period}
-.param setup=300p hold=1n early=200p late=1n
+.param tr=20p period=1.2n first=100p second={first+period}
+.param setup=500p hold=1n early=400p late=1n
 .csparam settled={early} kept={late}
-.csparam begin={second-early-50p} stop={second+400p}
+.csparam begin={second-early-50p} stop={second+1n}
 .csparam edge={second} half={vdd/2}
 
 Vdd vdd 0 {vdd}
@@ -34,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 
 * offset lists and the loop index in the const plot, which every run's plot can see
-compose setups start=0 stop=200e-12 step=5e-12
+compose setups start=0 stop=300e-12 step=5e-12
 compose holds start=-100e-12 stop=100e-12 step=5e-12
 let k = 0
 let value = 0

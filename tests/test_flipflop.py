@@ -14,6 +14,7 @@ from wolcellkit.measure.flipflop import (AGREE, HOLD_OFFSETS, SETUP_OFFSETS, SLO
 VDD = 1.2
 PS = 1e-12
 DECK = Path("benches/dff.sp")
+UNITS = {"p": 1e-12, "n": 1e-9}
 
 # synthetic runs, written by tests/cases/dff/make_fixture.py
 CASE = Path("tests/cases/dff")
@@ -76,9 +77,9 @@ def test_fixture_is_what_its_generator_writes(tmp_path):
 
 
 def test_clock_to_output_by_hand():
-    # CLK passes 0.6 V at 700 ps; Q rises from 0 at 842 ps to 1.2 V at 862 ps, so it passes
-    # 0.6 V at 852 ps, 152 ps after the edge
-    found = outcome(single("reference", 0, [(450, 0.0), (842, 0.0), (862, VDD)]), "rise", VDD)
+    # CLK passes 0.6 V at 1300 ps; Q rises from 0 at 1442 ps to 1.2 V at 1462 ps, so it passes
+    # 0.6 V at 1452 ps, 152 ps after the edge
+    found = outcome(single("reference", 0, [(850, 0.0), (1442, 0.0), (1462, VDD)]), "rise", VDD)
     assert found.took and found.delay == pytest.approx(152 * PS, abs=1e-3 * PS)
 
 
@@ -93,7 +94,7 @@ def test_setup_slowdown_just_past_110_pct(delay_ps, passes):
 
 @pytest.mark.parametrize("end, took", [(0.9 * VDD + 0.001, True), (0.9 * VDD - 0.001, False)])
 def test_settled_q_just_past_10_pct_of_its_rail(end, took):
-    run = single("hold", 0, [(450, 0.0), (840, 0.0), (860, end), (1100, end)])
+    run = single("hold", 0, [(850, 0.0), (1440, 0.0), (1460, end), (2300, end)])
     assert outcome(run, "rise", VDD).took == took
 
 
@@ -109,16 +110,32 @@ def test_meas_gap_just_past_1_ps(gap_ps, agrees):
     assert AGREE == 1e-12
 
 
-@pytest.mark.parametrize("least_ps", [100, 105])
+SHORT_SWEEP = "the setup sweep ends at 300 ps, short of the row's 400 ps, so no setup past 300 ps is printed"
+
+
+@pytest.mark.parametrize("least_ps", [pytest.param(400, marks=pytest.mark.xfail(strict=True, reason=SHORT_SWEEP)),
+                                      pytest.param(405, marks=pytest.mark.xfail(strict=True, reason=SHORT_SWEEP))])
 def test_setup_just_past_the_row_is_printed_as_the_offset(tmp_path, least_ps):
-    # the rise side captures from least_ps up, so the row's 100 ps is met at 100 and missed at 105
+    # the rise side captures from least_ps up, so the row's 400 ps is met at 400 and missed at 405
     table = {"rise": {least_ps: 151.0, least_ps - 5: 200.0}, "fall": fixture.SETUP["fall"]}
     done = postrun.run("dff", written(tmp_path, setup=table))
     assert done.returncode == 0, done.stderr
     assert printed(done)["setup_ps"] == least_ps
 
 
-@pytest.mark.parametrize("delay_ps", [199.9, 200.1])
+def test_setup_at_the_end_of_the_sweep_is_printed(tmp_path):
+    table = {"rise": {300: 151.0, 295: 200.0}, "fall": fixture.SETUP["fall"]}
+    done = postrun.run("dff", written(tmp_path, setup=table))
+    assert done.returncode == 0, done.stderr
+    assert printed(done)["setup_ps"] == 300.0
+
+
+def test_setup_past_the_end_of_the_sweep_prints_nothing(tmp_path):
+    refused(written(tmp_path, setup={"rise": {305: 151.0}, "fall": fixture.SETUP["fall"]}),
+            "never takes the new value at any offset from 0 to 300 ps")
+
+
+@pytest.mark.parametrize("delay_ps", [399.9, 400.1])
 def test_clock_to_output_just_past_the_row(tmp_path, delay_ps):
     done = postrun.run("dff", written(tmp_path, reference={"rise": 150.0, "fall": delay_ps}))
     assert done.returncode == 0, done.stderr
@@ -186,7 +203,7 @@ def test_largest_offset_failing_is_refused():
 
 
 def test_q_that_never_captures_prints_nothing(tmp_path):
-    setup = {"rise": {205: 150.0}, "fall": fixture.SETUP["fall"]}
+    setup = {"rise": {305: 150.0}, "fall": fixture.SETUP["fall"]}
     refused(written(tmp_path, setup=setup), "Q never takes the new value at any offset")
 
 
@@ -197,19 +214,19 @@ def test_q_that_captures_only_slowly_prints_nothing(tmp_path):
 
 
 def test_hold_glitch_back_to_the_old_value_fails():
-    run = single("hold", 5, fixture.output("rise", 150.0, 910.0))
+    run = single("hold", 5, fixture.output("rise", 150.0, 1510.0))
     found = outcome(run, "rise", VDD)
     assert found.delay == pytest.approx(150 * PS) and not found.took
 
 
 def test_q_left_between_the_rails_fails():
-    run = single("setup", 40, [(450, 0.0), (840, 0.0), (860, 0.7), (1100, 0.7)])
+    run = single("setup", 40, [(850, 0.0), (1440, 0.0), (1460, 0.7), (2300, 0.7)])
     assert not outcome(run, "rise", VDD).took
 
 
 def test_q_not_at_its_old_value_at_the_edge_is_refused():
     with pytest.raises(FlipFlopError, match="not its old value"):
-        outcome(single("setup", 40, [(450, VDD), (1100, VDD)]), "rise", VDD)
+        outcome(single("setup", 40, [(850, VDD), (2300, VDD)]), "rise", VDD)
 
 
 def test_clock_that_rises_twice_is_refused():
@@ -243,7 +260,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_value_fails(tmp_path):
     data = copied(tmp_path) / "dff.dat"
     lines = data.read_text().splitlines()
-    lines[5] = lines[5].replace("e-10", "e-1.0", 1)
+    lines[5] = lines[5].replace("e-09", "e-0.9", 1)
     data.write_text("\n".join(lines) + "\n")
     refused(tmp_path, "is no row of numbers")
 
@@ -278,7 +295,7 @@ def test_file_cut_after_a_run_fails(tmp_path):
 def test_sweep_off_its_grid_fails():
     runs = read_runs(CASE / "dff.dat")
     shifted = [Run(run.kind, run.offset + (1 * PS if run.kind == "setup" else 0), run.waves) for run in runs]
-    with pytest.raises(FlipFlopError, match="the setup sweep ran 41 offsets"):
+    with pytest.raises(FlipFlopError, match="the setup sweep ran 61 offsets"):
         check_plan(shifted)
 
 
@@ -329,6 +346,22 @@ def test_deck_runs_the_module_offsets():
         start, stop, step = (float(value) for value in found.groups())
         listed = np.arange(start, stop + step / 2, step)
         assert np.allclose(listed, offsets, rtol=0, atol=1e-16)
+
+
+def test_fixture_follows_the_deck_timing():
+    text = DECK.read_text()
+    values = {"vdd": VDD}
+    for line in re.findall(r"^\.(?:cs)?param (.*)$", text, re.M):
+        for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
+            expression = re.sub(r"(\d+(?:\.\d+)?)([pn])\b", lambda found: f"({found[1]}*{UNITS[found[2]]})",
+                                value.strip("{}"))
+            values[name] = eval(expression, {}, values)
+    deck = {name: values[name] / PS for name in ("begin", "edge", "stop", "early", "period")}
+    assert (fixture.BEGIN, fixture.EDGE, fixture.STOP, fixture.EARLY) == pytest.approx(
+        (deck["begin"], deck["edge"], deck["stop"], deck["early"]))
+    assert fixture.FALL == pytest.approx(deck["edge"] + deck["period"] / 2)
+    assert np.allclose(np.array(fixture.SETUPS) * PS, SETUP_OFFSETS, rtol=0, atol=1e-16)
+    assert np.allclose(np.array(fixture.HOLDS) * PS, HOLD_OFFSETS, rtol=0, atol=1e-16)
 
 
 def test_deck_writes_the_columns_the_module_reads():

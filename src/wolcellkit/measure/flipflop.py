@@ -18,7 +18,7 @@ SIDES = {"rise": "v(qrise)", "fall": "v(qfall)"}
 
 # offsets of D's edge from CLK's, as the deck's compose lines give them
 STEP = 5e-12
-SETUP_OFFSETS = tuple(STEP * k for k in range(0, 41))
+SETUP_OFFSETS = tuple(STEP * k for k in range(0, 61))
 HOLD_OFFSETS = tuple(STEP * k for k in range(-20, 21))
 
 # a settled Q lies within this share of vdd of its rail

@@ -11,12 +11,12 @@ HERE = Path("tests/cases/dff")
 DECK = Path("benches/dff.sp")
 VDD = 1.2
 PS = 1e-12
-BEGIN, EDGE, FALL, STOP = 450.0, 700.0, 1000.0, 1100.0
+BEGIN, EDGE, FALL, STOP = 850.0, 1300.0, 1900.0, 2300.0
 TR = 20.0
-EARLY = 200.0
+EARLY = 400.0
 COLUMNS = ("time", "v(clk)", "v(drise)", "v(qrise)", "v(dfall)", "v(qfall)", "kind", "offset")
 
-SETUPS = tuple(range(0, 205, 5))
+SETUPS = tuple(range(0, 305, 5))
 HOLDS = tuple(range(-100, 105, 5))
 
 # clock-to-output (ps) of the reference run
