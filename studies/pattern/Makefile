@@ -1,6 +1,6 @@
 ROOT   := ../..
 PYTHON := PYTHONPATH=src .venv/bin/python
-PERIOD := 3n
+PERIOD := 6.6n
 # at ss, -40 C the operating point of the block can fail to converge without a shunt on every node
 RSHUNT := 1e12
 # more options of study.py, such as --schematics

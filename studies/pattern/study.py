@@ -25,6 +25,7 @@ RESULTS = Path("studies/pattern/results.md")
 OUT = Path("build/studies/pattern")
 MODEL_LIB = "cornerMOSlv.lib"
 MOST_JOBS = 2
+LISTED = 16
 
 # gmin stepping may fail on the way to the operating point while source stepping finds it, so
 # "failed" alone is no error here
@@ -83,10 +84,11 @@ class Case:
     corner: Corner
     duty: float
     setup: Setup
+    out: Path = OUT
 
     @property
     def folder(self) -> Path:
-        return OUT / f"{self.corner.name}_duty{round(self.duty * 100)}"
+        return self.out / f"{self.corner.name}_duty{round(self.duty * 100)}"
 
 
 @dataclass
@@ -349,7 +351,11 @@ def results(outcomes: list[Outcome], cells: dict[str, Path], texts: dict[str, st
         lines.append("")
         for title, misses in (("Read wrong", outcome.count.reads), ("Stored wrong", outcome.count.stored)):
             if misses:
-                lines += [f"{title}:", ""] + miss_lines(misses) + [""]
+                found = miss_lines(misses)
+                lines += [f"{title}:", ""] + found[:LISTED]
+                if len(found) > LISTED:
+                    lines.append(f"- and {len(found) - LISTED} more cycles and rows")
+                lines.append("")
 
     # the lead regenerates the cells while tuning, so each is named by its content as well
     lines += ["## Cell netlists", "", "Each run folder's `block.spice` holds these as simulated.", "",
@@ -372,6 +378,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--rshunt", type=float, help="a resistor in ohms from every node to ground")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     parser.add_argument("--results", type=Path, default=RESULTS)
+    parser.add_argument("--out", type=Path, default=OUT, help="the folder of the run folders")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_JOBS:
         parser.error(f"--jobs must lie between 1 and {MOST_JOBS}")
@@ -384,7 +391,7 @@ def main(argv: list[str]) -> int:
     try:
         setup = Setup(args.period, args.hold, args.edge, args.step, pattern.Timing(args.start, args.period, args.before),
                       args.rshunt)
-        cases = [Case(corner, duty, setup) for corner in corners(args.corners.split(",")) for duty in duties]
+        cases = [Case(corner, duty, setup, args.out) for corner in corners(args.corners.split(",")) for duty in duties]
         cells = cell_netlists(args.schematics)
         texts = {cell: path.read_text() for cell, path in cells.items()}
         netlist = block_netlist(cells, texts)

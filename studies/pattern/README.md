@@ -43,7 +43,7 @@ free in the operating point can settle halfway between its states.
 
 | option | meaning | default |
 |---|---|---|
-| `--period` | clock period | 3n |
+| `--period` | clock period | 3n, 6.6n from the Makefile |
 | `--duties` | share of the period with CLK high, in % | 50,25 |
 | `--corners` | corners of the locked limits | tt,ss_cold |
 | `--hold` | inputs change this long after each rising edge | 150p |
@@ -54,13 +54,15 @@ free in the operating point can settle halfway between its states.
 | `--schematics` | every cell from its schematic | off |
 | `--rshunt` | resistor from every node to ground (`.option rshunt`) | none, 1e12 from the Makefile |
 | `--jobs` | runs at a time, at most 2 | 2 |
+| `--out` | the folder of the run folders | build/studies/pattern |
+| `--results` | the table written | studies/pattern/results.md |
 
 At ss, -40 C ngspice can fail to find the block's operating point. In `make -C studies/pattern` at
 commit 337b866 (2026-12-25, ngspice-45), with the control whose netlist's SHA-256 starts 693bc3809c1f,
 gmin stepping, source stepping and the transient operating point all failed at both duties. With a
-shunt of 1e12 ohm on every node the 50 % deck, cut to 7 ns, converged by gmin stepping. The Makefile therefore
-passes `--rshunt 1e12`, which draws 1.2 pA from a node at vdd, far below the currents that hold the
-cells and the latches.
+shunt of 1e12 ohm on every node the 50 % deck, cut to 7 ns, converged by gmin stepping. The
+Makefile therefore passes `--rshunt 1e12`, which draws 1.2 pA from a node at vdd, far below the
+currents that hold the cells and the latches.
 
 ## Measurement
 
