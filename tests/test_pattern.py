@@ -186,6 +186,14 @@ def test_file_cut_before_the_last_sample_fails(tmp_path):
         count(path, CYCLES, TIMING, VDD)
 
 
+def test_file_that_starts_after_the_first_sample_fails(tmp_path):
+    table = clean_run()
+    keep = table["time"] > TIMING.sample(0) + STEP
+    path = write(tmp_path / "run.dat", {name: values[keep] for name, values in table.items()})
+    with pytest.raises(PatternError, match="outside the waveform"):
+        count(path, CYCLES, TIMING, VDD)
+
+
 def test_sample_time_outside_the_run_fails(tmp_path):
     path = write(tmp_path / "run.dat", clean_run())
     late = Timing(TIMING.start, TIMING.period * 1.01, TIMING.before)
