@@ -76,6 +76,7 @@ studies: netlists layouts $(VENV)/.plotting
 	$(MAKE) -C studies/review_cases
 	$(MAKE) -C studies/sizing
 	$(MAKE) -C studies/leakage
+	$(MAKE) -C studies/pattern
 
 # Mismatch samples of the snm bench at tt, then their summary. The summary runs even when a sample
 # misses its row, because the worst sample is what it reports; the target fails if either step fails.

@@ -1,5 +1,5 @@
 * control: one write and one read cycle of sram_control, loaded as in the 8x8 block
-.param tr=20p start=200p period=4n setup=200p
+.param tr=20p start=200p period=7n setup=200p
 .param second={start+period}
 .csparam stop={start+2*period-tr}
 .csparam half={vdd/2} low={0.1*vdd} high={0.9*vdd}

@@ -54,7 +54,8 @@ def inv(name: str, a: str, y: str, wn: float, wp: float, ln: float = L, lp: floa
             Device(f"{name}p", "pmos", y, a, "VDD", wp, lp, fp)]
 
 
-def nand(name: str, inputs: tuple[str, ...], y: str, wn: float, wp: float, fn: int = 1) -> list[Device]:
+def nand(name: str, inputs: tuple[str, ...], y: str, wn: float, wp: float, fn: int = 1,
+         fp: int = 1) -> list[Device]:
     """NMOS in series from y down to VSS, first input on top; PMOS in parallel."""
     found = []
     upper = y
@@ -62,7 +63,7 @@ def nand(name: str, inputs: tuple[str, ...], y: str, wn: float, wp: float, fn: i
         lower = "VSS" if k == len(inputs) - 1 else f"{name}_{k}"
         found.append(Device(f"{name}n{k}", "nmos", upper, a, lower, wn, L, fn))
         upper = lower
-    found += [Device(f"{name}p{k}", "pmos", y, a, "VDD", wp) for k, a in enumerate(inputs)]
+    found += [Device(f"{name}p{k}", "pmos", y, a, "VDD", wp, L, fp) for k, a in enumerate(inputs)]
     return found
 
 
@@ -101,8 +102,8 @@ WDRIVER = Cell("sram_wdriver", ("BL", "BLB", "D", "DB", "WEN", "VSS"), (
 
 READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), line(
     inv("S", "BLB", "SN", 0.15, 1.0),
-    inv("E", "SAE", "SAEB", 0.15, 0.3),
-    clocked_inv("I", "SN", "X", "SAE", "SAEB", 0.3, 0.3),
+    inv("E", "SAE", "SAEB", 0.3, 0.6),
+    clocked_inv("I", "SN", "X", "SAE", "SAEB", 0.6, 0.6),
     inv("F", "X", "DOUT", 0.3, 0.6),
     clocked_inv("B", "DOUT", "X", "SAEB", "SAE", 0.15, 0.15),
 ))
@@ -111,7 +112,7 @@ READOUT = Cell("sram_readout", ("BLB", "SAE", "DOUT", "VDD", "VSS"), line(
 # its edge is slow; WB, WL and R are NAND and inverter pairs
 ROWDRIVER = Cell("sram_rowdrv", ("SEL", "PWB", "PW", "PWL", "PR", "W", "WB", "WL", "R", "VDD", "VSS"), line(
     nand("AB", ("SEL", "PWB"), "wbn", 0.3, 0.3), inv("OB", "wbn", "WB", 0.5, 1.0),
-    nand("AW", ("SEL", "PW"), "W", 1.0, 0.6),
+    nand("AW", ("SEL", "PW"), "W", 1.0, 1.0, fp=2),
     nand("AL", ("SEL", "PWL"), "wln", 0.3, 0.3), inv("OL", "wln", "WL", 0.5, 1.0),
     nand("AR", ("SEL", "PR"), "rn", 0.3, 0.3), inv("OR", "rn", "R", 1.0, 1.0, fp=2),
 ))
@@ -225,7 +226,7 @@ def control(taps: dict[str, int] = TAPS) -> Cell:
     gates += [inv("CD1", C, "cd1", 0.15, 0.3, ln=0.2, lp=0.2), inv("CD2", "cd1", "cd", 0.3, 0.6)]
     gates += [nand("NL", ("WE", "cd", F), "pwln", 0.45, 0.3), inv("OL", "pwln", "PWL", 0.3, 0.6)]
     gates += [nand("NR", ("cd", F), "prn", 0.3, 0.3), inv("OR", "prn", "PR", 0.3, 0.6)]
-    gates += [nand("NS", ("web", S, E), "saen", 0.45, 0.3), inv("OS", "saen", "SAE", 0.3, 0.6)]
+    gates += [nand("NS", ("web", S, F), "saen", 0.45, 0.3), inv("OS", "saen", "SAE", 1.0, 1.0, fp=2)]
     return Cell("sram_control", ("CLK", "WE", "PCB", "WEN", "PWB", "PW", "PWL", "PR", "SAE", "VDD", "VSS"),
                 line(*gates))
 

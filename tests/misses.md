@@ -3,3 +3,4 @@
 - `test_snm.py::test_read_disturbed_cell_with_its_read_node_above_half_the_supply_counts_zero`: the butterfly refuses a response that falls by less than half the supply, so a read-disturbed 8T whose read node QB stays above vdd/2 while Q is high stops the snm bench with an error instead of printing 0 mV. The row fails either way, but it reads as a broken bench, not a dead cell.
 - `test_leakage.py::test_offsum_agrees_within_10_percent_at_tt`: at tt, 27 C the channel currents of the 8T's off devices, each simulated alone at the bench's bias, carry 26.6 % (stored 1) and 64.1 % (stored 0) of the hold leakage, which now counts W. The rest is gate tunneling through the on devices (22.09 pA into each of N1's and N5's gates storing 1, N5's from W). The sum of every lone terminal current drawn from VDD, BL, BLB and W meets the cell within 0.01 pA, and at tt, 125 C the off-current sum is within 7 %. Figures from `make -C studies/leakage` at commit 72cc20b.
 - `test_sizes_drawn.py::test_equal_p2_and_p3_are_drawn_apart`: with P2 as wide as P3 (`Sram8tSizing(q_trip=0.3)`, both 0.30 um) the 8T generator draws gates closer than Gat.b and Metal1 closer than M1.b, and none of its own checks refuses the sizing. signoff's DRC finds the same two rules on that candidate in studies/sizing/energy (8t_08, run at f315f53). The cell as built (P2 0.15 um) and q_trip 0.29 (P2 0.28 um) are drawn clean.
+- `test_control.py::test_access_glitch_under_half_of_vdd_ahead_of_the_write_is_counted`: the control bench reads the selected row's WL and R in the write cycle only at their 50 % crossings (each must come exactly once), and its hold count looks at that row only at the end of each cycle and, in the read cycle, at W, WB and WL. A glitch on WL or R that stays under half of vdd ahead of the access, such as WB's rising edge coupling into WL, is not counted.
