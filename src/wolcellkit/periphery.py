@@ -223,7 +223,7 @@ def control(taps: dict[str, int] = TAPS) -> Cell:
     gates += [nand("NW", ("WE", B, E), "pwn", 0.45, 0.3), inv("OW", "pwn", "PW", 0.6, 1.2)]
     # the accesses open two inverters after tap C, which is the cut's tap B, because W's own path
     # through the row driver is the slower one
-    gates += [inv("CD1", C, "cd1", 0.15, 0.3, ln=0.2, lp=0.2), inv("CD2", "cd1", "cd", 0.3, 0.6)]
+    gates += [inv("CD1", C, "cd1", 0.3, 0.6), inv("CD2", "cd1", "cd", 0.6, 1.2)]
     gates += [nand("NL", ("WE", "cd", F), "pwln", 0.45, 0.3), inv("OL", "pwln", "PWL", 0.3, 0.6)]
     gates += [nand("NR", ("cd", F), "prn", 0.3, 0.3), inv("OR", "prn", "PR", 0.3, 0.6)]
     gates += [nand("NS", ("web", S, F), "saen", 0.45, 0.3), inv("OS", "saen", "SAE", 1.0, 1.0, fp=2)]
