@@ -143,7 +143,7 @@ def bulk_of(kind: str) -> str:
 # clears and the next cycle can start at once. A window from tap a to tap b is the AND of the even
 # tap a and the odd tap b.
 STAGE_L = 0.13
-EDGE_L = 0.13
+EDGE_L = 0.4
 TAPS = {"A": 2, "B": 2, "C": 2, "D": 5, "E": 7, "F": 9, "J": 11, "G": 13, "S": 4, "H": 13}
 
 
