@@ -108,7 +108,8 @@ meas tran wbback when v(wb0)=$&half fall=1
 let meas_restore = wbback - (wlopen + ropen + abs(wlopen - ropen)) / 2
 print meas_restore
 meas tran meas_sense trig v(r0) val=$&half rise=2 targ v(sae) val=$&half fall=1
-meas tran meas_wedge trig v(w0) val=$&low rise=1 targ v(w0) val=$&high rise=1
+* W's last crossings, because R's rise kicks the cut W back above 10 % at ff, 125 C
+meas tran meas_wedge trig v(w0) val=$&low rise=last targ v(w0) val=$&high rise=last
 meas tran meas_back trig v(clk) val=$&half rise=1 targ v(bl0) val=$&high rise=1
 .endc
 .end
