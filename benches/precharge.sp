@@ -1,6 +1,6 @@
 * precharge: sram_precharge restoring a column of eight rows after a write 0 and a write 1
 .param tr=20p start=200p period=2n drive=500p gap=150p quiet=250p
-.param sink=30u sinkfor=900p settle=300p
+.param sink=30u sinkfor=1.1n settle=300p
 .param second={start+period}
 .param third={start+2*period}
 .param fourth={start+3*period}
