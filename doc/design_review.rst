@@ -81,9 +81,10 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - The pattern run is held to at most 2.5 min a corner on one core, with the cycle time taken
        from the slowest corner, a step cap, "c" parasitics and only the compared nodes saved. The
        R-line fault is listed first, and a whole run is timed on two cores under 50 min.
-     - open. The array and its pattern bench are not built (brief:block:array8x8,
-       brief:bench:pattern_test, brief:fault:r_line_open). The whole ``.ci/run`` of commit
-       49f8267 took 81 s on 8 cores.
+     - open. The pattern row, its bench on the extracted block and the R-line fault are not built
+       (brief:block:array8x8, brief:bench:pattern_test, brief:fault:r_line_open). The pattern study
+       of the block's schematic with its extracted cells (design notes, section 13, commit 9a0a1c5)
+       took 7.7 to 13.5 minutes a corner on one core at the 6.6 ns least period, over the budget.
    * - DR-7
      - With N1 and N5 at minimum and N4 doubled, the read lobe closes (read node near 0.49 V
        against a trip near 0.48 V). Code that reports the surviving lobe passes a failed cell, and
@@ -130,9 +131,12 @@ case yet, the last column says "open" and names the row of signoff/pending that 
        until the next read. The pattern bench changes its inputs shortly after each edge, and the
        Verilog view models the same edge (design notes, section 3). DR-14 shows that a plain latch
        is not enough.
-     - open: not built yet. No run was made, because the case needs the block. It follows from the
-       plan's write sequence (the plan, section 7) by reading. Pending rows brief:block:array8x8,
-       brief:bench:pattern_test and brief:view:verilog.
+     - covered in schematic. Edge-triggered flip-flops (sram_dff) take SEL, WE and DIN, and DOUT is
+       latched by the read output. The pattern study of the block's schematic with its extracted
+       cells changes its inputs 150 ps after each edge and read no bit wrong at tt, 27 C and ss,
+       -40 C (design notes, section 13, commit 9a0a1c5). The block's layout, its signoff bench and
+       the Verilog view are open (brief:block:array8x8, brief:bench:pattern_test,
+       brief:view:verilog).
    * - RC-2
      - The phases may follow the level of CLK. With a 1 MHz clock at ff, 125 C, BLB floats for
        about 500 ns during a read and leaks through the seven unselected N4 devices, and a row held
@@ -148,7 +152,10 @@ case yet, the last column says "open" and names the row of signoff/pending that 
        500 ns. A stored 1 with W = 0 and WB = 1 is lost 83 to 109 ns after W falls and is not
        restored. At tt, 27 C the droop is 1.6 mV and no cell flips. The case holds. Pending rows
        brief:block:array8x8 and brief:bench:pattern_test. Whether 0.945 V misreads waits for the
-       sense threshold (brief:cell:sa_strongarm).
+       sense threshold (brief:cell:sa_strongarm). Partly covered since: the control's start latch
+       is set by the rising edge alone and reset by its own chain, and the control bench finds
+       every line back in hold at the end of each cycle at every corner (row control_hold, design
+       notes, section 13). The slow-clock run at ff, 125 C is not built.
    * - RC-3
      - Write 1 is a ratioed write like the 6T's and saves nothing. In the array's word write,
        phase 1 raises R on the whole row, so a cell going from 1 to 0 first discharges its
@@ -215,8 +222,9 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - partly covered. The wenergy bench prints each figure's column part and row part (the row
        lines and their drivers over 8), the written cell's supply and the bitline part, and the
        clean-clone CI run of commit 4d698c0 (design notes, section 4) gives the row part as 16.2 to
-       17.4 fJ for the 8T and 4.8 to 4.9 fJ for the 6T. The latches and the delay chain are not
-       drawn yet, so they are not in the bench and not printed (brief:block:array8x8).
+       17.4 fJ for the 8T and 4.8 to 4.9 fJ for the 6T. The flip-flops and the control are drawn
+       now (design notes, section 13), but the wenergy bench does not run them, so their energy is
+       not printed yet (brief:block:array8x8).
    * - DR-14
      - A latch closed on the rising edge of CLK is transparent again at the falling edge. At a
        2 ns period and 50 % duty CLK falls inside the write at ss, -40 C, and the pattern bench's
@@ -224,8 +232,9 @@ case yet, the last column says "open" and names the row of signoff/pending that 
      - high
      - Edge-triggered flip-flops, or latches held closed by the delay chain until the last phase.
        One pattern run is made at 25 % duty.
-     - open: not built yet. The pattern test at 25 % duty will cover it (brief:bench:pattern_test,
-       brief:block:array8x8).
+     - covered in schematic. The flip-flops are edge-triggered, and the pattern study's runs with
+       CLK high 25 % of the 6.6 ns period read no bit wrong at tt, 27 C and ss, -40 C (design notes,
+       section 13, commit 9a0a1c5).
    * - DR-15
      - A 500 ns clock period is 1,000 ns of the whole block, about 50,000 timepoints at a 20 ps
        step cap, which comes to near 22 minutes on one core.

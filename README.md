@@ -17,6 +17,12 @@ a schematic made from the same parameters.
 | common-centroid pair | `layout.pair.cc_pair(cv, w, l, units, dummies)` | `prim_ccpair_2`, `prim_ccpair_4` |
 | MOS chain (the series stack of the bitcells) | `layout.mos.chain(cv, kind, gates, places, edge, align, l)` | `sram6t`, `sram8t` |
 | mirrored bitcell tiler | `layout.tiler.tile(cell, rows, cols, name)` | `prim_tile_sram8t_2x2`, `prim_tile_sram6t_2x2` |
+| strip of devices from a table, pitch-matched to the 8T | `layout.strip.draw(table, frame)` | `sram_precharge`, `sram_wdriver`, `sram_readout`, `sram_rowdrv`, `sram_dff`, `sram_control` |
+
+The periphery cells of the 8x8 block (`sram8t_array8x8`: precharge, write driver, read output, row
+driver, flip-flop and self-timed control) are each signed off alone, and the block runs at
+transistor level in schematic in studies/pattern (design notes, section 13). The block's layout is
+not drawn yet.
 
 ## Set-up and use
 
@@ -56,7 +62,7 @@ Each row there names the item and its reason.
 | `make signoff` | the build, then `signoff run signoff/wolcellkit.toml` |
 | `make pending` | prints the open items |
 | `make mc N=300` | the build, then N mismatch samples of the snm bench at tt (`signoff sim ... snm --samples N`) and a table of each figure's mean, sigma, worst sample and mean minus 6 sigma (`wolcellkit.measure.mc`) |
-| `make studies` | studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan; studies/sizing: the sizing sweep and the 8T's other wirings; studies/leakage: hold leakage of both cells over temperature and the 8T's devices alone at its bias). studies/crossings, studies/loads and studies/write_timing are run by the `signoff sim` commands in their READMEs, studies/write_swing by `make -C studies/write_swing` and studies/sizing/energy by the make targets in its README |
+| `make studies` | studies outside CI, in build/studies (studies/review_cases: review cases RC-2 and RC-3 on the plan; studies/sizing: the sizing sweep and the 8T's other wirings; studies/leakage: hold leakage of both cells over temperature and the 8T's devices alone at its bias; studies/pattern: the 8x8 block's 32-cycle pattern at tt, 27 C and ss, -40 C with its extracted cells). studies/crossings, studies/loads and studies/write_timing are run by the `signoff sim` commands in their READMEs, studies/write_swing by `make -C studies/write_swing` and studies/sizing/energy by the make targets in its README |
 | `make bitcells` | the netlists and layouts of sram6t and sram8t alone (the weak pull-down fault's build) |
 | `make release` | refused while `signoff/pending` holds a row; then `signoff run --release` |
 
@@ -67,12 +73,13 @@ Each row there names the item and its reason.
 | `src/wolcellkit/kit.py` | layer numbers and rule values read from the kit's own files |
 | `src/wolcellkit/sizing.py` | the sizes of every cell, set by its ratios: the one source for netlist and layout |
 | `src/wolcellkit/devices.py` | port lists and device tables of the bitcells, and the tiles' port order, read by circuits and layout alike |
+| `src/wolcellkit/periphery.py` | device tables of the 8x8 block's periphery cells and the control's taps, read by circuits and layout alike |
 | `src/wolcellkit/primitives.py` | parameters of the primitives, their nets and the table of demonstration cells |
 | `src/wolcellkit/circuits/` | Hdl21 generators and the netlist writer |
 | `src/wolcellkit/layout/` | drawing helpers, the primitives, one module a cell, the GDS writer, pictures |
-| `src/wolcellkit/measure/` | figures from simulator output: the butterfly SNM (`snm.py`), the N-curve (`ncurve.py`), write delays (`delay.py`), read current (`read.py`), hold leakage (`leakage.py`), write energy (`energy.py`), the run folder and supply of a post script (`environment.py`) and the Monte Carlo summary (`mc.py`) |
-| `benches/` | ngspice decks that signoff runs on the extracted cells (snm, ncurve, write, read, leakage, wenergy); `post/` turns their data files into figures |
-| `studies/` | runs outside CI: the sizing sweep, the crossings, the review cases, the bitline load per row, the write timing, the write swing, the sizes for write energy, the leakage over temperature |
+| `src/wolcellkit/measure/` | figures from simulator output: the butterfly SNM (`snm.py`), the N-curve (`ncurve.py`), write delays (`delay.py`), read current (`read.py`), hold leakage (`leakage.py`), write energy (`energy.py`), the periphery's benches (`control.py`, `readout.py`, `flipflop.py`), the pattern study (`pattern.py`), the run folder and supply of a post script (`environment.py`) and the Monte Carlo summary (`mc.py`) |
+| `benches/` | ngspice decks that signoff runs on the extracted cells (snm, ncurve, write, read, leakage, wenergy, and control, precharge, readout and dff for the periphery); `post/` turns their data files into figures |
+| `studies/` | runs outside CI: the sizing sweep, the crossings, the review cases, the bitline load per row, the write timing, the write swing, the sizes for write energy, the leakage over temperature, the block's pattern |
 | `signoff/` | the configuration, the locked specification and the open items |
 | `tests/` | pytest; `cases/` own inputs; `faults/` deliberate test bugs for the faults check |
 | `doc/` | design notes and the design review table |

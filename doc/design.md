@@ -127,14 +127,15 @@ them again. Its row with q_trip 0.3, where P2 and P3 are both 0.30 um, draws the
 ## 3. The 8x8 block: when inputs are sampled, and how phases are timed
 
 These rules bind the 8x8 block (`sram8t_array8x8`, pending row brief:block:array8x8) and its pattern
-bench (brief:bench:pattern_test). They answer review cases RC-1 and RC-2 of the design review.
+bench (brief:bench:pattern_test). They answer review cases RC-1 and RC-2 of the design review, and
+section 13 gives the cells that keep them.
 
 | rule | reason |
 |---|---|
-| The rising edge of CLK samples SEL[7:0], WE and DIN[7:0] into latches inside the block. The row drivers and write drivers take only the latched values. | A user who changes SEL just after the edge must not move a write already under way to another row. |
+| The rising edge of CLK samples SEL[7:0], WE and DIN[7:0] into edge-triggered flip-flops inside the block. The row drivers and write drivers take only the stored values. | A user who changes SEL just after the edge must not move a write already under way to another row. |
 | Every phase of a read and of a write is timed from the rising edge of CLK by the block's own delay chain, not by the level of CLK. After its last phase the block returns to hold (W = 1, WB = 0, WL = R = 0) and precharges BL and BLB, whatever CLK does. | A slow or stopped clock must not leave BLB floating or a row's feedback cut. |
 | DOUT[7:0] is latched at the sensing instant and holds until the next read. | DOUT must not follow a bitline that leaks or is precharged. |
-| The cut of a write (W = 0, WB = 1) is fixed and self-timed: WB returns 270 ps and W 370 ps after W falls (section 10). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
+| The cut of a write (W = 0, WB = 1) is self-timed by the control's chain: WB returns about 420 to 860 ps and W about 630 to 1260 ps after W falls, from ff, -40 C to ss, 125 C (section 13). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
 | The pattern bench changes SEL, WE and DIN shortly after each rising edge, and one run uses a slow clock at ff, 125 C for one write and one read. | A bench that holds its inputs for the whole cycle cannot see a sampling fault. |
 
 The behavioural Verilog view (brief:view:verilog) models the same edge and the same DOUT hold.
@@ -737,7 +738,7 @@ last crossing too, is printed beside as a cross-check, and a gap above 1 ps betw
 the run (`meas_gap_ps`, the largest difference). `restore_slack_ps` is the time from the 8T's 90 %
 point to W's return, the lesser of the two writes.
 
-The timing below is the block's planned write, and the block's control will produce it. Times run
+The timing below is the least that the block's control gives at every corner (section 13). Times run
 from the 50 % point of W falling. studies/write_timing/README.md gives the trials that chose it.
 
 | event | time |
@@ -878,3 +879,261 @@ cell against 15 nW for the 6T at 27 C, and 73 nW against 154 nW at 125 C, so its
 in hold, nor which currents its hold power counts. Here the 8T draws 2.13 times the 6T at tt, 27 C
 (80.1 pW against 37.7 pW at 1.2 V), and 1.34 times at tt, 125 C, from the run of commit 72cc20b
 above.
+
+## 13. The 8x8 block's periphery
+
+The block `sram8t_array8x8` holds 64 sram8t cells in 8 rows of one 8-bit word each, with no column
+mux, and the periphery cells of this section around them. Its schematic is the Hdl21 module of
+`wolcellkit.circuits.block`, written out as build/netlist/sram8t_array8x8.spice, and every instance
+in it is repeated, never multiplied. The block's layout is not drawn yet (pending row
+brief:block:array8x8). Each periphery cell is a `[[cell]]` of its own in signoff/wolcellkit.toml, with
+its schematic, its layout and a bench that runs on its extracted netlist at every corner.
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | the rising edge samples SEL, WE and DIN and starts one cycle |
+| WE | in | 1 for a write, 0 for a read |
+| SEL0 to SEL7 | in | one-hot row select (SEL[7:0]) |
+| DIN0 to DIN7 | in | the word written (DIN[7:0]) |
+| DOUT0 to DOUT7 | out | the word read (DOUT[7:0]), latched at the sensing instant and held until the next read senses |
+| VDD, VSS | supply | 1.2 V and ground |
+
+Inside, 17 flip-flops take SEL, WE and DIN on the rising edge of CLK. The control, started by the
+same edge, drives the phase lines that every row driver and every column shares. Row r's driver
+turns its stored select bit and the phase lines into W, WB, WL and R of row r, so that only the
+selected row is ever cut, and every other row stays in hold (W = 1, WB = 0, WL = R = 0). Column c has
+a precharge, a write driver fed by DIN c's flip-flop, and a read output giving DOUT c.
+
+### Cells
+
+| cell | ports | function | transistors |
+|---|---|---|---|
+| sram_dff | D CLK Q QB VDD VSS | positive-edge flip-flop of clocked inverters. The slave opens on CLK and ckb, one inverter ahead of the master's closing. | 27 |
+| sram_control | CLK WE PCB WEN PWB PW PWL PR SAE VDD VSS | self-timed phase generator | 182 |
+| sram_rowdrv | SEL PWB PW PWL PR W WB WL R VDD VSS | W is NAND(SEL, PW) itself; WB, WL and R are NAND and inverter pairs | 25 |
+| sram_precharge | BL BLB PCB VDD | two 1.5 um PMOS to VDD and a 0.5 um equaliser, on while PCB is low | 3 |
+| sram_wdriver | BL BLB D DB WEN VSS | two NMOS in series on each bitline (2 x 1.0 um each), WEN on the bitline's side, DB on BL's stack and D on BLB's | 8 |
+| sram_readout | BLB SAE DOUT VDD VSS | an inverter on BLB whose threshold sits above half the supply (NMOS 0.15 um, PMOS 1.0 um), then a latch of clocked inverters that passes while SAE is high and holds once it falls | 14 |
+
+Transistors count one a finger. The read output senses BLB single-ended and stands in for the
+StrongARM latch of the architecture's section 8, which is not built yet (brief:cell:sa_strongarm).
+Its latch takes the sensed value while SAE is high and holds it once SAE falls, so DOUT changes only
+in a read.
+
+### Control
+
+The control's start latch is a pair of NAND gates. A pulse from the rising edge of CLK (CLK against
+itself delayed and inverted through three skewed inverters) sets `run`, so the level of CLK plays no
+part after the edge. `run` starts a chain of 13 stages. Its rising wave is slow, because odd stages
+pull down through one small NMOS and even ones pull up through one small PMOS. When `run` falls,
+every even tap is cleared at once and every odd tap two gates later, so that no window can open
+while the chain clears and the next cycle can start at once. Tap H resets the latch, which ends the
+cycle whatever CLK does. Every tap that a window uses leaves the chain through two inverters beside
+it, so that the long lines to the windows never load a stage.
+
+A phase line is active between two taps: it is the AND of an even tap, which rises as the wave
+arrives, and an odd tap, which falls as it arrives. PWB, PW, PWL and WEN are gated by the stored WE,
+and SAE by its inverse.
+
+| line | active from | to | in |
+|---|---|---|---|
+| PCB (precharge off) | tap 2 | tap 13 | both cycles |
+| WEN (write drivers on) | tap 2 | tap 11 | write |
+| PWB (WB high on the selected row) | tap 2 | tap 5 | write |
+| PW (W low on the selected row) | tap 2 | tap 7 | write |
+| PWL (WL high on the selected row) | tap 2, two inverters later | tap 9 | write |
+| PR (R high on the selected row) | tap 2, two inverters later | tap 9 | both cycles |
+| SAE (read output open; it closes at the sensing instant) | tap 4 | tap 9 | read |
+| start latch reset | tap 13 | | both cycles |
+
+The taps are set in `wolcellkit.periphery.TAPS`, which checks their order and polarity. The cut and
+the precharge share tap 2, because W's own path through the row driver is the slower one, and the
+accesses open two inverters after it.
+
+### Timing
+
+The control bench (`benches/control.sp`) runs the extracted control with its loads in the block:
+eight row drivers, row 0 selected and its eight cells on the row lines, eight precharges on PCB,
+eight write drivers on WEN and eight read outputs on SAE, each column's bitlines with its row-0 cell
+and capacitors for the other seven rows. It makes one write, then one read, and
+`wolcellkit.measure.control` times each phase against the write timing chosen for the write bench
+(section 10). Every row below must hold at every corner.
+
+| figure | definition | row |
+|---|---|---|
+| pre | W of the selected row falling minus PCB rising (precharge off) | at least 20 ps |
+| lead | the earlier of WL and R rising minus the later of W falling and WB rising | at least 20 ps |
+| restore | WB falling minus the later of WL and R rising | at least 250 ps |
+| wlag | W rising minus WB falling | at least 100 ps |
+| wedge | W's return edge, 10 % to 90 % | at least 80 ps |
+| close | the earlier of WL and R falling minus W rising | at least 100 ps |
+| pcon | PCB falling (precharge on) minus the later of WL and R falling, the lesser of both cycles | at least 20 ps |
+| drive | WEN falling minus W rising | at least 100 ps |
+| overlap | PCB falling minus WEN falling | at least 20 ps |
+| sense | read: SAE falling (the sensing instant) minus R rising | at least 200 ps |
+| cycle | CLK rising to the later of PCB falling and every bitline back above 90 % of vdd, the worse cycle | at most 6000 ps |
+| hold | lines out of hold by more than 10 % of vdd: every row at the end of each cycle, rows 1 to 7 throughout | 0 |
+
+Results in ps, on the extracted cells, from the clean-clone CI run (`HOME=$(mktemp -d) bash
+.ci/run`) of commit a769d63, 2026-12-25, signoff 1.6c:
+
+| corner | pre | lead | restore | wlag | wedge | close | pcon | drive | overlap | sense | cycle | hold |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 189.6 | 70.4 | 515.4 | 279 | 166.8 | 594.4 | 486.1 | 655 | 452.7 | 1135.3 | 3984.7 | 0 |
+| tt, -40 C | 192.2 | 68.4 | 480.7 | 260.3 | 155.3 | 567.9 | 449 | 613.1 | 428.4 | 1057.6 | 3822.7 | 0 |
+| tt, 125 C | 187.5 | 75.6 | 561.6 | 303.9 | 185.3 | 634.2 | 538.5 | 709.9 | 494.3 | 1241.7 | 4218.3 | 0 |
+| ss, -40 C | 232.3 | 86.5 | 664.3 | 347.6 | 178.8 | 756.4 | 613.5 | 836.5 | 565.4 | 1440.2 | 5009.6 | 0 |
+| ss, 125 C | 232 | 93.9 | 761.9 | 397.4 | 217.4 | 832.8 | 713.5 | 945 | 642.9 | 1654 | 5486.5 | 0 |
+| ff, -40 C | 152.1 | 54.9 | 368.3 | 207.1 | 131.2 | 436.3 | 351.2 | 469.4 | 337.1 | 820.5 | 2985.9 | 0 |
+| ff, 125 C | 150.2 | 62.8 | 431.2 | 239.5 | 156.7 | 493.1 | 419.9 | 545.4 | 391.6 | 963.5 | 3307.4 | 0 |
+
+The write's phases, as times from W falling on the selected row, are the sums of these rows (the
+lead taken from W falling):
+
+| event | tt, 27 C | ss, 125 C (slowest) | ff, -40 C (fastest) | write bench |
+|---|---|---|---|---|
+| precharge off | -189.6 ps | -232.0 ps | -152.1 ps | -20 ps |
+| W falls and WB rises (the cut), write drivers on | 0 | 0 | 0 | 0 |
+| WL and R rise | 70.4 ps | 93.9 ps | 54.9 ps | 20 ps |
+| WB returns | 585.8 ps | 855.8 ps | 423.2 ps | 270 ps |
+| W returns | 864.8 ps | 1253.2 ps | 630.3 ps | 370 ps |
+| WL and R fall | 1459.2 ps | 2086.0 ps | 1066.6 ps | 470 ps |
+| precharge on | 1945.3 ps | 2799.5 ps | 1417.8 ps | 490 ps |
+
+Every phase is longer than in the write bench, whose timing is the least that the rows hold. The
+chain's stages are slow on the extracted layout, and the taps were set at ff, -40 C, where the
+restore has 118 ps to spare. The cut lasts about 860 ps on P3 at ss, 125 C, far inside the 83 ns
+that a stored 1 survives with its feedback cut (section 5). The lead is the one phase that adds to
+the write as the cell sees it: the write bench times from W falling with a 20 ps lead, and the
+block's lead is up to 73.9 ps longer, at ss, 125 C, where the bench gives 199.1 ps (section 10). The
+block's own write delay is not measured.
+
+The least clock period is 6.6 ns: the cycle row's 6 ns with 10 % added. The slowest cycle, at
+ss, 125 C, is 5486.5 ps. There is no greatest period, because every phase ends on the chain and
+the block returns to hold with both bitlines precharged whatever CLK does.
+
+### Cell benches
+
+| bench | cell | what it runs | rows |
+|---|---|---|---|
+| control | sram_control | as above | the twelve above |
+| precharge | sram_precharge | a column of eight extracted sram8t in hold, with the write driver and read output; the driver pulls BL to ground (a write 0), then BLB (a write 1), and PCB falls | restore: PCB falling to the driven bitline back at 90 % of vdd, at most 300 ps. charge check: the charge delivered at the bitline pins against C_BL dV_BL + C_BLB dV_BLB with the capacitances from current sinks in the same run, at most 10 % |
+| readout | sram_readout | row 0 of eight columns read through the extracted control and row driver, one column storing 1 and one storing 0, DOUT started at the opposite value | margin: SAE falling minus the sense inverter's output crossing 50 % on the column whose BLB falls, at least 50 ps. errors: columns whose DOUT leaves 10 % of its rail from SAE falling to the end of the run, 0 |
+| dff | sram_dff | Q on a row driver's SEL and QB on a write driver's DB; a reference run, then setup offsets from 0 to 300 ps and hold offsets from -100 to 100 ps, 5 ps apart, in one deck | clock-to-output at most 400 ps; setup at most 300 ps; hold at most 100 ps |
+
+The limits of the precharge and flip-flop rows come from the block's timing. The control cuts the
+selected row, the first phase that uses a stored bit, at least 1.3 ns after CLK rises at every
+corner. The block's inputs change 150 ps after an edge and so settle about 6 ns ahead of the next
+one at the least clock period, and the slowest cycle leaves at least 1.1 ns of that period with
+every bitline already restored. The setup row sits at the end of the bench's sweep, so a setup
+past it stops the post script and fails the row.
+
+Results on the extracted cells, from the same CI run. The precharge's figures are from `signoff sim
+signoff/wolcellkit.toml precharge` on commit 6d96003, which lengthened the bench's capacitance
+sinks. It gave the CI run's restore times, and charge checks within 0.05 % of its:
+
+| corner | precharge restore (ps) | charge check (%) | read margin (ps) | read errors | clock to Q (ps) | setup (ps) | hold (ps) |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 166.8 | 5.29 | 784.3 | 0 | 231.3 | 205 | -40 |
+| tt, -40 C | 161.7 | 5.13 | 707.5 | 0 | 227.6 | 200 | -35 |
+| tt, 125 C | 171.8 | 5.75 | 880.8 | 0 | 239.3 | 215 | -35 |
+| ss, -40 C | 198.4 | 4.77 | 988.2 | 0 | 281.9 | 250 | -40 |
+| ss, 125 C | 214.2 | 5.11 | 1187.9 | 0 | 298.6 | 270 | -40 |
+| ff, -40 C | 129.7 | 5.61 | 545.5 | 0 | 181.4 | 160 | -25 |
+| ff, 125 C | 136.5 | 6.57 | 675 | 0 | 192.8 | 175 | -25 |
+
+Second methods, each in every run: ngspice's own `meas` of the control's pre, restore, sense, W's
+return edge and BL0's return (largest gap 0.001 ps), of the precharge's restore and of the
+flip-flop's clock-to-output (0.000 ps); the precharge's charge against C dV (within 6.57 %);
+and the read output's decision time against C_BLB dV / I_read from the same run (1.21 to 1.23 times
+it, the estimate leaving out R's rise and the fall of the cell current). The flip-flop's setup of
+70 ps on the schematic was read by hand from two neighbouring transients at tt (65 ps fails with a
+clock-to-output of 185.87 ps against 181.07 ps allowed, 70 ps passes with 180.71 ps), which matched
+the post script's figure on the same run (`signoff sim` with `--schematic`, commit 13fccf9).
+
+### Pattern study
+
+`make studies` runs studies/pattern, which simulates the block's schematic netlist with the
+extracted netlists of its cells inside (`signoff extract`), one ngspice process on one core a run.
+The 32 cycles write the checkerboard into rows 0 to 7, read them back, then write and read the
+inverse. SEL, WE and DIN change 150 ps after each rising edge of CLK, so no input is held for a whole
+cycle, and every cell starts from the inverse of what it is first written. DOUT is sampled 20 ps
+before the edge that follows each read. A second method counts, at the end of every cycle, the cells
+whose Q is not the value last written.
+
+| corner | CLK high | period | bits read wrong | cells wrong | timepoints | wall time |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 50 % | 6.6 ns | 0 of 128 | 0 | 11203 | 479 s |
+| tt, 27 C | 25 % | 6.6 ns | 0 of 128 | 0 | 11202 | 459 s |
+| ss, -40 C | 50 % | 6.6 ns | 0 of 128 | 0 | 11203 | 808 s |
+| ss, -40 C | 25 % | 6.6 ns | 0 of 128 | 0 | 11202 | 770 s |
+
+Run: `make -C studies/pattern run`, commit 9a0a1c5, 2026-12-25, two runs at a time on a machine shared
+with other simulations, the step cap 20 ps and `.option rshunt=1e12`, without which the operating
+point at ss, -40 C did not converge. The run at 25 % duty, where CLK falls inside every cycle, reads
+no bit wrong, so the flip-flops hold their values whatever CLK does after the edge (review case
+DR-14). A corner takes 7.7 to 13.5 minutes on one core, over the 2.5 minutes that the plan's budget
+gives the pattern row (review case DR-6). An earlier run at 3 ns on the extracted cells of commit
+c95c88f read 64 to 76 bits wrong, because every second edge came while the previous cycle was still
+running and was ignored.
+
+### Crossings
+
+The control, read output and precharge benches ran at the eight crossings of studies/crossings
+(sf and fs at -40 C and 125 C, ss at -40 C and ff at 125 C each at 1.08 V and 1.32 V). Every row
+holds there, with one exception: at ss, -40 C and 1.08 V the cycle takes 6860.8 ps, over the cycle
+row's 6 ns and over the 6.6 ns least clock period. At that crossing the block needs a period of at
+least 7.6 ns. studies/crossings/README.md gives the figures.
+
+### Layout
+
+The six cells are drawn by one primitive, `wolcellkit.layout.strip`, from the same device tables
+that the schematics are emitted from, so a change of width, length, finger count or chain length
+changes both. Every device stands on one line in table order, NMOS on a VSS rail along the bottom and
+PMOS on a VDD rail along the top, and every second gate of a table is turned round so that
+neighbouring gates share a well and a tie. Devices of one kind and size that follow each other share
+diffusion. Each terminal reaches its net's track on Metal4 by a Metal3 connector of its own, and
+tracks are assigned left-edge, so nets whose spans do not overlap share one. Metal5 and above are
+free. Each n-well island has its ntap, and ptaps stand within the LU.a and LU.b reach of every
+device, so that each cell passes the latch-up rules alone.
+
+A cell with a bitline port is a column cell: it is drawn lying down at the 8T's width (3.12 um) and
+turned a quarter, so that BL and BLB run up it on Metal2, over its whole height, where the 8T has
+them. A cell with a row-line port is a row cell, as tall as the 8T (2.585 um), and its W, WB, WL and R
+leave on Metal3 at the 8T's heights at its right edge, their tracks taken first and bottom to top
+so that no two exits cross. `wolcellkit.layout.cells.periphery` reads the pitches and wire positions
+from the 8T's own layout. A cell of free height (the flip-flop and the control) spreads its tracks
+a track apart, because at the least space its long tracks coupled tens of fF between neighbours.
+
+| cell | abutment box | area | wiring capacitance |
+|---|---|---|---|
+| sram_precharge | 3.120 x 6.995 um | 22.769 um2 | 5.75 fF |
+| sram_wdriver | 3.120 x 7.970 um | 25.504 um2 | 9.40 fF |
+| sram_readout | 3.120 x 19.610 um | 65.399 um2 | 21.47 fF |
+| sram_rowdrv | 31.665 x 2.585 um | 88.662 um2 | 42.11 fF |
+| sram_dff | 34.480 x 3.780 um | 137.748 um2 | 28.87 fF |
+| sram_control | 243.055 x 9.520 um | 2366.140 um2 | 340.71 fF |
+
+Areas and wiring capacitance are signoff's figures `CELL.area_um2` and `CELL.wiring_fF` from the CI
+run of commit a769d63 named under "Timing".
+
+### Known weaknesses
+
+- Wiring sets the control's speed. On the extracted layout the chain's stages and the phase paths
+  are two to three times slower than in the schematic, and the taps were set on the extracted
+  control. On its schematic the control writes and reads correctly but misses the lead, restore
+  and close rows: a scratch run outside the project, the control with the block's loads on the
+  schematic netlists of commit 9a0a1c5, gave a lead of -15 ps and a restore of 67 ps at ff, -40 C.
+  Only the extracted cell is signed off.
+- The control is one line of devices 243 um long, and the flip-flop 34.5 um. Folding them
+  into rows is left to the block's layout.
+- The edges of PCB and WEN kick floating bitlines through the devices' overlap: about 1.4 V when PCB
+  rises and about -0.2 V on the driven line when WEN falls, at tt.
+- Antenna rules are not run by signoff, and the inputs that drive only gates reach them over long
+  Metal4 tracks.
+- The read output is a sized inverter standing in for the StrongARM latch (brief:cell:sa_strongarm).
+- The control bench reads the selected row's WL and R only at their 50 % crossings in the write
+  cycle, so a glitch under half the supply ahead of the access is not counted (listed in
+  tests/misses.md).
+- The slow-clock run (one write, 200 ns idle, one read at ff, 125 C) of the plan's section 7 is not
+  built, and the block's own write delay is not measured on the block.

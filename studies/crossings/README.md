@@ -110,3 +110,31 @@ on commit 630aa46, 2026-12-25 (signoff 1.6c). The row read_current (at least 15 
 Every crossing holds the row. The least is 40.03 uA at ss, -40 C and 1.08 V. No case needed
 mending, and none is added to signoff/pending.
 
+
+## Periphery: control, read output and precharge
+
+Results on the extracted cells, from `signoff sim studies/crossings/crossings.toml control readout
+precharge --corner sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ss_cold_high,ff_hot_low,ff_hot_high -j 4`
+on commit a769d63, 2026-12-25 (signoff 1.6c). At ss_cold_high that run's precharge bench printed
+nothing, because its capacitance sink, 900 ps long then, did not take BLB from 99 % to 10 % of
+1.32 V. Commit 6d96003 lengthened the sinks to 1.1 ns, and the same command on it at ss_cold_high
+gives the figure below. Times in ps. The rows of the project's own configuration are held to their
+limits here too.
+
+| corner | lead | restore | wlag | close | pcon | sense | cycle | hold | read margin | read errors | precharge restore |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold | 70.8 | 501.1 | 253.5 | 575.8 | 443.2 | 1072.8 | 3824.5 | 0 | 708.8 | 0 | 154.5 |
+| sf_hot | 78.4 | 569.0 | 286.8 | 635.6 | 520.4 | 1230.5 | 4162.7 | 0 | 859.5 | 0 | 161.6 |
+| fs_cold | 66.3 | 488.5 | 280.9 | 577.2 | 483.8 | 1100.7 | 3926.4 | 0 | 762.1 | 0 | 169.1 |
+| fs_hot | 73.8 | 569.8 | 326.4 | 642.8 | 567.9 | 1281.9 | 4333.7 | 0 | 925.8 | 0 | 182.9 |
+| ss_cold_low | 117.6 | 887.0 | 469.6 | 1037.4 | 835.5 | 1935.4 | 6860.8 | 0 | 1293.1 | 0 | 265.0 |
+| ss_cold_high | 69.1 | 537.6 | 277.7 | 595.1 | 485.8 | 1157.2 | 3959.0 | 0 | 811.2 | 0 | 159.0 |
+| ff_hot_low | 74.2 | 499.7 | 278.1 | 584.4 | 487.6 | 1118.5 | 3926.6 | 0 | 765.9 | 0 | 163.6 |
+| ff_hot_high | 55.1 | 384.0 | 212.4 | 430.2 | 372.6 | 855.8 | 2879.6 | 0 | 610.6 | 0 | 117.6 |
+
+Every row holds at every crossing but one. At ss_cold_low the cycle takes 6860.8 ps, over the
+control_cycle row's 6000 ps and over the block's 6.6 ns least clock period, because the slow
+devices at 1.08 V stretch the chain. It is not mended and is not a row: at that crossing the block
+needs a clock period of at least 7.6 ns (the cycle with 10 % added). The least lead, 55.1 ps at
+ff_hot_high, and the least restore, 384.0 ps there, keep their rows. The flip-flop bench was not run
+at the crossings.
