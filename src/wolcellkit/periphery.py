@@ -9,6 +9,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from wolcellkit.primitives import bulk as bulk_of
+
 L = 0.13
 
 
@@ -132,9 +134,6 @@ DFF = Cell("sram_dff", ("D", "CLK", "Q", "QB", "VDD", "VSS"), line(
     inv("S4", "Q", "QB", 0.3, 0.6),
 ))
 
-
-def bulk_of(kind: str) -> str:
-    return "VDD" if kind == "pmos" else "VSS"
 
 
 # control: stage k of the chain inverts stage k - 1. The rising wave of RUN is slow (odd stages pull
