@@ -6,10 +6,11 @@ plan's review record, "Design review of the architecture", whose readers had onl
 and the plan. DR-1 to DR-10 are its first round, and DR-11 to DR-15 are its
 section "Second round: the word write, self-timed phases and the write energy bench". RC-1 to RC-3
 are review cases raised on the plan and the specification by reading, two of them then run as
-schematic studies. Severity was set by reading each case against one scale. A case is high when a
-failed block or a fault would land green, or when a row could never be met. It is medium when a
-figure is wrong or a check voids, and low when it costs run time or compute. Where nothing covers a
-case yet, the last column says "open" and names the row of signoff/pending that carries it.
+schematic studies. RC-4 was raised on the design notes by a transient of the whole block. Severity
+was set by reading each case against one scale. A case is high when a failed block or a fault would
+land green, or when a row could never be met. It is medium when a figure is wrong or a check voids,
+and low when it costs run time or compute. Where nothing covers a case yet, the last column says
+"open" and names the row of signoff/pending that carries it.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +176,12 @@ case yet, the last column says "open" and names the row of signoff/pending that 
        BLB that phase 1 discharged. By the write-0 mode alone it costs 34.5 fJ (9.4 % less). The
        case holds, and the stretch row write_energy_saving (40 %) is out of reach with the planned
        scheme. Pending row brief:block:array8x8.
+   * - RC-4
+     - The notes took times from WB rising as times from W falling, implying the block writes
+       within 300 ps of W.
+     - medium
+     - Sections 3, 10 and 13 name each edge.
+     - words only; no run.
    * - DR-11
      - Writing zeros first drains BL. Phase A opens WL on the whole row while BL stays high on the
        1-columns, so every cell going from 0 to 1 is read through N3 and N2 until phase B. In the

@@ -135,7 +135,7 @@ section 13 gives the cells that keep them.
 | The rising edge of CLK samples SEL[7:0], WE and DIN[7:0] into edge-triggered flip-flops inside the block. The row drivers and write drivers take only the stored values. | A user who changes SEL just after the edge must not move a write already under way to another row. |
 | Every phase of a read and of a write is timed from the rising edge of CLK by the block's own delay chain, not by the level of CLK. After its last phase the block returns to hold (W = 1, WB = 0, WL = R = 0) and precharges BL and BLB, whatever CLK does. | A slow or stopped clock must not leave BLB floating or a row's feedback cut. |
 | DOUT[7:0] is latched at the sensing instant and holds until the next read. | DOUT must not follow a bitline that leaks or is precharged. |
-| The cut of a write (W = 0, WB = 1) is self-timed by the control's chain: WB returns about 420 to 860 ps and W about 630 to 1260 ps after W falls, from ff, -40 C to ss, 125 C (section 13). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
+| The cut of a write (W = 0, WB = 1) is self-timed by the control's chain: WB returns 423.2 to 855.8 ps and W 630.3 to 1253.2 ps after the later of W falling and WB rising on the selected row, from ff, -40 C to ss, 125 C (sums of the control rows lead, restore and wlag, section 13). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
 | The pattern bench changes SEL, WE and DIN shortly after each rising edge, and one run uses a slow clock at ff, 125 C for one write and one read. | A bench that holds its inputs for the whole cycle cannot see a sampling fault. |
 
 The behavioural Verilog view (brief:view:verilog) models the same edge and the same DOUT hold.
@@ -779,19 +779,29 @@ commit 61c63fe, 2026-12-25, signoff 1.6c:
 | ff, 125 C | 128.3 ps | 97.9 ps | 108.3 ps | 77.9 ps | 113.5 ps | 70.2 ps | 96.1 % | 241.7 ps | 0.000 ps |
 | ss, -40 C, 1.08 V | 232.5 ps | 140.7 ps | 212.5 ps | 120.7 ps | 207.3 ps | 119.0 ps | 91.7 % | 137.5 ps | 0.000 ps |
 
-The 8T meets write_delay (at most 300 ps) at every corner, with 199.1 ps at ss, 125 C, and stays
-under the 240 ps that leaves the block 20 % margin. The last row is the project's own row
-write_delay_low_supply, the crossing where the kick was found, held to the same 300 ps in every
-`signoff run`. Writing 0 is the slower direction in both cells. There QB is pulled up by P1 (0.15
-um) and by N4 from the floating BLB, while writing 1 pulls QB down through N4 to the driven BLB.
-Measured from the access edge the 8T writes 0 about as fast as the 6T, so the cut saves no delay:
-its worth was to be in the write energy, which section 4 measures with the same timing. The measurement code and ngspice's `meas` agree within 0.001 ps at every
-corner. The least restore slack is 170.9 ps at the locked corners and 137.5 ps at ss, -40 C and
-1.08 V. Every other crossing and 30 mismatch samples at tt are in studies/write_timing: the samples
-wrote with delays from 137.3 to 153.9 ps and a restore slack of at least 216.1 ps. The write swing
-is full (section 4, "Write swing"), so the driver stays on for the whole access. The drivers and
-precharge are the bench's own devices and belong to no layout yet, which signoff notes. The column
-cells of the block will replace them.
+The 8T meets write_delay (at most 300 ps) at every corner, with 199.1 ps at ss, 125 C, in this
+bench, whose accesses open 20 ps after W falls. The specification's row is the paper's write delay,
+"the time between the activation 50% of WL to when Q bar is 90% of its full swing" ("Low Power High
+Performance SRAM cell", section "Simulation results and discussions"). On the 8T it runs from 50 %
+of the access line that writes (WL for 0, R for 1), which the columns "from the access edge" give.
+Timed from W falling, as this bench times it, the delay also counts the lead. In the block the
+accesses open later after W falls, so that timed from W falling the block's write takes longer than
+300 ps at tt and ss. That is what a scratch transient of the whole block outside the project gave
+(its schematic top with the extracted cells inside, 1.2 V, 6.6 ns period, row 0 written 0x55 and
+0xAA); timed from the access line that writes, its writes met the row at the seven locked corners.
+
+The table's last row is the project's own row write_delay_low_supply, the crossing where the kick
+was found, held to the same 300 ps in every `signoff run`. Writing 0 is the slower direction in both
+cells. There QB is pulled up by P1 (0.15 um) and by N4 from the floating BLB, while writing 1 pulls
+QB down through N4 to the driven BLB. Measured from the access edge the 8T writes 0 about as fast as
+the 6T, so the cut saves no delay: its worth was to be in the write energy, which section 4 measures
+with the same timing. The measurement code and ngspice's `meas` agree within 0.001 ps at every
+corner. The least restore slack is 170.9 ps at the locked corners and 137.5 ps at ss, -40 C and 1.08
+V. Every other crossing and 30 mismatch samples at tt are in studies/write_timing: the samples wrote
+with delays from 137.3 to 153.9 ps and a restore slack of at least 216.1 ps. The write swing is full
+(section 4, "Write swing"), so the driver stays on for the whole access. The drivers and precharge
+are the bench's own devices and belong to no layout yet, which signoff notes. The column cells of
+the block will replace them.
 
 ## 11. Read current
 
@@ -987,26 +997,28 @@ Results in ps, on the extracted cells, from the clean-clone CI run (`HOME=$(mkte
 | ff, -40 C | 152.1 | 54.9 | 368.3 | 207.1 | 131.2 | 436.3 | 351.2 | 469.4 | 337.1 | 820.5 | 2985.9 | 0 |
 | ff, 125 C | 150.2 | 62.8 | 431.2 | 239.5 | 156.7 | 493.1 | 419.9 | 545.4 | 391.6 | 963.5 | 3307.4 | 0 |
 
-The write's phases, as times from W falling on the selected row, are the sums of these rows (the
-lead taken from W falling):
+The write's phases below are sums of these rows. They are not times from W falling. The lead row,
+and so every sum after it, is timed from the later of W falling and WB rising, and on the selected
+row WB rises after W falls, because W is the row driver's NAND output itself and WB comes one
+inverter after its NAND. The precharge's row is timed before W falling. In the write bench W and WB
+are ideal and switch together, so its column is also its time from W falling.
 
-| event | tt, 27 C | ss, 125 C (slowest) | ff, -40 C (fastest) | write bench |
-|---|---|---|---|---|
-| precharge off | -189.6 ps | -232.0 ps | -152.1 ps | -20 ps |
-| W falls and WB rises (the cut), write drivers on | 0 | 0 | 0 | 0 |
-| WL and R rise | 70.4 ps | 93.9 ps | 54.9 ps | 20 ps |
-| WB returns | 585.8 ps | 855.8 ps | 423.2 ps | 270 ps |
-| W returns | 864.8 ps | 1253.2 ps | 630.3 ps | 370 ps |
-| WL and R fall | 1459.2 ps | 2086.0 ps | 1066.6 ps | 470 ps |
-| precharge on | 1945.3 ps | 2799.5 ps | 1417.8 ps | 490 ps |
+| event | sum of | tt, 27 C | ss, 125 C (slowest) | ff, -40 C (fastest) | write bench |
+|---|---|---|---|---|---|
+| precharge off, before W falls | pre | 189.6 ps | 232.0 ps | 152.1 ps | 20 ps |
+| the later of W falling and WB rising (the cut) | | 0 | 0 | 0 | 0 |
+| WL and R rise | lead | 70.4 ps | 93.9 ps | 54.9 ps | 20 ps |
+| WB returns | lead, restore | 585.8 ps | 855.8 ps | 423.2 ps | 270 ps |
+| W returns | lead, restore, wlag | 864.8 ps | 1253.2 ps | 630.3 ps | 370 ps |
+| WL and R fall | lead, restore, wlag, close | 1459.2 ps | 2086.0 ps | 1066.6 ps | 470 ps |
+| precharge on | lead, restore, wlag, close, pcon | 1945.3 ps | 2799.5 ps | 1417.8 ps | 490 ps |
 
 Every phase is longer than in the write bench, whose timing is the least that the rows hold. The
 chain's stages are slow on the extracted layout, and the taps were set at ff, -40 C, where the
 restore has 118 ps to spare. The cut lasts about 860 ps on P3 at ss, 125 C, far inside the 83 ns
-that a stored 1 survives with its feedback cut (section 5). The lead is the one phase that adds to
-the write as the cell sees it: the write bench times from W falling with a 20 ps lead, and the
-block's lead is up to 73.9 ps longer, at ss, 125 C, where the bench gives 199.1 ps (section 10). The
-block's own write delay is not measured.
+that a stored 1 survives with its feedback cut (section 5). The write bench times its write from W
+falling with a 20 ps lead. Timed from W falling, the block's accesses open later than the lead row
+gives, and its write takes longer than the bench's (section 10).
 
 The least clock period is 6.6 ns: the cycle row's 6 ns with 10 % added. The slowest cycle, at
 ss, 125 C, is 5486.5 ps. There is no greatest period, because every phase ends on the chain and
@@ -1136,4 +1148,7 @@ run of commit a769d63 named under "Timing".
   cycle, so a glitch under half the supply ahead of the access is not counted (listed in
   tests/misses.md).
 - The slow-clock run (one write, 200 ns idle, one read at ff, 125 C) of the plan's section 7 is not
-  built, and the block's own write delay is not measured on the block.
+  built.
+- No bench times the block's own write: the write bench drives the cell from ideal row lines, and
+  the control bench times the lines of the control and the row driver. Section 10 gives the block's
+  write as a scratch run outside the project timed it.

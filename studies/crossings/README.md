@@ -83,7 +83,7 @@ left, in % of vdd, as the accesses close, and the restore slack runs from QB's 9
 return. Each is the lesser of the two writes.
 
 Every crossing holds the row. The least figures are at ss, -40 C and 1.08 V: a write delay of 232.5
-ps (22.5 % under the row, 3 % under the 240 ps the block asks of the write bench), 91.7 % for Q of a
+ps (22.5 % under the row, 3 % under the 240 ps that leaves the row 20 % margin), 91.7 % for Q of a
 cell written 1 as the accesses close, and 137.5 ps of restore slack. With W and WB returning
 together on 20 ps edges, the timing of commit 630aa46, the last-crossing edge timed the 8T's write 1
 at 302.6 ps at that crossing, because W's return kicked QB back through its level. The timing was
