@@ -135,7 +135,7 @@ section 13 gives the cells that keep them.
 | The rising edge of CLK samples SEL[7:0], WE and DIN[7:0] into edge-triggered flip-flops inside the block. The row drivers and write drivers take only the stored values. | A user who changes SEL just after the edge must not move a write already under way to another row. |
 | Every phase of a read and of a write is timed from the rising edge of CLK by the block's own delay chain, not by the level of CLK. After its last phase the block returns to hold (W = 1, WB = 0, WL = R = 0) and precharges BL and BLB, whatever CLK does. | A slow or stopped clock must not leave BLB floating or a row's feedback cut. |
 | DOUT[7:0] is latched at the sensing instant and holds until the next read. | DOUT must not follow a bitline that leaks or is precharged. |
-| The cut of a write (W = 0, WB = 1) is self-timed by the control's chain: WB returns 423.2 to 855.8 ps and W 630.3 to 1253.2 ps after the later of W falling and WB rising on the selected row, from ff, -40 C to ss, 125 C (sums of the control rows lead, restore and wlag, section 13). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
+| The cut of a write (W = 0, WB = 1) is self-timed by the control's chain: WB returns 423.2 to 855.8 ps and W 630.3 to 1253.2 ps after the later of W falling and WB rising on the selected row, from ff, -40 C to ss, 125 C (sums of the control rows lead, restore and wlag, CI run of commit a769d63, section 13). | With both cut devices off, a stored 1 on the row is held by charge alone: lost 83 ns after W falls at ff, 125 C (section 5). |
 | The pattern bench changes SEL, WE and DIN shortly after each rising edge, and one run uses a slow clock at ff, 125 C for one write and one read. | A bench that holds its inputs for the whole cycle cannot see a sampling fault. |
 
 The behavioural Verilog view (brief:view:verilog) models the same edge and the same DOUT hold.
@@ -796,8 +796,8 @@ cells. There QB is pulled up by P1 (0.15 um) and by N4 from the floating BLB, wh
 QB down through N4 to the driven BLB. Measured from the access edge the 8T writes 0 about as fast as
 the 6T, so the cut saves no delay: its worth was to be in the write energy, which section 4 measures
 with the same timing. The measurement code and ngspice's `meas` agree within 0.001 ps at every
-corner. The least restore slack is 170.9 ps at the locked corners and 137.5 ps at ss, -40 C and 1.08
-V. Every other crossing and 30 mismatch samples at tt are in studies/write_timing: the samples wrote
+corner. The least restore slack is 170.9 ps at the locked corners and 137.5 ps at ss, -40 C and
+1.08 V. Every other crossing and 30 mismatch samples at tt are in studies/write_timing: the samples wrote
 with delays from 137.3 to 153.9 ps and a restore slack of at least 216.1 ps. The write swing is full
 (section 4, "Write swing"), so the driver stays on for the whole access. The drivers and precharge
 are the bench's own devices and belong to no layout yet, which signoff notes. The column cells of
