@@ -797,11 +797,11 @@ QB down through N4 to the driven BLB. Measured from the access edge the 8T write
 the 6T, so the cut saves no delay: its worth was to be in the write energy, which section 4 measures
 with the same timing. The measurement code and ngspice's `meas` agree within 0.001 ps at every
 corner. The least restore slack is 170.9 ps at the locked corners and 137.5 ps at ss, -40 C and
-1.08 V. Every other crossing and 30 mismatch samples at tt are in studies/write_timing: the samples wrote
-with delays from 137.3 to 153.9 ps and a restore slack of at least 216.1 ps. The write swing is full
-(section 4, "Write swing"), so the driver stays on for the whole access. The drivers and precharge
-are the bench's own devices and belong to no layout yet, which signoff notes. The column cells of
-the block will replace them.
+1.08 V. Every other crossing and 30 mismatch samples at tt are in studies/write_timing: the samples
+wrote with delays from 137.3 to 153.9 ps and a restore slack of at least 216.1 ps. The write swing
+is full (section 4, "Write swing"), so the driver stays on for the whole access. The drivers and
+precharge are the bench's own devices and belong to no layout yet, which signoff notes. The column
+cells of the block will replace them.
 
 ## 11. Read current
 
